@@ -25,7 +25,8 @@ opt_clean -purge
 # Map
 # ------------------------------------------------------------------------------
 
-# Keep cells above drive 2 out, since each line carries only about 15 fF.
+# Keep cells above drive 2 out. The lines are static, so their gate load only
+# slows the edges.
 abc -liberty $liberty -dont_use *_4 -dont_use *_8 -dont_use *_16 -dont_use sg13g2_dlygate*
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 # Buffer any wire left between two ports, since every line must come from a cell.
