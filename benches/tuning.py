@@ -1,0 +1,329 @@
+# ==============================================================================
+# tuning.py    Trim search and coarse-fine tuning grid of dahlo_vco
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import Future, ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from dahlo import measure, trim
+
+BANDS          = (0, 5, 10, 15)
+FINE_V         = (0.2, 0.6, 1.0)
+CENTRE_V       = 0.6
+TRIM_BANDS     = (0, 15)
+UNTRIMMED      = 4
+TRIM_VDD       = 1.2
+TRIM_TEMP      = 27.0
+LOW_EDGE_HZ    = 5.2e9
+HIGH_EDGE_HZ   = 6.0e9
+STOP_S         = 25e-9
+WINDOW_S       = 8e-9
+WORKERS        = 3
+
+SOURCES        = ("sbase", *(f"s{unit}" for unit in range(1, 16)))
+DRAINS         = tuple(f"v(xvco.xcore.xcurrent.{source})" for source in SOURCES)
+SAVED          = ("v(outp)", "v(outn)", "v(xvco.tankp)", "v(xvco.tankn)",
+                  "v(xvco.vvar)", "i(vsupply)", *DRAINS)
+
+# Lines of an ngspice log that void a run; ngspice -b often exits 0 after them
+LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
+                       r"unable to open|undefined parameter|no such command|"
+                       r"too (few|many) parameters", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Conditions:
+    vdd:  float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Point:
+    conditions: Conditions
+    trim:       int
+    band:       int
+    fine:       float
+
+    @property
+    def label(self) -> str:
+        return (f"vdd{self.conditions.vdd:g}_temp{self.conditions.temp:g}"
+                f"_trim{self.trim}_code{self.band}_fine{self.fine:g}")
+
+
+@dataclass(frozen=True)
+class Result:
+    frequency:    float
+    smallest_vsd: float
+
+
+# ------------------------------------------------------------------------------
+# Corner header
+# ------------------------------------------------------------------------------
+
+TEMP_LINE = re.compile(r"(?im)^\.temp\s+(\S+)\s*$")
+VDD_LINE  = re.compile(r"(?im)^\.param\s+vdd\s*=\s*(\S+)\s*$")
+
+
+def _one_value(pattern, text, what) -> float:
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"the header holds {len(found)} {what} lines, 1 expected")
+    return float(found[0])
+
+
+def header_conditions(text) -> Conditions:
+    return Conditions(vdd=_one_value(VDD_LINE, text, ".param vdd"),
+                      temp=_one_value(TEMP_LINE, text, ".temp"))
+
+
+def header_at(text, conditions) -> str:
+    header_conditions(text)
+    text = TEMP_LINE.sub(f".temp {conditions.temp:g}", text)
+    return VDD_LINE.sub(f".param vdd={conditions.vdd:g}", text)
+
+
+# ------------------------------------------------------------------------------
+# Transient runs
+# ------------------------------------------------------------------------------
+
+DECK = """\
+tuning: dahlo_vco at trim {trim}, band code {band}, fine input {fine:g} V
+.include "{header}"
+.include "{netlist}"
+
+.param code      = {band}
+.param trim      = {trim}
+.param vfine_v   = {fine:g}
+.param iref_tc   = 2000e-6
+.param en_delay  = 0
+.param kick_ua   = 1
+.param kick_sign = {{sgn(agauss(0, 1, 1))}}
+
+.include "{root}/benches/vco_bench.sp"
+.include "{root}/benches/divider_load.sp"
+.include "{root}/spice/dahlo_vco.sp"
+
+.control
+save {saved}
+tran 2p {stop_ns:g}n
+write tuning.raw {saved}
+.endc
+.end
+"""
+
+
+def window_mean(time, signal, window=WINDOW_S) -> float:
+    start = time[-1] - window
+    inside = time > start
+    times = np.concatenate(([start], time[inside]))
+    values = np.concatenate(([np.interp(start, time, signal)], signal[inside]))
+    return float(np.trapezoid(values, times) / window)
+
+
+class Simulator:
+    """Runs each point once, on a pool of ngspice workers, one thread a run."""
+
+    def __init__(self, folder: Path, netlist: Path, headers: dict[Conditions, Path]):
+        self.folder = folder
+        self.netlist = netlist
+        self.headers = headers
+        self.pool = ThreadPoolExecutor(max_workers=WORKERS)
+        self.runs: dict[Point, Future] = {}
+
+    def start(self, point: Point) -> Future:
+        if point not in self.runs:
+            self.runs[point] = self.pool.submit(self._simulate, point)
+        return self.runs[point]
+
+    def close(self) -> None:
+        # Cancel runs not yet started, so that a failure or an unused guess
+        # ends the script without waiting for them.
+        self.pool.shutdown(wait=True, cancel_futures=True)
+
+    def _simulate(self, point: Point) -> Result:
+        folder = self.folder / "runs" / point.label
+        folder.mkdir(parents=True, exist_ok=True)
+        raw, log = folder / "tuning.raw", folder / "run.log"
+        raw.unlink(missing_ok=True)
+        (folder / "deck.sp").write_text(DECK.format(
+            trim=point.trim, band=point.band, fine=point.fine, stop_ns=STOP_S * 1e9,
+            header=self.headers[point.conditions], netlist=self.netlist, root=ROOT,
+            saved=" ".join(SAVED)))
+
+        # Run ngspice
+        with open(log, "w") as output:
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
+                                  stdout=output, stderr=subprocess.STDOUT)
+        errors = [line.strip() for line in log.read_text(errors="replace").splitlines()
+                  if LOG_ERROR.search(line)]
+        if done.returncode != 0 or errors:
+            raise SimulationError(f"ngspice exited with {done.returncode} in {folder}: "
+                                  f"{'; '.join(errors[:2]) or 'see run.log'}")
+
+        # Frequency and source headroom
+        time, outp, outn, *drains = measure.vectors(raw, ["time", "v(outp)", "v(outn)", *DRAINS])
+        if time[-1] < STOP_S * (1 - 1e-9):
+            raise SimulationError(f"transient in {folder} ends at {time[-1]:g} s")
+        frequency = measure.frequency(time, outp - outn, WINDOW_S)
+        # The base source and units 1 to the band code are on
+        switched_on = drains[:point.band + 1]
+        smallest_vsd = min(point.conditions.vdd - window_mean(time, drain) for drain in switched_on)
+        return Result(frequency, smallest_vsd)
+
+
+# ------------------------------------------------------------------------------
+# Trim search and grid
+# ------------------------------------------------------------------------------
+
+def trim_frequency(simulator, conditions, code) -> float:
+    runs = [simulator.start(Point(conditions, code, band, CENTRE_V)) for band in TRIM_BANDS]
+    return sum(run.result().frequency for run in runs) / len(runs)
+
+
+def search_trim(simulator, conditions, corner) -> trim.TrimResult:
+    # Start what the search asks first (both ends and the first midpoint) and
+    # the untrimmed runs the grid needs whatever trim is chosen, so that all
+    # workers are busy while the search waits on its answers.
+    first_middle = (trim.FIRST_CODE + trim.LAST_CODE) // 2
+    for code in (trim.FIRST_CODE, trim.LAST_CODE, first_middle):
+        for band in TRIM_BANDS:
+            simulator.start(Point(conditions, code, band, CENTRE_V))
+    for band in BANDS:
+        simulator.start(Point(corner, UNTRIMMED, band, CENTRE_V))
+    return trim.search(lambda code: trim_frequency(simulator, conditions, code))
+
+
+def measure_grid(simulator, corner, code) -> tuple[dict, dict]:
+    trimmed = {(band, fine): simulator.start(Point(corner, code, band, fine))
+               for band in BANDS for fine in FINE_V}
+    untrimmed = {band: simulator.start(Point(corner, UNTRIMMED, band, CENTRE_V))
+                 for band in BANDS}
+    return ({key: run.result() for key, run in trimmed.items()},
+            {band: run.result() for band, run in untrimmed.items()})
+
+
+# ------------------------------------------------------------------------------
+# Figures from the frequency table
+# ------------------------------------------------------------------------------
+# grid maps (band code, fine input in V) to frequency in Hz; centre maps band
+# code to frequency at fine input 0.6 V.
+
+def centre_of(grid) -> dict[int, float]:
+    return {band: grid[band, CENTRE_V] for band in BANDS}
+
+
+def code_step(centre) -> float:
+    step = (centre[BANDS[-1]] - centre[BANDS[0]]) / (BANDS[-1] - BANDS[0])
+    if not step > 0:
+        raise measure.MeasureError(f"frequency does not rise with band code: mean step {step:g} Hz")
+    return step
+
+
+def step_error_pct(centre) -> float:
+    step = code_step(centre) * (BANDS[1] - BANDS[0])
+    steps = [centre[upper] - centre[lower] for lower, upper in zip(BANDS, BANDS[1:])]
+    return max(abs(each - step) / step * 100 for each in steps)
+
+
+def fine_span(grid, band) -> float:
+    return abs(grid[band, FINE_V[0]] - grid[band, FINE_V[-1]])
+
+
+def span_steps(grid) -> float:
+    return min(fine_span(grid, band) for band in BANDS) / code_step(centre_of(grid))
+
+
+def gain_ratio(grid) -> float:
+    gains = [fine_span(grid, band) / (FINE_V[-1] - FINE_V[0]) for band in BANDS]
+    if not min(gains) > 0:
+        raise measure.MeasureError("a band code has no fine tuning gain")
+    return max(gains) / min(gains)
+
+
+def segment_gains(grid, band) -> list[float]:
+    # Signed, so that a fold in the fine curve shows
+    return [(grid[band, upper] - grid[band, lower]) / (upper - lower)
+            for lower, upper in zip(FINE_V, FINE_V[1:])]
+
+
+def edges(grid) -> tuple[float, float]:
+    return (min(grid[BANDS[0], fine] for fine in FINE_V),
+            max(grid[BANDS[-1], fine] for fine in FINE_V))
+
+
+def fine_name(fine) -> str:
+    # The sign-off tool reads only word characters in a figure name, so no dot
+    return f"fine{round(fine * 10):02d}"
+
+
+def print_figures(result, grid, untrimmed, smallest_vsd) -> None:
+    low, high = edges(grid)
+
+    # Locked figures
+    measure.figure("low_edge_ghz", low / 1e9)
+    measure.figure("high_edge_ghz", high / 1e9)
+    measure.figure("span_steps", span_steps(grid))
+    measure.figure("step_error_pct", step_error_pct(centre_of(grid)))
+    measure.figure("untrimmed_step_error_pct", step_error_pct(untrimmed))
+    measure.figure("gain_ratio", gain_ratio(grid))
+
+    # Reported figures
+    measure.figure("trim_code", result.code)
+    measure.figure("trim_at_end", int(result.at_end))
+    measure.figure("low_margin_mhz", (LOW_EDGE_HZ - low) / 1e6)
+    measure.figure("high_margin_mhz", (high - HIGH_EDGE_HZ) / 1e6)
+    for band in BANDS:
+        for segment, gain in zip(("low", "high"), segment_gains(grid, band)):
+            measure.figure(f"gain_code{band}_{segment}_mhz_per_v", gain / 1e6)
+    for band in BANDS:
+        for fine in FINE_V:
+            measure.figure(f"freq_code{band}_{fine_name(fine)}_ghz", grid[band, fine] / 1e9)
+    measure.figure("smallest_vsd_v", smallest_vsd)
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main() -> None:
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+
+    # Headers for the corner and for the trim search
+    text = header.read_text()
+    corner = header_conditions(text)
+    search_conditions = Conditions(vdd=TRIM_VDD, temp=TRIM_TEMP)
+    headers = {corner: header}
+    if search_conditions != corner:
+        headers[search_conditions] = folder / "header_trim.spice"
+        headers[search_conditions].write_text(header_at(text, search_conditions))
+
+    simulator = Simulator(folder, netlist, headers)
+    try:
+        result = search_trim(simulator, search_conditions, corner)
+        trimmed, untrimmed = measure_grid(simulator, corner, result.code)
+    finally:
+        simulator.close()
+
+    grid = {key: run.frequency for key, run in trimmed.items()}
+    print_figures(result, grid, {band: run.frequency for band, run in untrimmed.items()},
+                  min(run.smallest_vsd for run in trimmed.values()))
+
+
+if __name__ == "__main__":
+    main()
