@@ -393,8 +393,9 @@ def worst(values, sense) -> tuple:
 
 
 def figure(name, value) -> None:
-    if not name or any(character.isspace() or character == "=" for character in name):
-        raise ValueError(f"figure name {name!r} is empty or holds a space or '='")
+    # The sign-off tool reads only word characters in a figure's name
+    if not re.fullmatch(r"\w+", name or ""):
+        raise ValueError(f"figure name {name!r} is empty or holds a character other than a letter, digit or '_'")
     value = float(value)
     if not math.isfinite(value):
         raise ValueError(f"figure {name} is {value}, not a finite number")

@@ -208,6 +208,13 @@ def test_figure_line(capsys):
     assert capsys.readouterr().out == "fosc_hz = 5.61235e+09\nswing_v = 0.35\n"
 
 
+@pytest.mark.parametrize("name", ["", "freq code0", "freq=0", "freq_fine0.6_ghz"])
+def test_figure_refuses_unreadable_names(name, capsys):
+    with pytest.raises(ValueError):
+        figure(name, 1.0)
+    assert capsys.readouterr().out == ""
+
+
 @pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
 def test_figure_refuses_non_finite(value, capsys):
     with pytest.raises(ValueError):
