@@ -1,0 +1,33 @@
+drift: dahlo_vco at band codes 0 and 15 with a flat reference current
+* ==============================================================================
+* drift.sp    Band edges against supply and temperature, flat iref
+* ==============================================================================
+
+.param code      = 8
+.param trim      = 4
+.param vfine_v   = 0.6
+.param iref_tc   = 0
+.param en_delay  = 0
+.param kick_ua   = 1
+.param kick_sign = {sgn(agauss(0, 1, 1))}
+
+.include $ROOT/benches/vco_bench.sp
+.include $ROOT/benches/divider_load.sp
+.include $ROOT/spice/dahlo_vco.sp
+
+* ------------------------------------------------------------------------------
+* Runs
+* ------------------------------------------------------------------------------
+
+* Each run starts from the operating point with en high, and the kick starts
+* the oscillation. The post script reads the two raw files.
+.control
+save v(outp) v(outn) v(xvco.tankp) v(xvco.tankn) v(xvco.vvar) i(vsupply)
+foreach band 0 15
+  alterparam code = $band
+  reset
+  tran 2p 25n
+  write drift_code{$band}.raw v(outp) v(outn) v(xvco.tankp) v(xvco.tankn) v(xvco.vvar) i(vsupply)
+  destroy all
+end
+.endc
