@@ -9,7 +9,7 @@ CONFIG        := signoff/dahlo.toml
 CORNER        ?= typical
 BENCHES       := oscillation tuning vbias startup supply noise
 
-.PHONY: all venv decoder test curve signoff $(BENCHES) sweeps dc-table varactor drift settling buffer-slew clean
+.PHONY: all venv decoder test curve signoff $(BENCHES) sweeps dc-table varactor drift settling buffer-slew kick clean
 
 all: decoder test
 
@@ -61,7 +61,7 @@ signoff: venv
 
 SWEEPS := sweeps/sweeps.toml
 
-sweeps: dc-table varactor drift settling buffer-slew
+sweeps: dc-table varactor drift settling buffer-slew kick
 
 dc-table: venv
 	signoff sim $(SWEEPS) dc_table --corner typical
@@ -82,3 +82,6 @@ clean:
 
 buffer-slew: venv
 	signoff sim $(SWEEPS) buffer_slew --corner $(CORNER)
+
+kick: venv
+	signoff sim $(SWEEPS) kick --corner typical

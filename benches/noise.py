@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from dahlo import leeson, measure
+from dahlo import deck, leeson, measure
 
 # Code 7 gives about 5.57 GHz at typical and code 8 about 5.65 GHz
 BAND_CODE        = 7
@@ -50,22 +50,8 @@ class BenchError(RuntimeError):
 # ------------------------------------------------------------------------------
 
 def deck_head(title: str, fine: float) -> str:
-    return f"""{title}
-.include "{os.environ['SIGNOFF_HEADER']}"
-.include "{os.environ['SIGNOFF_NETLIST']}"
-
-.param code      = {BAND_CODE}
-.param trim      = {TRIM_CODE}
-.param vfine_v   = {fine:g}
-.param iref_tc   = 2000e-6
-.param en_delay  = 0
-.param kick_ua   = 1
-.param kick_sign = {{sgn(agauss(0, 1, 1))}}
-
-.include "{ROOT}/benches/vco_bench.sp"
-.include "{ROOT}/benches/divider_load.sp"
-.include "{ROOT}/spice/dahlo_vco.sp"
-"""
+    return deck.vco_head(title, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                         BAND_CODE, TRIM_CODE, fine)
 
 
 def fine_name(fine: float) -> str:

@@ -8,7 +8,7 @@ oscillation: dahlo_vco at band codes 0, 8 and 15, trim 4, fine input 0.6 V
 .param vfine_v   = 0.6
 .param iref_tc   = 2000e-6
 .param en_delay  = 0
-.param kick_ua   = 1
+.param kick_ua   = 0.5
 .param kick_sign = {sgn(agauss(0, 1, 1))}
 
 .include $ROOT/benches/vco_bench.sp

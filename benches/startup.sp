@@ -8,7 +8,7 @@ startup: dahlo_vco from en rising, band codes 0 and 15, both kick polarities
 .param vfine_v   = 0.6
 .param iref_tc   = 2000e-6
 .param en_delay  = 2n
-.param kick_ua   = 1
+.param kick_ua   = 0.5
 .param kick_sign = 1
 
 .include $ROOT/benches/vco_bench.sp

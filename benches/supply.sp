@@ -8,7 +8,7 @@ supply: dahlo_vco supply current while oscillating, band codes 0 and 15, fine in
 .param vfine_v   = 0.2
 .param iref_tc   = 2000e-6
 .param en_delay  = 0
-.param kick_ua   = 1
+.param kick_ua   = 0.5
 .param kick_sign = {sgn(agauss(0, 1, 1))}
 
 .include $ROOT/benches/vco_bench.sp

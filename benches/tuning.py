@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from dahlo import measure, trim
+from dahlo import deck, measure, trim
 
 BANDS          = (0, 5, 10, 15)
 FINE_V         = (0.2, 0.6, 1.0)
@@ -100,23 +100,7 @@ def header_at(text, conditions) -> str:
 # Transient runs
 # ------------------------------------------------------------------------------
 
-DECK = """\
-tuning: dahlo_vco at trim {trim}, band code {band}, fine input {fine:g} V
-.include "{header}"
-.include "{netlist}"
-
-.param code      = {band}
-.param trim      = {trim}
-.param vfine_v   = {fine:g}
-.param iref_tc   = 2000e-6
-.param en_delay  = 0
-.param kick_ua   = 1
-.param kick_sign = {{sgn(agauss(0, 1, 1))}}
-
-.include "{root}/benches/vco_bench.sp"
-.include "{root}/benches/divider_load.sp"
-.include "{root}/spice/dahlo_vco.sp"
-
+CONTROL = """
 .control
 save {saved}
 tran 2p {stop_ns:g}n
@@ -159,10 +143,10 @@ class Simulator:
         folder.mkdir(parents=True, exist_ok=True)
         raw, log = folder / "tuning.raw", folder / "run.log"
         raw.unlink(missing_ok=True)
-        (folder / "deck.sp").write_text(DECK.format(
-            trim=point.trim, band=point.band, fine=point.fine, stop_ns=STOP_S * 1e9,
-            header=self.headers[point.conditions], netlist=self.netlist, root=ROOT,
-            saved=" ".join(SAVED)))
+        title = f"tuning: dahlo_vco at trim {point.trim}, band code {point.band}, fine input {point.fine:g} V"
+        head = deck.vco_head(title, self.headers[point.conditions], self.netlist,
+                             point.band, point.trim, point.fine)
+        (folder / "deck.sp").write_text(head + CONTROL.format(saved=" ".join(SAVED), stop_ns=STOP_S * 1e9))
 
         # Run ngspice
         with open(log, "w") as output:

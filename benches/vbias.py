@@ -10,25 +10,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dahlo import measure
+from dahlo import deck, measure
 
-ROOT  = Path(__file__).resolve().parents[1]
-BANDS = (0, 5, 10, 15)
+BANDS     = (0, 5, 10, 15)
+TRIM_CODE = 4
+FINE_V    = 0.6
 
-DECK = """vbias: dahlo_vco varactor bias at band codes 0, 5, 10 and 15
-.include {header}
-.include {netlist}
-.param code      = 0
-.param trim      = 4
-.param vfine_v   = 0.6
-.param iref_tc   = 2000e-6
-.param en_delay  = 0
-.param kick_ua   = 0
-.param kick_sign = 1
-.include {root}/benches/vco_bench.sp
-.include {root}/benches/divider_load.sp
-.include {root}/spice/dahlo_vco.sp
-.control
+DECK_TAIL = """.control
 foreach band {bands}
   alterparam code = $band
   reset
@@ -54,10 +42,11 @@ def plain_header(text: str) -> str:
 
 def varactor_bias(folder: Path, header: Path, netlist: Path) -> dict[int, float]:
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "vbias.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT,
-                                bands=" ".join(map(str, BANDS))))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    deck_file = folder / "vbias.sp"
+    title = "vbias: dahlo_vco varactor bias at band codes 0, 5, 10 and 15"
+    deck_file.write_text(deck.vco_head(title, header, netlist, BANDS[0], TRIM_CODE, FINE_V, kick_ua=0)
+                         + DECK_TAIL.format(bands=" ".join(map(str, BANDS))))
+    done = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, capture_output=True, text=True)
     (folder / "vbias.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?im)^\s*error", done.stdout + done.stderr):
         raise RuntimeError(f"ngspice failed in {folder}, see vbias.log")

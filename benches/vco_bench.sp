@@ -69,6 +69,7 @@ Xdivider    outp outn vdd_div 0 divider_load
 * Start-up kick
 * ------------------------------------------------------------------------------
 
-* A 100 ps differential current pulse at en_delay + 0.1 ns. Its charge is
-* sized from the tank's noise, so the start-up is not hastened.
+* A 100 ps differential current pulse at en_delay + 0.1 ns. At 0.5 uA it
+* moves the tank by about 70 uV, near the 58 uV rms of tank noise that
+* sweeps/kick.sp finds, so the start-up is not hastened.
 Ikick       xvco.tankp xvco.tankn PWL(0 0 {en_delay + 100p} 0 {en_delay + 110p} {kick_sign * kick_ua * 1u} {en_delay + 200p} {kick_sign * kick_ua * 1u} {en_delay + 210p} 0)

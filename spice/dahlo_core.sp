@@ -19,7 +19,10 @@ Xen_n       en_b     en       vss      vss      sg13_lv_nmos w=1u    l=0.13u ng=
 * Blocks
 * ------------------------------------------------------------------------------
 
-Xoscillator tankp tankn vvar vbn en vdd vss dahlo_oscillator
+Xoscillator tankp tankn vvar vbn en
++ therm_b0 therm_b1 therm_b2  therm_b3  therm_b4  therm_b5  therm_b6 therm_b7
++ therm_b8 therm_b9 therm_b10 therm_b11 therm_b12 therm_b13 therm_b14 vdd vss
++ dahlo_oscillator
 
 Xcurrent    vvar vbp vfine en en_b
 + therm_b0 therm_b1 therm_b2  therm_b3  therm_b4  therm_b5  therm_b6 therm_b7

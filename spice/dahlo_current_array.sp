@@ -16,18 +16,18 @@
 * Base source
 * ------------------------------------------------------------------------------
 
-Xbase       sbase     vbp       vdd       vdd       sg13_lv_pmos w=11.2u l=1u    ng=3  $ 28.0 uA, VVAR(0) with the fine current at 0.6 V
-Xbase_sw    vvar      en_b      sbase     vdd       sg13_lv_pmos w=4u    l=0.13u ng=1  $ 10 mV at 27 uA
+Xbase       sbase     vbp       vdd       vdd       sg13_lv_pmos w=9.2u  l=1u    ng=3  $ 23.0 uA, VVAR(0) with the fine current at 0.6 V
+Xbase_sw    vvar      en_b      sbase     vdd       sg13_lv_pmos w=4u    l=0.13u ng=1  $ 10 mV at 23 uA
 
 * ------------------------------------------------------------------------------
 * Unit sources
 * ------------------------------------------------------------------------------
 
-Xunit1      s1        vbp       vdd       vdd       sg13_lv_pmos w=3.08u l=1u    ng=1  $ 7.69 uA
-Xunit2      s2        vbp       vdd       vdd       sg13_lv_pmos w=3.12u l=1u    ng=1  $ 7.81 uA
-Xunit3      s3        vbp       vdd       vdd       sg13_lv_pmos w=3.16u l=1u    ng=1  $ 7.89 uA
-Xunit4      s4        vbp       vdd       vdd       sg13_lv_pmos w=3.17u l=1u    ng=1  $ 7.92 uA
-Xunit5      s5        vbp       vdd       vdd       sg13_lv_pmos w=3.16u l=1u    ng=1  $ 7.90 uA
+Xunit1      s1        vbp       vdd       vdd       sg13_lv_pmos w=2.94u l=1u    ng=1  $ 7.33 uA
+Xunit2      s2        vbp       vdd       vdd       sg13_lv_pmos w=3.21u l=1u    ng=1  $ 8.03 uA
+Xunit3      s3        vbp       vdd       vdd       sg13_lv_pmos w=3.52u l=1u    ng=1  $ 8.79 uA
+Xunit4      s4        vbp       vdd       vdd       sg13_lv_pmos w=3.84u l=1u    ng=1  $ 9.60 uA
+Xunit5      s5        vbp       vdd       vdd       sg13_lv_pmos w=4.19u l=1u    ng=1  $ 10.47 uA
 Xunit6      s6        vbp       vdd       vdd       sg13_lv_pmos w=3.13u l=1u    ng=1  $ 7.82 uA
 Xunit7      s7        vbp       vdd       vdd       sg13_lv_pmos w=3.07u l=1u    ng=1  $ 7.67 uA
 Xunit8      s8        vbp       vdd       vdd       sg13_lv_pmos w=2.98u l=1u    ng=1  $ 7.45 uA
@@ -62,14 +62,15 @@ Xsw15       vvar      therm_b14 s15       vdd       sg13_lv_pmos w=2u    l=0.13u
 
 * A PMOS input adds current as vfine falls and an NMOS input removes it as
 * vfine rises, so one of the two conducts over 0.2 to 1.0 V at 1.14 V. The
-* degeneration resistors set the transconductance near 17 uA/V.
+* degeneration resistors set the transconductance near 21 uA/V, which keeps
+* 1.5 steps of span at fast, where trim raises the step by 10 %.
 
 Xfine_psw   fine_pt   en_b      vdd       vdd       sg13_lv_pmos w=2u    l=0.13u ng=1
-Xfine_pres  fine_pt   fine_ps   vss       rppd                   w=0.5u  l=150u  b=0  $ 77 kOhm degeneration
+Xfine_pres  fine_pt   fine_ps   vss       rppd                   w=0.5u  l=120u  b=0  $ 62 kOhm degeneration
 Xfine_p     vvar      vfine     fine_ps   vdd       sg13_lv_pmos w=4u    l=0.5u  ng=1  $ low Vgs, so the input stays live to 0.6 V at slow
 
 Xfine_n     fine_pd   vfine     fine_ns   vss       sg13_lv_nmos w=4u    l=0.5u  ng=1  $ conducts from 0.45 V up
-Xfine_nres  fine_ns   fine_nb   vss       rppd                   w=0.5u  l=150u  b=0  $ 77 kOhm degeneration
+Xfine_nres  fine_ns   fine_nb   vss       rppd                   w=0.5u  l=120u  b=0  $ 62 kOhm degeneration
 Xfine_nsw   fine_nb   en        vss       vss       sg13_lv_nmos w=2u    l=0.13u ng=1
 
 * Turn the NMOS input's current round into a sink on vvar

@@ -23,11 +23,11 @@ Xbase       vvar      node0     vss       rppd                   w=1u    l=14.9u
 * Unit segments
 * ------------------------------------------------------------------------------
 
-Xseg0       node0     node1     vss       rppd                   w=2u    l=0.74u b=0  $ 131 ohm, R(0) - R(1)
-Xseg1       node1     node2     vss       rppd                   w=2u    l=0.62u b=0  $ 115 ohm
-Xseg2       node2     node3     vss       rppd                   w=2u    l=0.50u b=0  $ 100 ohm
-Xseg3       node3     node4     vss       rppd                   w=4u    l=1.06u b=0  $ 86 ohm
-Xseg4       node4     node5     vss       rppd                   w=4u    l=0.84u b=0  $ 72 ohm
+Xseg0       node0     node1     vss       rppd                   w=1u    l=1.16u b=0  $ 370 ohm, R(0) - R(1)
+Xseg1       node1     node2     vss       rppd                   w=1u    l=1.05u b=0  $ 341 ohm
+Xseg2       node2     node3     vss       rppd                   w=1u    l=0.94u b=0  $ 313 ohm
+Xseg3       node3     node4     vss       rppd                   w=1u    l=0.85u b=0  $ 289 ohm
+Xseg4       node4     node5     vss       rppd                   w=1u    l=0.76u b=0  $ 266 ohm
 Xseg5       node5     node6     vss       rppd                   w=4u    l=0.63u b=0  $ 58 ohm
 Xseg6       node6     node7     vss       rppd                   w=10u   l=1.43u b=0  $ 44 ohm
 Xseg7       node7     node8     vss       rppd                   w=10u   l=0.86u b=0  $ 29 ohm

@@ -8,7 +8,7 @@ drift: dahlo_vco at band codes 0 and 15 with a flat reference current
 .param vfine_v   = 0.6
 .param iref_tc   = 0
 .param en_delay  = 0
-.param kick_ua   = 1
+.param kick_ua   = 0.5
 .param kick_sign = {sgn(agauss(0, 1, 1))}
 
 .include $ROOT/benches/vco_bench.sp

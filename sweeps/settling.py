@@ -30,7 +30,7 @@ def main() -> None:
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     for band in BANDS:
-        time, vvar, enable = measure.vectors(folder / f"settling_code{band}.raw", ["time", "v(xvco.vvar)", "v(en)"])
+        time, vvar, enable = measure.vectors(folder / f"settling_code{band}.raw", ["time", "v(vvar)", "v(en)"])
         start = float(measure.rising_crossings(time, enable - vdd / 2)[0])
         measure.figure(f"settling_code{band}_ns", settling_time(time, vvar, start, TOLERANCE) * 1e9)
         measure.figure(f"vvar_final_code{band}_v", vvar[-1])

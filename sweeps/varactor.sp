@@ -12,7 +12,9 @@ Biref       vdd        iref       I = 20u
 Riref       vdd        iref       10meg
 Xbias       iref 0 0 vdd vbp vbn vbs vdd 0 dahlo_bias
 Vvvar       vvar       0          {vvar_v}
-Xoscillator tankp tankn vvar vbn vdd vdd 0 dahlo_oscillator
+Xoscillator tankp tankn vvar vbn vdd
++           vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0
++           dahlo_oscillator
 Xcoil       tankp tankn vdd 0 dahlo_coil
 Cwire_p     tankp      0          15f
 Cwire_n     tankn      0          15f
