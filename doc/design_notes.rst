@@ -212,6 +212,15 @@ runs from 2.9 mA at code 0 to 2.0 mA at code 15. The oscillation bench gives
 a largest swing of 484 mV at fast, and the project row swing_stress holds it
 below 500 mV at every corner.
 
+The stepped tail costs start-up margin. With the flat 3.0 mA tail and a
+1 uA kick the startup bench gave 3.7 ns at slow and -40 C. The sign-off run
+on commit ffef99e, with the stepped tail and the 0.5 uA kick of section 4.4,
+gives 11.5 ns there at code 15, against the 15 ns limit. At -40 C the
+reference's coefficient leaves code 15 only 1.7 mA of tail, while vvar still
+starts from 0 V, so the loop gain at the enable edge is small. A tail bias
+with a flatter temperature coefficient than the reference's would restore
+the margin and is the next step for this block.
+
 3.3 Band too narrow
 -------------------
 

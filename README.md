@@ -1,0 +1,100 @@
+<!-- ========================================================================
+     README.md    DAHLO LC VCO macro, set-up and results
+     ======================================================================== -->
+
+# DAHLO
+
+DAHLO is a 5.2 to 6.0 GHz LC VCO hard macro with production trim on IHP
+SG13G2, for the frequency synthesizer of an automotive and industrial
+transceiver. Its band is set by a voltage-equivalent capacitance array: one
+pair of sg13_lv MOS varactors biased by a switched PMOS current-source array
+into a switched rppd resistor array. This release is the whole VCO on
+schematic transistors, oscillating and tuning at the typical corner.
+
+## 1. Block diagram
+
+The diagram below shows the blocks and the signals between them. The drawn
+cell dahlo_core holds the oscillator and both arrays.
+
+```
+                    vbp                       vvar
+ iref ──► dahlo_bias ───► current array ───────┬───────► varactor pair ──┐
+ trim[2:0]    │           (15 units, fine V-I) │                         │ tankp, tankn
+              │                                ▼                         ├──────► coil (lumped, tap at vdd)
+              │ vbn                      resistor array       NMOS pair, tail
+              └────────────────────────────────────────────► stepped with the code
+              │ vbs
+              └────────────────────────────────────────────► dahlo_buffer ──► outp, outn ──► divider
+ code[3:0], en ──► dahlo_decoder ──► therm[14:0], therm_b[14:0] to the arrays and the tail
+```
+
+## 2. Set-up
+
+The project needs the `signoff` command, ngspice, Yosys and the IHP SG13G2
+kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool. Only a run
+whose last line is `SIGNOFF PASS` is signed off.
+
+On a fresh machine two commands do all the set-up. The first runs the main
+job, the typical tuning curve of band codes 0, 5, 10 and 15 at fine input 0.2,
+0.6 and 1.0 V, which it prints as a table and draws as doc/tuning_curve.png.
+The second passes the tests.
+
+```
+make curve
+make test
+```
+
+CI runs `.ci/run`, which installs what it uses, builds the decoder netlist
+from its RTL, runs `make test`, then runs `signoff run` on every
+configuration in signoff/ and prints signoff/pending.
+
+## 3. Results
+
+The table below gives every row of signoff/dahlo.limits.toml and the two
+rows that the project adds, each with its limit, its figure at typical, its
+worst figure over the corners that it runs at, and its status. All figures
+come from one run of `signoff run signoff/dahlo.toml` on commit ffef99e, on
+the schematic, whose verdict was SIGNOFF OPEN. Rows marked stretch gate
+nothing.
+
+| Row | Limit | Typical | Worst, where | Status |
+|---|---|---|---|---|
+| oscillates_typical | 5.2 to 6.0 GHz | 5.723 GHz | typical only | met |
+| oscillation_amplitude | at least 300 mV | 476 mV | 433 mV, slow | met |
+| coverage_low | at most 5.2 GHz | 4.884 GHz | 5.076 GHz, slow | met |
+| coverage_high | at least 6.0 GHz | 6.383 GHz | 6.291 GHz, fast | met |
+| band_span | at least 1.5 steps | 2.52 steps | 1.86 steps, fast | met |
+| step_uniformity | at most 20 % | 8.0 % | 14.7 %, fast | met |
+| step_uniformity_untrimmed (stretch) | reported | 5.2 % | 17.4 %, fast | reported |
+| gain_ratio | at most 1.5 | 1.067 | 1.302, fast | met |
+| gain_ratio_stretch (stretch) | at most 1.3 | 1.067 | 1.302, fast | missed at fast |
+| vbias_mismatch | at most 15 % | 2.03 %, worst of 10 samples | typical only | met |
+| startup | at most 15 ns | not run there | 11.5 ns, slow at -40 C | met |
+| supply_current | at most 10 mA | 5.66 mA | typical only | met |
+| model_agreement | at most 0.2 % | no model yet | typical only | pending |
+| phase_noise (stretch) | at most -105 dBc/Hz | -81.0 dBc/Hz | typical only | missed |
+| source_headroom (project) | at least 0.25 V | not run there | 0.349 V, fast at 1.14 V | met |
+| swing_stress (project) | at most 500 mV | 479 mV | 484 mV, fast | met |
+
+The tuning curve below comes from the typical tuning run of the same sign-off
+run, at trim code 3. `make curve` draws it again from a fresh run.
+
+![Tuning curve at typical](doc/tuning_curve.png)
+
+Every row not met, and every part of the specification not built yet, stands
+in signoff/pending with its reason.
+
+## 4. Files
+
+The project's files are laid out as the table below gives.
+
+| Folder | Contents |
+|---|---|
+| spice/ | One hand-written subcircuit a file, and the generated decoder netlist with its generator |
+| rtl/ | The band decoder in SystemVerilog and its Yosys script |
+| benches/ | The sign-off benches, their post scripts and the divider load |
+| sweeps/ | The plan measurements run outside sign-off, as make targets |
+| dahlo/ | Measurement, trim search, Leeson's formula and the tuning plot |
+| signoff/ | The locked limits, the configuration and the open items |
+| doc/ | Design notes, the design review and the tuning curve |
+| tests/ | pytest, with the project's own inputs in tests/cases/ |
