@@ -7,7 +7,7 @@ VENV          := .venv
 PYTHON        := $(VENV)/bin/python
 CONFIG        := signoff/dahlo.toml
 CORNER        ?= typical
-BENCHES       := oscillation tuning vbias startup supply noise
+BENCHES       := oscillation tuning vbias startup supply noise headroom bias_dc
 
 .PHONY: all venv decoder test curve signoff $(BENCHES) sweeps dc-table varactor drift settling buffer-slew kick clean
 

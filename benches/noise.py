@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from dahlo import deck, leeson, measure
 
-# Code 7 gives about 5.57 GHz at typical and code 8 about 5.65 GHz
+# Code 7 is the code nearest 5.6 GHz at typical, about 5.63 GHz at trim 4
 BAND_CODE        = 7
 TRIM_CODE        = 4
 FINE_V           = 0.6

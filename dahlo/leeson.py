@@ -65,6 +65,11 @@ def tank_noise_density(temperature: float, parallel_resistance: float) -> float:
 # being the tail noise current near 2 f0, which the switching pair mixes to
 # f0. Tail noise near the offset itself reaches the phase only through AM to
 # PM conversion in the varactors, which this model leaves out.
+#
+# The coefficients above were written down from the paper's formula without
+# the paper at hand, and were not checked against it here. A hard-switching
+# derivation gives 16/(9 pi^2) in place of 2/9 for the tail term, which would
+# lower the tank and tail figure by about 0.6 dB.
 
 def channel_noise_gamma(drain_noise_density: float, transconductance: float,
                         temperature: float) -> float:
