@@ -3,8 +3,6 @@
 # ==============================================================================
 
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -35,10 +33,6 @@ TAIL_NODE        = "xvco.xcore.xoscillator.tail"
 PAIR_DEVICE      = "n.xvco.xcore.xoscillator.xpair_p.nsg13_lv_nmos"
 COIL_CURRENTS    = "i(l.xvco.xcoil.l_plus) i(l.xvco.xcoil.l_minus)"
 TRANSIENT_SAVES  = f"v(xvco.tankp) v(xvco.tankn) v(xvco.vvar) {COIL_CURRENTS}"
-
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
-                   r"timestep too small|no such command|unable to open|could not find",
-                   re.IGNORECASE | re.MULTILINE)
 
 
 class BenchError(RuntimeError):
@@ -116,36 +110,12 @@ def noise_deck() -> str:
 # Runs
 # ------------------------------------------------------------------------------
 
-def first_line(text: str, position: int) -> str:
-    start = text.rfind("\n", 0, position) + 1
-    end = text.find("\n", position)
-    return text[start:end if end >= 0 else len(text)].strip()
-
-
-def run_deck(folder: Path, name: str, text: str) -> str:
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                              stderr=subprocess.STDOUT, env=os.environ)
-    text = log.read_text(errors="replace")
-    found = ERROR.search(text)
-    if done.returncode != 0 or found:
-        cause = first_line(text, found.start()) if found else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed on {deck}: {cause}; see {log}")
-    if re.search(r"transient op", text, re.IGNORECASE):
-        print(f"note: {name} reached its operating point through ngspice's transient fallback",
-              file=sys.stderr)
-    return text
-
-
 def run_all(folder: Path) -> None:
     fines = (FINE_V, FINE_V - FINE_STEP_V, FINE_V + FINE_STEP_V)
     jobs = [(fine_name(fine), transient_deck(fine)) for fine in fines]
     jobs.append(("noise_small_signal", noise_deck()))
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        futures = [pool.submit(run_deck, folder, name, text) for name, text in jobs]
+        futures = [pool.submit(deck.run, folder, name, text) for name, text in jobs]
         for future in futures:
             future.result()
 
@@ -302,6 +272,6 @@ def main() -> None:
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError, measure.RawFileError, ValueError) as error:
+    except (BenchError, deck.SimulationError, measure.MeasureError, measure.RawFileError, ValueError) as error:
         print(f"noise bench: {error}", file=sys.stderr)
         sys.exit(1)

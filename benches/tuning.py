@@ -4,7 +4,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass
@@ -34,16 +33,6 @@ SOURCES        = ("sbase", *(f"s{unit}" for unit in range(1, 16)))
 DRAINS         = tuple(f"v(xvco.xcore.xcurrent.{source})" for source in SOURCES)
 SAVED          = ("v(outp)", "v(outn)", "v(xvco.tankp)", "v(xvco.tankn)",
                   "v(xvco.vvar)", "i(vsupply)", *DRAINS)
-
-# Lines of an ngspice log that void a run; ngspice -b often exits 0 after them
-LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
-                       r"unable to open|undefined parameter|no such command|"
-                       r"too (few|many) parameters", re.IGNORECASE)
-
-
-class SimulationError(RuntimeError):
-    pass
-
 
 @dataclass(frozen=True)
 class Conditions:
@@ -141,27 +130,17 @@ class Simulator:
     def _simulate(self, point: Point) -> Result:
         folder = self.folder / "runs" / point.label
         folder.mkdir(parents=True, exist_ok=True)
-        raw, log = folder / "tuning.raw", folder / "run.log"
+        raw = folder / "tuning.raw"
         raw.unlink(missing_ok=True)
         title = f"tuning: dahlo_vco at trim {point.trim}, band code {point.band}, fine input {point.fine:g} V"
         head = deck.vco_head(title, self.headers[point.conditions], self.netlist,
                              point.band, point.trim, point.fine)
-        (folder / "deck.sp").write_text(head + CONTROL.format(saved=" ".join(SAVED), stop_ns=STOP_S * 1e9))
-
-        # Run ngspice
-        with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                                  stdout=output, stderr=subprocess.STDOUT)
-        errors = [line.strip() for line in log.read_text(errors="replace").splitlines()
-                  if LOG_ERROR.search(line)]
-        if done.returncode != 0 or errors:
-            raise SimulationError(f"ngspice exited with {done.returncode} in {folder}: "
-                                  f"{'; '.join(errors[:2]) or 'see run.log'}")
+        deck.run(folder, "tuning", head + CONTROL.format(saved=" ".join(SAVED), stop_ns=STOP_S * 1e9))
 
         # Frequency and source headroom
         time, outp, outn, *drains = measure.vectors(raw, ["time", "v(outp)", "v(outn)", *DRAINS])
         if time[-1] < STOP_S * (1 - 1e-9):
-            raise SimulationError(f"transient in {folder} ends at {time[-1]:g} s")
+            raise deck.SimulationError(f"transient in {folder} ends at {time[-1]:g} s")
         frequency = measure.frequency(time, outp - outn, WINDOW_S)
         # The base source and units 1 to the band code are on
         switched_on = drains[:point.band + 1]

@@ -4,7 +4,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -42,15 +41,10 @@ def plain_header(text: str) -> str:
 
 def varactor_bias(folder: Path, header: Path, netlist: Path) -> dict[int, float]:
     folder.mkdir(parents=True, exist_ok=True)
-    deck_file = folder / "vbias.sp"
     title = "vbias: dahlo_vco varactor bias at band codes 0, 5, 10 and 15"
-    deck_file.write_text(deck.vco_head(title, header, netlist, BANDS[0], TRIM_CODE, FINE_V, kick_ua=0)
-                         + DECK_TAIL.format(bands=" ".join(map(str, BANDS))))
-    done = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, capture_output=True, text=True)
-    (folder / "vbias.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error", done.stdout + done.stderr):
-        raise RuntimeError(f"ngspice failed in {folder}, see vbias.log")
-    values = [float(value) for value in re.findall(r"(?m)^v\(xvco\.vvar\)\s*=\s*(\S+)", done.stdout)]
+    log = deck.run(folder, "vbias", deck.vco_head(title, header, netlist, BANDS[0], TRIM_CODE, FINE_V, kick_ua=0)
+                   + DECK_TAIL.format(bands=" ".join(map(str, BANDS))))
+    values = [float(value) for value in re.findall(r"(?m)^v\(xvco\.vvar\)\s*=\s*(\S+)", log)]
     if len(values) != len(BANDS):
         raise RuntimeError(f"{len(values)} operating points read in {folder}, {len(BANDS)} expected")
     return dict(zip(BANDS, values))

@@ -1,7 +1,10 @@
 # ==============================================================================
-# deck.py    Deck head around dahlo_vco for command benches
+# deck.py    Deck head and ngspice runs for command benches
 # ==============================================================================
 
+import re
+import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,3 +32,43 @@ def vco_head(title: str, header, netlist, band: int, trim: int, fine: float,
 .include "{ROOT}/benches/divider_load.sp"
 .include "{ROOT}/spice/dahlo_vco.sp"
 """
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+# Lines of an ngspice log that void a run, since ngspice -b often exits 0 after them
+FAILURE = re.compile(r"^\s*(error|fatal)|error:|simulation\(s\) aborted|interrupted due to error|"
+                     r"timestep too small|no such command|unable to open|could not find|"
+                     r"undefined parameter|too (few|many) parameters",
+                     re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def _line_at(text: str, position: int) -> str:
+    start = text.rfind("\n", 0, position) + 1
+    end = text.find("\n", position)
+    return text[start:end if end >= 0 else len(text)].strip()
+
+
+def run(folder: Path, name: str, text: str) -> str:
+    """Writes NAME.sp in folder, runs ngspice on it there and returns NAME.log."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                              stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    found = FAILURE.search(text)
+    if done.returncode != 0 or found:
+        cause = _line_at(text, found.start()) if found else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed on {deck}: {cause}; see {log}")
+    if re.search(r"transient op", text, re.IGNORECASE):
+        print(f"note: {name} reached its operating point through ngspice's transient fallback",
+              file=sys.stderr)
+    return text
