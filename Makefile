@@ -7,9 +7,9 @@ VENV          := .venv
 PYTHON        := $(VENV)/bin/python
 CONFIG        := signoff/dahlo.toml
 CORNER        ?= typical
-BENCHES       := oscillation tuning vbias startup supply noise headroom bias_dc
+BENCHES       := oscillation tuning vbias startup supply noise headroom bias_dc bias_startup
 
-.PHONY: all venv decoder test curve signoff $(BENCHES) sweeps dc-table varactor drift settling buffer-slew kick clean
+.PHONY: all venv decoder layout extract layout-png test curve signoff $(BENCHES) sweeps dc-table varactor drift settling buffer-slew kick clean
 
 all: decoder test
 
@@ -33,6 +33,33 @@ decoder: venv
 	mkdir -p build/decoder
 	TMPDIR=/tmp yosys -q -c rtl/synth.tcl
 	$(PYTHON) spice/write_decoder.py build/decoder/dahlo_decoder.json spice/dahlo_decoder.sp
+
+# ------------------------------------------------------------------------------
+# Layout of the drawn core
+# ------------------------------------------------------------------------------
+
+KLAYOUT_PATH_IHP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_GDS         := build/gds/dahlo_core.gds
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/dahlo_core.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH_IHP) klayout -zz -t -r layout/dahlo_core.py -rd output=$@
+
+# Magic's extraction splits every finger into a device of its own. Joining the
+# parallel fingers off the tank runs the benches three times faster, with
+# every capacitor kept.
+CORE_EXTRACTED := build/extracted/dahlo_core_merged.spice
+
+extract: $(CORE_EXTRACTED)
+
+$(CORE_EXTRACTED): $(CORE_GDS) layout/merge_fingers.py venv
+	signoff extract layout/extract.toml dahlo_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/dahlo_core.spice $@
+
+layout-png: $(CORE_GDS)
+	KLAYOUT_PATH=$(KLAYOUT_PATH_IHP) klayout -zz -t -r layout/dahlo_core.py -rd output=$(CORE_GDS) -rd png=doc/dahlo_core_layout.png
 
 # ------------------------------------------------------------------------------
 # Tests and main job
@@ -59,9 +86,12 @@ signoff: venv
 # Sweeps for the plan
 # ------------------------------------------------------------------------------
 
-SWEEPS := sweeps/sweeps.toml
+SWEEPS    := sweeps/sweeps.toml
+SWEEP_OUT := build/sweeps
 
-sweeps: dc-table varactor drift settling buffer-slew kick
+.PHONY: pushing fine-path noise-budget crossings
+
+sweeps: dc-table varactor drift settling buffer-slew kick pushing fine-path noise-budget crossings
 
 dc-table: venv
 	signoff sim $(SWEEPS) dc_table --corner typical
@@ -74,8 +104,31 @@ drift: venv
 	signoff sim $(SWEEPS) drift --corner typical --at vdd=1.14,1.20,1.26
 	signoff sim $(SWEEPS) drift --corner typical --at temp=-40,125
 
+# signoff sim shortens its line of figures, so these targets type out the
+# post script's whole output after the run.
 settling: venv
-	signoff sim $(SWEEPS) settling --corner typical
+	signoff sim $(SWEEPS) settling --corner typical -j 1 --out $(SWEEP_OUT)/settling
+	cat $(SWEEP_OUT)/settling/spec/settling/typical/post.log
+
+# Ten oscillating transients, about a quarter of an hour
+pushing: venv
+	signoff sim $(SWEEPS) pushing --corner typical -j 1 --out $(SWEEP_OUT)/pushing
+	cat $(SWEEP_OUT)/pushing/spec/pushing/typical/post.log
+
+fine-path: venv
+	signoff sim $(SWEEPS) fine_path --corner typical -j 1 --out $(SWEEP_OUT)/fine_path
+	cat $(SWEEP_OUT)/fine_path/spec/fine_path/typical/post.log
+
+# The extraction renumbers the core's devices, so the budget, which groups
+# them by name, runs on the schematic.
+noise-budget: venv
+	signoff sim $(SWEEPS) noise_budget --corner typical --schematic -j 1 --out $(SWEEP_OUT)/noise_budget
+	cat $(SWEEP_OUT)/noise_budget/spec/noise_budget/typical/post.log
+
+# Oscillation, headroom and bias_dc at the five crossings, two runs at a time.
+# Each bench's figures land in build/crossings.
+crossings: venv
+	sweeps/crossings.sh
 
 clean:
 	rm -rf build

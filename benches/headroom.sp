@@ -20,22 +20,22 @@ headroom: current-source Vsd at band code 15, trim 7, fine input 0.2 V
 .control
 op
 let drains = vector(16)
-let drains[0] = v(xvco.xcore.xcurrent.sbase)
-let drains[1] = v(xvco.xcore.xcurrent.s1)
-let drains[2] = v(xvco.xcore.xcurrent.s2)
-let drains[3] = v(xvco.xcore.xcurrent.s3)
-let drains[4] = v(xvco.xcore.xcurrent.s4)
-let drains[5] = v(xvco.xcore.xcurrent.s5)
-let drains[6] = v(xvco.xcore.xcurrent.s6)
-let drains[7] = v(xvco.xcore.xcurrent.s7)
-let drains[8] = v(xvco.xcore.xcurrent.s8)
-let drains[9] = v(xvco.xcore.xcurrent.s9)
-let drains[10] = v(xvco.xcore.xcurrent.s10)
-let drains[11] = v(xvco.xcore.xcurrent.s11)
-let drains[12] = v(xvco.xcore.xcurrent.s12)
-let drains[13] = v(xvco.xcore.xcurrent.s13)
-let drains[14] = v(xvco.xcore.xcurrent.s14)
-let drains[15] = v(xvco.xcore.xcurrent.s15)
+let drains[0] = v(xvco.vvar)
+let drains[1] = v(xvco.xcore.xcurrent_s1)
+let drains[2] = v(xvco.xcore.xcurrent_s2)
+let drains[3] = v(xvco.xcore.xcurrent_s3)
+let drains[4] = v(xvco.xcore.xcurrent_s4)
+let drains[5] = v(xvco.xcore.xcurrent_s5)
+let drains[6] = v(xvco.xcore.xcurrent_s6)
+let drains[7] = v(xvco.xcore.xcurrent_s7)
+let drains[8] = v(xvco.xcore.xcurrent_s8)
+let drains[9] = v(xvco.xcore.xcurrent_s9)
+let drains[10] = v(xvco.xcore.xcurrent_s10)
+let drains[11] = v(xvco.xcore.xcurrent_s11)
+let drains[12] = v(xvco.xcore.xcurrent_s12)
+let drains[13] = v(xvco.xcore.xcurrent_s13)
+let drains[14] = v(xvco.xcore.xcurrent_s14)
+let drains[15] = v(xvco.xcore.xcurrent_s15)
 let smallest_vsd = v(vdd) - vecmax(drains)
 let vvar_v = v(xvco.vvar)
 echo "smallest_vsd_v = $&smallest_vsd"

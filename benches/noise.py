@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -29,14 +30,24 @@ TANK_DROP_LIMIT  = 0.02
 TAIL_CURRENT_A   = (2.0e-3, 4.5e-3)
 VVAR_STEP_LIMIT  = 0.005
 
-TAIL_NODE        = "xvco.xcore.xoscillator.tail"
-PAIR_DEVICE      = "n.xvco.xcore.xoscillator.xpair_p.nsg13_lv_nmos"
+TAIL_NODE        = "xvco.xcore.xoscillator_tail"
 COIL_CURRENTS    = "i(l.xvco.xcoil.l_plus) i(l.xvco.xcoil.l_minus)"
 TRANSIENT_SAVES  = f"v(xvco.tankp) v(xvco.tankn) v(xvco.vvar) {COIL_CURRENTS}"
 
 
 class BenchError(RuntimeError):
     pass
+
+
+def pair_device(netlist: str) -> str:
+    """One finger of the pair in the flat extraction, which renumbers devices."""
+    core = re.search(r"(?ims)^\.subckt dahlo_core\b(.*?)^\.ends", netlist)
+    if not core:
+        raise BenchError("the netlist holds no dahlo_core")
+    finger = re.search(r"(?im)^(x\w+) tankp tankn xoscillator_source vss sg13_lv_nmos\b", core[1])
+    if not finger:
+        raise BenchError("no pair finger (tankp, tankn, xoscillator_source) in dahlo_core")
+    return f"n.xvco.xcore.{finger[1].lower()}.nsg13_lv_nmos"
 
 
 # ------------------------------------------------------------------------------
@@ -67,30 +78,30 @@ write {name}.raw {TRANSIENT_SAVES}
 # The noise input source only serves .noise's syntax: no output depends on it.
 # Each probe draws 1 A of AC in its own sweep. The second coil, on nodes of
 # its own, gives the coil's impedance at f0.
-NOISE_DECK_TAIL = f"""
+NOISE_DECK_TAIL = """
 Vnoise_ref  noise_ref  0          dc 0 ac 1
-Itail_probe {TAIL_NODE} 0 dc 0 ac 0
+Itail_probe {tail} 0 dc 0 ac 0
 Icoil_probe coil_p     coil_n     dc 0 ac 0
 Xcoil_alone coil_p     coil_n     0      0      dahlo_coil
 
 .control
 op
 let tail_current = i(l.xvco.xcoil.l_plus) + i(l.xvco.xcoil.l_minus)
-let pair_gm      = @{PAIR_DEVICE}[gm]
-let pair_sid     = @{PAIR_DEVICE}[sid]
+let pair_gm      = @{pair}[gm]
+let pair_sid     = @{pair}[sid]
 write noise_op.raw v(xvco.tankp) v(xvco.tankn) v(xvco.vvar) tail_current pair_gm pair_sid
 
 noise v(xvco.vvar) vnoise_ref dec 20 1e5 2e10
 setplot noise1
 write noise_vvar.raw onoise_spectrum
 
-noise v({TAIL_NODE}) vnoise_ref dec 20 1e5 2e10
+noise v({tail}) vnoise_ref dec 20 1e5 2e10
 setplot noise3
 write noise_tail.raw onoise_spectrum
 
 alter itail_probe acmag = 1
 ac dec 20 1e5 2e10
-write noise_tail_impedance.raw v({TAIL_NODE})
+write noise_tail_impedance.raw v({tail})
 
 alter itail_probe acmag = 0
 alter icoil_probe acmag = 1
@@ -103,7 +114,8 @@ write noise_coil.raw v(coil_p) v(coil_n)
 
 def noise_deck() -> str:
     title = f"noise_small_signal: dahlo_vco at band code {BAND_CODE}, operating point, .noise and .ac"
-    return deck_head(title, FINE_V) + NOISE_DECK_TAIL
+    pair = pair_device(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    return deck_head(title, FINE_V) + NOISE_DECK_TAIL.format(tail=TAIL_NODE, pair=pair)
 
 
 # ------------------------------------------------------------------------------

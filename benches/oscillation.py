@@ -16,7 +16,7 @@ BANDS = (0, 8, 15)
 def main() -> None:
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    frequency, amplitude, swing = {}, {}, {}
+    frequency, amplitude, swing, peak = {}, {}, {}, {}
     for band in BANDS:
         time, outp, outn, tankp, tankn = measure.vectors(
             folder / f"oscillation_code{band}.raw",
@@ -25,6 +25,7 @@ def main() -> None:
         amplitude[band] = measure.amplitude(time, outp - outn)
         swing[band] = max(measure.largest_swing(time, tankp - vdd),
                           measure.largest_swing(time, tankn - vdd))
+        peak[band] = max(tankp.max(), tankn.max())
 
     # Locked figures
     measure.figure("freq_ghz", frequency[8] / 1e9)
@@ -35,6 +36,7 @@ def main() -> None:
         measure.figure(f"freq_code{band}_ghz", frequency[band] / 1e9)
         measure.figure(f"amplitude_code{band}_mv", amplitude[band] * 1e3)
     measure.figure("largest_swing_mv", measure.worst(swing, "max")[1] * 1e3)
+    measure.figure("tank_peak_v", measure.worst(peak, "max")[1])
 
 
 if __name__ == "__main__":

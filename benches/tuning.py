@@ -29,10 +29,11 @@ STOP_S         = 25e-9
 WINDOW_S       = 8e-9
 WORKERS        = 3
 
-SOURCES        = ("sbase", *(f"s{unit}" for unit in range(1, 16)))
-DRAINS         = tuple(f"v(xvco.xcore.xcurrent.{source})" for source in SOURCES)
-SAVED          = ("v(outp)", "v(outn)", "v(xvco.tankp)", "v(xvco.tankn)",
-                  "v(xvco.vvar)", "i(vsupply)", *DRAINS)
+# The base source drains straight into vvar, the units through their steering
+# pairs. The core is simulated flat from its extraction, where x1/n is x1_n.
+DRAINS         = ("v(xvco.vvar)", *(f"v(xvco.xcore.xcurrent_s{unit})" for unit in range(1, 16)))
+TANK           = ("v(xvco.tankp)", "v(xvco.tankn)")
+SAVED          = ("v(outp)", "v(outn)", *TANK, "i(vsupply)", *DRAINS)
 
 @dataclass(frozen=True)
 class Conditions:
@@ -57,6 +58,7 @@ class Point:
 class Result:
     frequency:    float
     smallest_vsd: float
+    tank_peak:    float
 
 
 # ------------------------------------------------------------------------------
@@ -138,14 +140,14 @@ class Simulator:
         deck.run(folder, "tuning", head + CONTROL.format(saved=" ".join(SAVED), stop_ns=STOP_S * 1e9))
 
         # Frequency and source headroom
-        time, outp, outn, *drains = measure.vectors(raw, ["time", "v(outp)", "v(outn)", *DRAINS])
+        time, outp, outn, tankp, tankn, *drains = measure.vectors(raw, ["time", "v(outp)", "v(outn)", *TANK, *DRAINS])
         if time[-1] < STOP_S * (1 - 1e-9):
             raise deck.SimulationError(f"transient in {folder} ends at {time[-1]:g} s")
         frequency = measure.frequency(time, outp - outn, WINDOW_S)
         # The base source and units 1 to the band code are on
         switched_on = drains[:point.band + 1]
         smallest_vsd = min(point.conditions.vdd - window_mean(time, drain) for drain in switched_on)
-        return Result(frequency, smallest_vsd)
+        return Result(frequency, smallest_vsd, float(max(tankp.max(), tankn.max())))
 
 
 # ------------------------------------------------------------------------------
@@ -233,7 +235,7 @@ def fine_name(fine) -> str:
     return f"fine{round(fine * 10):02d}"
 
 
-def print_figures(result, grid, untrimmed, smallest_vsd) -> None:
+def print_figures(result, grid, untrimmed, smallest_vsd, tank_peak) -> None:
     low, high = edges(grid)
 
     # Locked figures
@@ -256,6 +258,7 @@ def print_figures(result, grid, untrimmed, smallest_vsd) -> None:
         for fine in FINE_V:
             measure.figure(f"freq_code{band}_{fine_name(fine)}_ghz", grid[band, fine] / 1e9)
     measure.figure("smallest_vsd_v", smallest_vsd)
+    measure.figure("tank_peak_v", tank_peak)
 
 
 # ------------------------------------------------------------------------------
@@ -283,9 +286,12 @@ def main() -> None:
     finally:
         simulator.close()
 
+    # Every run that the bench made, the search's too, counts for the tank peak
     grid = {key: run.frequency for key, run in trimmed.items()}
+    every_run = [future.result() for future in simulator.runs.values() if future.done() and not future.cancelled()]
     print_figures(result, grid, {band: run.frequency for band, run in untrimmed.items()},
-                  min(run.smallest_vsd for run in trimmed.values()))
+                  min(run.smallest_vsd for run in trimmed.values()),
+                  max(run.tank_peak for run in every_run))
 
 
 if __name__ == "__main__":

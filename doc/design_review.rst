@@ -10,9 +10,11 @@ DAHLO design review
 ========
 
 The plan of the macro was read twice against the specification, without
-simulation. This table carries each finding forward in the project's own words,
-with its failing case, its severity, the fix that the design took and the bench
-or run that now covers it. A finding that is not yet covered says why.
+simulation, and the first cut was then read against its netlists, benches and
+sign-off results. These tables carry each finding forward in the project's own
+words, with its failing case, its severity, the fix that the design took and
+the bench, run or test that now covers it. A finding that is not yet covered
+says why.
 
 2. First review
 ===============
@@ -140,3 +142,89 @@ where that served.
      - Not built yet. The model is a later release.
      - signoff/pending lists a parameter set for each corner from the
        extracted core.
+
+4. Review of the first cut
+==========================
+
+The findings on the first cut (commit 0c8bfad) are listed below. None of them
+was caught by a locked row of that cut. The figures of the fixes are in the
+design notes, sections 5 and 6, each with the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Cover
+   * - F1
+     - Start-up passed on a cliff. vvar started from 0 V at the enable edge,
+       code 15 had the smallest tail, and 0.1 ohm more coil loss a side moved
+       start-up at slow and -40 C from 11.5 to 21 ns.
+     - high
+     - The arrays stay biased while en is low, so vvar sits at VVAR(0), and a
+       capacitor on each thermometer line, driven by a local inverter, kicks
+       vvar to its code's value within 3 ns of the edge. The tail doubled for
+       the real tank loss, and takes its current from a Vgs / R reference of
+       about -1000 ppm/K instead of iref's +2000.
+     - The startup row on the extracted core with the loss estimate, slow at
+       -40 and 125 C. The project row bias_startup holds the new reference's
+       start-up at every corner.
+   * - F2
+     - The tank had no varactor or wiring loss. The kit's card has no gate or
+       well resistance and the extraction is capacitance only.
+     - high
+     - The varactor is drawn as 33 fingers a side with an n-well tie beside
+       each finger and gates contacted at both ends. Its series resistance,
+       2.37 ohm a side from the drawn geometry, and 0.24 ohm of tank wiring
+       stand in dahlo_vco as marked estimates outside the core. The estimate
+       gives a varactor Q of 7 to 13, so the tail doubled.
+     - Every whole-VCO bench includes the estimate. Design notes, section 5.1,
+       give the geometry and the figures used.
+   * - F3
+     - Supply pushing of 2.4 to 2.7 GHz/V, which the noise bench did not read.
+     - high
+     - No circuit change, since the PMOS sources feed a ladder referred to
+       vss. The pushing is measured for the datasheet.
+     - ``make pushing``, codes 0 and 15, static and against frequency, in the
+       design notes.
+   * - F4
+     - The tank peaked at 1.609 V at fast, above the lv devices' 1.6 V, and
+       no row held the upward peak.
+     - medium
+     - The tail's new reference gives less current when hot.
+     - Project rows tank_peak_oscillation and tank_peak_tuning, at most 1.6 V
+       over every oscillation and tuning run at every corner.
+   * - F5
+     - The fine path has a pole set by R(code) and the vvar decoupling, which
+       a static model would leave out.
+     - medium
+     - No circuit change in this release. The model of the next release
+       carries the pole.
+     - ``make fine-path`` gives the gain and the pole at every code, in the
+       design notes.
+   * - F6
+     - vvar noise set the phase noise at -81 dBc/Hz, more than half of it
+       through vbp.
+     - medium
+     - The vbp filter's corner moved from 250 kHz to about 2 kHz with an
+       8 Mohm long-channel PMOS and 10 pF. The unit sources and the ladder
+       remain, and the stretch row stays open with its budget.
+     - The noise bench and ``make noise-budget``, in the design notes.
+   * - F7
+     - Switching the array kicked vbp at every code change, so a band search
+       read up to 0.37 of a step off.
+     - medium
+     - Current steering: every unit conducts into vvar or into vss through a
+       PMOS pair, and the kick capacitors move vvar to the new code's value.
+     - ``make settling`` after the enable edge and after code changes 0 to 15
+       and 15 to 0, in the design notes.
+   * - F8
+     - The specification names transmission gates for the resistor array.
+     - low
+     - Every segment is shorted by an NMOS and a PMOS. The NMOS carries the
+       current, since every shorted node sits within a few millivolts of
+       vss, as the netlist's comment says.
+     - LVS of the drawn core, which matches both halves of every gate.

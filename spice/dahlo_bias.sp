@@ -41,8 +41,13 @@ Xbit2_dump  nbit2    trim2    vdd      vdd      sg13_lv_pmos w=0.5u l=1u ng=1   
 * ------------------------------------------------------------------------------
 
 Xpdiode     pdiode   pdiode   vdd      vdd      sg13_lv_pmos w=4u   l=1u ng=1   $ the array's unit itself, 10 uA at trim 4
-Xfilter_r   pdiode   vbp      vss      rppd         w=0.5u l=20u b=19           $ 213 kOhm, pole near 250 kHz with the capacitor
-Xfilter_c   vbp      vdd      cap_cmim     w=45u  l=45u                         $ 3.0 pF to vdd, 2.7 pF at bcs, above the 2 pF that the array's kicks need
+
+* The filter's corner sits near 2 kHz, so the diode's, the mirrors' and the
+* resistor's own noise reach vbp 500 times weaker at 1 MHz. A long PMOS in
+* triode gives the 8 Mohm, with its well on its source to avoid body effect.
+* No DC current flows in it, so its spread moves only the corner.
+Xfilter_r   vbp      vss      pdiode   pdiode   sg13_lv_pmos w=0.5u l=50u ng=1  $ about 8 Mohm at 0.2 V of overdrive
+Xfilter_c   vbp      vdd      cap_cmim     w=81.6u l=81.6u                      $ 10 pF to vdd
 
 * ------------------------------------------------------------------------------
 * vbn and vbs
@@ -54,12 +59,31 @@ Xfilter_c   vbp      vdd      cap_cmim     w=45u  l=45u                         
 
 Xfeed       nfeed_s  ngate    vss      vss      sg13_lv_nmos w=13u  l=8u ng=13  $ 13 units, 10 uA to the turnaround
 Xfeed_cas   pturn    iref     nfeed_s  vss      sg13_lv_nmos w=52u  l=2u ng=13  $ cascode units
-Xturn       pturn    pturn    vdd      vdd      sg13_lv_pmos w=16u  l=4u ng=2   $ 2 units of w=8u l=4u at 5 uA, long L as vbn sits 0.15 V below pturn
-Xvbn_src    vbn      pturn    vdd      vdd      sg13_lv_pmos w=64u  l=4u ng=8   $ 8 units, 40 uA
-Xvbn        vbn      vbn      vss      vss      sg13_lv_nmos w=4u   l=0.5u ng=2 $ 2 contract units, halves the impedance under the tail's gates
-Xvbn_bleed  vbn      ngate    vss      vss      sg13_lv_nmos w=1u   l=8u ng=1   $ 1 unit, 1.9 % of the diode's current, see above
+Xturn       pturn    pturn    vdd      vdd      sg13_lv_pmos w=16u  l=4u ng=2   $ 2 units of w=8u l=4u at 5 uA, long L as vbs sits 0.15 V below pturn
 Xvbs_src    vbs      pturn    vdd      vdd      sg13_lv_pmos w=64u  l=4u ng=8   $ 8 units, 40 uA
 Xvbs        vbs      vbs      vss      vss      sg13_lv_nmos w=4u   l=0.5u ng=2 $ 2 contract units on a node of its own, away from the tail
-Xvbs_bleed  vbs      ngate    vss      vss      sg13_lv_nmos w=1u   l=8u ng=1   $ as for vbn
+Xvbs_bleed  vbs      ngate    vss      vss      sg13_lv_nmos w=1u   l=8u ng=1   $ 1 unit, 1.9 % of the diode's current, see above
+
+* ------------------------------------------------------------------------------
+* Tail reference
+* ------------------------------------------------------------------------------
+
+* The tail takes its current from Vgs / R rather than from iref, about
+* -1000 ppm/K against iref's +2000, so it gives more loop gain when cold and a
+* lower tank peak when hot. n2 copies the sense device's Vgs onto the rppd and
+* the PMOS mirror returns that current to the sense device.
+Xsense      sense_d  sense_g  vss      vss      sg13_lv_nmos w=4u   l=2u ng=1   $ Vgs of 0.37 V at 10 uA, moderate inversion
+Xsense_r    sense_g  vss      vss      rppd         w=0.5u l=80u b=0            $ 42 kOhm, 10 uA at typical
+Xcopy       tail_pd  sense_d  sense_g  vss      sg13_lv_nmos w=20u  l=1u ng=4   $ low Vgs, leaves 0.16 V of Vds at slow
+Xtail_pd    tail_pd  tail_pd  vdd      vdd      sg13_lv_pmos w=20u  l=2u ng=4   $ 10 uA
+Xtail_pm    sense_d  tail_pd  vdd      vdd      sg13_lv_pmos w=20u  l=2u ng=4   $ 10 uA back to the sense device
+Xvbn_src    vbn      tail_pd  vdd      vdd      sg13_lv_pmos w=80u  l=2u ng=16  $ 40 uA into the vbn diodes
+
+* A weak always-on device leaks a fraction of a microampere from the PMOS
+* diode into the resistor, so the loop has no state without current.
+Xstart      tail_pd  vdd      sense_g  vss      sg13_lv_nmos w=0.15u l=40u ng=1
+
+Xvbn        vbn      vbn      vss      vss      sg13_lv_nmos w=4u   l=0.5u ng=2 $ 2 contract units, halves the impedance under the tail's gates
+Xvbn_bleed  vbn      ngate    vss      vss      sg13_lv_nmos w=1u   l=8u ng=1   $ 1 unit, as for vbs
 
 .ends dahlo_bias

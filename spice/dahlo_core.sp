@@ -9,13 +9,6 @@
 + therm_b8 therm_b9 therm_b10 therm_b11 therm_b12 therm_b13 therm_b14 vdd vss
 
 * ------------------------------------------------------------------------------
-* Enable inverter
-* ------------------------------------------------------------------------------
-
-Xen_p       en_b     en       vdd      vdd      sg13_lv_pmos w=2u    l=0.13u ng=1  $ drives three small switch gates
-Xen_n       en_b     en       vss      vss      sg13_lv_nmos w=1u    l=0.13u ng=1
-
-* ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
 
@@ -24,7 +17,9 @@ Xoscillator tankp tankn vvar vbn en
 + therm_b8 therm_b9 therm_b10 therm_b11 therm_b12 therm_b13 therm_b14 vdd vss
 + dahlo_oscillator
 
-Xcurrent    vvar vbp vfine en en_b
+Xcurrent    vvar vbp vfine
++ therm0 therm1 therm2  therm3  therm4  therm5  therm6  therm7
++ therm8 therm9 therm10 therm11 therm12 therm13 therm14
 + therm_b0 therm_b1 therm_b2  therm_b3  therm_b4  therm_b5  therm_b6 therm_b7
 + therm_b8 therm_b9 therm_b10 therm_b11 therm_b12 therm_b13 therm_b14 vdd vss
 + dahlo_current_array

@@ -1,60 +1,139 @@
 * ==============================================================================
-* dahlo_current_array.sp    Thermometer PMOS sources and fine V-I into vvar
+* dahlo_current_array.sp    Steered PMOS sources, fine V-I and kick capacitors
 * ==============================================================================
 
-.subckt dahlo_current_array vvar vbp vfine en en_b
+.subckt dahlo_current_array vvar vbp vfine
++ therm0   therm1   therm2   therm3   therm4   therm5   therm6   therm7
++ therm8   therm9   therm10  therm11  therm12  therm13  therm14
 + therm_b0 therm_b1 therm_b2  therm_b3  therm_b4  therm_b5  therm_b6 therm_b7
 + therm_b8 therm_b9 therm_b10 therm_b11 therm_b12 therm_b13 therm_b14 vdd vss
 
 * Every source is the bias unit's 0.4 um of width per uA at l=1u, gate on vbp.
 * Unit k adds the current that code k needs above code k-1, so that
 * VVAR(k) = R(k) * I(k) meets the frequency plan with R(k) from the resistor
-* array. Each source keeps its own drain, switched into vvar by a PMOS at
-* minimum length.
+* array. The array stays biased while en is low, with the decoder holding
+* code 0, so that vvar sits at VVAR(0) at the enable edge.
 
 * ------------------------------------------------------------------------------
 * Base source
 * ------------------------------------------------------------------------------
 
-Xbase       sbase     vbp       vdd       vdd       sg13_lv_pmos w=9.2u  l=1u    ng=3  $ 23.0 uA, VVAR(0) with the fine current at 0.6 V
-Xbase_sw    vvar      en_b      sbase     vdd       sg13_lv_pmos w=4u    l=0.13u ng=1  $ 10 mV at 23 uA
+Xbase       vvar      vbp       vdd       vdd       sg13_lv_pmos w=11.9u  l=1u    ng=3  $ 29.7 uA, VVAR(0) with the fine current at 0.6 V
 
 * ------------------------------------------------------------------------------
 * Unit sources
 * ------------------------------------------------------------------------------
 
-Xunit1      s1        vbp       vdd       vdd       sg13_lv_pmos w=2.94u l=1u    ng=1  $ 7.33 uA
-Xunit2      s2        vbp       vdd       vdd       sg13_lv_pmos w=3.21u l=1u    ng=1  $ 8.03 uA
-Xunit3      s3        vbp       vdd       vdd       sg13_lv_pmos w=3.52u l=1u    ng=1  $ 8.79 uA
-Xunit4      s4        vbp       vdd       vdd       sg13_lv_pmos w=3.84u l=1u    ng=1  $ 9.60 uA
-Xunit5      s5        vbp       vdd       vdd       sg13_lv_pmos w=4.19u l=1u    ng=1  $ 10.47 uA
-Xunit6      s6        vbp       vdd       vdd       sg13_lv_pmos w=3.13u l=1u    ng=1  $ 7.82 uA
-Xunit7      s7        vbp       vdd       vdd       sg13_lv_pmos w=3.07u l=1u    ng=1  $ 7.67 uA
-Xunit8      s8        vbp       vdd       vdd       sg13_lv_pmos w=2.98u l=1u    ng=1  $ 7.45 uA
-Xunit9      s9        vbp       vdd       vdd       sg13_lv_pmos w=2.86u l=1u    ng=1  $ 7.15 uA
-Xunit10     s10       vbp       vdd       vdd       sg13_lv_pmos w=2.84u l=1u    ng=1  $ 7.10 uA
-Xunit11     s11       vbp       vdd       vdd       sg13_lv_pmos w=2.86u l=1u    ng=1  $ 7.16 uA
-Xunit12     s12       vbp       vdd       vdd       sg13_lv_pmos w=2.90u l=1u    ng=1  $ 7.26 uA
-Xunit13     s13       vbp       vdd       vdd       sg13_lv_pmos w=2.96u l=1u    ng=1  $ 7.41 uA
-Xunit14     s14       vbp       vdd       vdd       sg13_lv_pmos w=3.05u l=1u    ng=1  $ 7.62 uA
-Xunit15     s15       vbp       vdd       vdd       sg13_lv_pmos w=3.16u l=1u    ng=1  $ 7.91 uA
+Xunit1      s1        vbp       vdd       vdd       sg13_lv_pmos w=4.72u  l=1u    ng=1  $ 11.78 uA
+Xunit2      s2        vbp       vdd       vdd       sg13_lv_pmos w=4.85u  l=1u    ng=1  $ 12.07 uA
+Xunit3      s3        vbp       vdd       vdd       sg13_lv_pmos w=2.97u  l=1u    ng=1  $ 7.36 uA
+Xunit4      s4        vbp       vdd       vdd       sg13_lv_pmos w=2.84u  l=1u    ng=1  $ 7.01 uA
+Xunit5      s5        vbp       vdd       vdd       sg13_lv_pmos w=2.75u  l=1u    ng=1  $ 6.76 uA
+Xunit6      s6        vbp       vdd       vdd       sg13_lv_pmos w=2.65u  l=1u    ng=1  $ 6.60 uA
+Xunit7      s7        vbp       vdd       vdd       sg13_lv_pmos w=2.62u  l=1u    ng=1  $ 6.52 uA
+Xunit8      s8        vbp       vdd       vdd       sg13_lv_pmos w=2.58u  l=1u    ng=1  $ 6.44 uA
+Xunit9      s9        vbp       vdd       vdd       sg13_lv_pmos w=2.57u  l=1u    ng=1  $ 6.41 uA
+Xunit10     s10       vbp       vdd       vdd       sg13_lv_pmos w=2.58u  l=1u    ng=1  $ 6.44 uA
+Xunit11     s11       vbp       vdd       vdd       sg13_lv_pmos w=2.60u  l=1u    ng=1  $ 6.49 uA
+Xunit12     s12       vbp       vdd       vdd       sg13_lv_pmos w=2.64u  l=1u    ng=1  $ 6.58 uA
+Xunit13     s13       vbp       vdd       vdd       sg13_lv_pmos w=2.71u  l=1u    ng=1  $ 6.73 uA
+Xunit14     s14       vbp       vdd       vdd       sg13_lv_pmos w=2.79u  l=1u    ng=1  $ 6.90 uA
+Xunit15     s15       vbp       vdd       vdd       sg13_lv_pmos w=2.91u  l=1u    ng=1  $ 7.15 uA
 
-* Switches, 2 um at minimum length, under 5 mV at 8 uA
-Xsw1        vvar      therm_b0  s1        vdd       sg13_lv_pmos w=2u    l=0.13u ng=1
-Xsw2        vvar      therm_b1  s2        vdd       sg13_lv_pmos w=2u    l=0.13u ng=1
-Xsw3        vvar      therm_b2  s3        vdd       sg13_lv_pmos w=2u    l=0.13u ng=1
-Xsw4        vvar      therm_b3  s4        vdd       sg13_lv_pmos w=2u    l=0.13u ng=1
-Xsw5        vvar      therm_b4  s5        vdd       sg13_lv_pmos w=2u    l=0.13u ng=1
-Xsw6        vvar      therm_b5  s6        vdd       sg13_lv_pmos w=2u    l=0.13u ng=1
-Xsw7        vvar      therm_b6  s7        vdd       sg13_lv_pmos w=2u    l=0.13u ng=1
-Xsw8        vvar      therm_b7  s8        vdd       sg13_lv_pmos w=2u    l=0.13u ng=1
-Xsw9        vvar      therm_b8  s9        vdd       sg13_lv_pmos w=2u    l=0.13u ng=1
-Xsw10       vvar      therm_b9  s10       vdd       sg13_lv_pmos w=2u    l=0.13u ng=1
-Xsw11       vvar      therm_b10 s11       vdd       sg13_lv_pmos w=2u    l=0.13u ng=1
-Xsw12       vvar      therm_b11 s12       vdd       sg13_lv_pmos w=2u    l=0.13u ng=1
-Xsw13       vvar      therm_b12 s13       vdd       sg13_lv_pmos w=2u    l=0.13u ng=1
-Xsw14       vvar      therm_b13 s14       vdd       sg13_lv_pmos w=2u    l=0.13u ng=1
-Xsw15       vvar      therm_b14 s15       vdd       sg13_lv_pmos w=2u    l=0.13u ng=1
+* ------------------------------------------------------------------------------
+* Steering pairs
+* ------------------------------------------------------------------------------
+
+* Every unit conducts always, into vvar or into vss. The dump switch stops
+* its source near |Vtp| above vss, close to vvar, so the unit stays saturated
+* and its gate charge, which vbp holds, barely moves when the code changes.
+* 2 um at minimum length drops under 5 mV at 8 uA.
+Xsteer1     vvar      therm_b0  s1        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xdump1      vss       therm0    s1        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xsteer2     vvar      therm_b1  s2        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xdump2      vss       therm1    s2        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xsteer3     vvar      therm_b2  s3        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xdump3      vss       therm2    s3        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xsteer4     vvar      therm_b3  s4        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xdump4      vss       therm3    s4        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xsteer5     vvar      therm_b4  s5        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xdump5      vss       therm4    s5        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xsteer6     vvar      therm_b5  s6        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xdump6      vss       therm5    s6        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xsteer7     vvar      therm_b6  s7        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xdump7      vss       therm6    s7        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xsteer8     vvar      therm_b7  s8        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xdump8      vss       therm7    s8        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xsteer9     vvar      therm_b8  s9        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xdump9      vss       therm8    s9        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xsteer10    vvar      therm_b9  s10       vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xdump10     vss       therm9    s10       vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xsteer11    vvar      therm_b10 s11       vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xdump11     vss       therm10   s11       vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xsteer12    vvar      therm_b11 s12       vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xdump12     vss       therm11   s12       vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xsteer13    vvar      therm_b12 s13       vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xdump13     vss       therm12   s13       vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xsteer14    vvar      therm_b13 s14       vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xdump14     vss       therm13   s14       vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xsteer15    vvar      therm_b14 s15       vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+Xdump15     vss       therm14   s15       vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Kick capacitors
+* ------------------------------------------------------------------------------
+
+* Each thermometer line that rises moves vvar up by one code step through its
+* capacitor, vdd * C / C(vvar), about 29 mV. vvar then starts each band, at
+* the enable edge and after a code change, within a fraction of a step of its
+* final value, and the ladder settles only the rest. A local inverter on the
+* complementary line drives each capacitor, since the decoder's cells take
+* 5 to 8 ns to swing 0.52 pF and arrive out of order.
+Xkick_p0    kick0     therm_b0  vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_n0    kick0     therm_b0  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
+Xkick0      kick0     vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
+Xkick_p1    kick1     therm_b1  vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_n1    kick1     therm_b1  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
+Xkick1      kick1     vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
+Xkick_p2    kick2     therm_b2  vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_n2    kick2     therm_b2  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
+Xkick2      kick2     vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
+Xkick_p3    kick3     therm_b3  vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_n3    kick3     therm_b3  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
+Xkick3      kick3     vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
+Xkick_p4    kick4     therm_b4  vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_n4    kick4     therm_b4  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
+Xkick4      kick4     vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
+Xkick_p5    kick5     therm_b5  vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_n5    kick5     therm_b5  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
+Xkick5      kick5     vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
+Xkick_p6    kick6     therm_b6  vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_n6    kick6     therm_b6  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
+Xkick6      kick6     vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
+Xkick_p7    kick7     therm_b7  vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_n7    kick7     therm_b7  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
+Xkick7      kick7     vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
+Xkick_p8    kick8     therm_b8  vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_n8    kick8     therm_b8  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
+Xkick8      kick8     vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
+Xkick_p9    kick9     therm_b9  vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_n9    kick9     therm_b9  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
+Xkick9      kick9     vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
+Xkick_p10   kick10    therm_b10 vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_n10   kick10    therm_b10 vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
+Xkick10     kick10    vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
+Xkick_p11   kick11    therm_b11 vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_n11   kick11    therm_b11 vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
+Xkick11     kick11    vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
+Xkick_p12   kick12    therm_b12 vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_n12   kick12    therm_b12 vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
+Xkick12     kick12    vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
+Xkick_p13   kick13    therm_b13 vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_n13   kick13    therm_b13 vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
+Xkick13     kick13    vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
+Xkick_p14   kick14    therm_b14 vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_n14   kick14    therm_b14 vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
+Xkick14     kick14    vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
 
 * ------------------------------------------------------------------------------
 * Fine V-I
@@ -65,18 +144,16 @@ Xsw15       vvar      therm_b14 s15       vdd       sg13_lv_pmos w=2u    l=0.13u
 * degeneration resistors set the transconductance near 21 uA/V, which keeps
 * 1.5 steps of span at fast, where trim raises the step by 10 %.
 
-Xfine_psw   fine_pt   en_b      vdd       vdd       sg13_lv_pmos w=2u    l=0.13u ng=1
-Xfine_pres  fine_pt   fine_ps   vss       rppd                   w=0.5u  l=120u  b=0  $ 62 kOhm degeneration
-Xfine_p     vvar      vfine     fine_ps   vdd       sg13_lv_pmos w=4u    l=0.5u  ng=1  $ low Vgs, so the input stays live to 0.6 V at slow
+Xfine_pres  vdd       fine_ps   vss       rppd         w=0.5u   l=120u  b=0            $ 62 kOhm degeneration
+Xfine_p     vvar      vfine     fine_ps   vdd       sg13_lv_pmos w=4u     l=0.5u  ng=1  $ low Vgs, so the input stays live to 0.6 V at slow
 
-Xfine_n     fine_pd   vfine     fine_ns   vss       sg13_lv_nmos w=4u    l=0.5u  ng=1  $ conducts from 0.45 V up
-Xfine_nres  fine_ns   fine_nb   vss       rppd                   w=0.5u  l=120u  b=0  $ 62 kOhm degeneration
-Xfine_nsw   fine_nb   en        vss       vss       sg13_lv_nmos w=2u    l=0.13u ng=1
+Xfine_n     fine_pd   vfine     fine_ns   vss       sg13_lv_nmos w=4u     l=0.5u  ng=1  $ conducts from 0.45 V up
+Xfine_nres  fine_ns   vss       vss       rppd         w=0.5u   l=120u  b=0            $ 62 kOhm degeneration
 
 * Turn the NMOS input's current round into a sink on vvar
-Xfine_pdio  fine_pd   fine_pd   vdd       vdd       sg13_lv_pmos w=16u   l=1u    ng=2
-Xfine_pmir  fine_nd   fine_pd   vdd       vdd       sg13_lv_pmos w=16u   l=1u    ng=2
-Xfine_ndio  fine_nd   fine_nd   vss       vss       sg13_lv_nmos w=20u   l=1u    ng=4  $ wide, so the sink saturates below 0.1 V on code 0
-Xfine_nmir  vvar      fine_nd   vss       vss       sg13_lv_nmos w=20u   l=1u    ng=4
+Xfine_pdio  fine_pd   fine_pd   vdd       vdd       sg13_lv_pmos w=16u    l=1u    ng=2
+Xfine_pmir  fine_nd   fine_pd   vdd       vdd       sg13_lv_pmos w=16u    l=1u    ng=2
+Xfine_ndio  fine_nd   fine_nd   vss       vss       sg13_lv_nmos w=20u    l=1u    ng=4  $ wide, so the sink saturates below 0.1 V on code 0
+Xfine_nmir  vvar      fine_nd   vss       vss       sg13_lv_nmos w=20u    l=1u    ng=4
 
 .ends dahlo_current_array

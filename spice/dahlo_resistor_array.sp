@@ -17,27 +17,27 @@
 * Base segment
 * ------------------------------------------------------------------------------
 
-Xbase       vvar      node0     vss       rppd                   w=1u    l=14.9u b=0  $ 3912 ohm, R(15)
+Xbase       vvar      node0     vss       rppd         w=1u     l=14.9u b=0            $ 3912 ohm, R(15)
 
 * ------------------------------------------------------------------------------
 * Unit segments
 * ------------------------------------------------------------------------------
 
-Xseg0       node0     node1     vss       rppd                   w=1u    l=1.16u b=0  $ 370 ohm, R(0) - R(1)
-Xseg1       node1     node2     vss       rppd                   w=1u    l=1.05u b=0  $ 341 ohm
-Xseg2       node2     node3     vss       rppd                   w=1u    l=0.94u b=0  $ 313 ohm
-Xseg3       node3     node4     vss       rppd                   w=1u    l=0.85u b=0  $ 289 ohm
-Xseg4       node4     node5     vss       rppd                   w=1u    l=0.76u b=0  $ 266 ohm
-Xseg5       node5     node6     vss       rppd                   w=4u    l=0.63u b=0  $ 58 ohm
-Xseg6       node6     node7     vss       rppd                   w=10u   l=1.43u b=0  $ 44 ohm
-Xseg7       node7     node8     vss       rppd                   w=10u   l=0.86u b=0  $ 29 ohm
-Xseg8       node8     node9     vss       rppd                   w=20u   l=0.76u b=0  $ 13 ohm
-Xseg9       node9     node10    vss       rppd                   w=20u   l=0.50u b=0  $ 10 ohm, the least that keeps R falling
-Xseg10      node10    node11    vss       rppd                   w=20u   l=0.50u b=0  $ 10 ohm
-Xseg11      node11    node12    vss       rppd                   w=20u   l=0.50u b=0  $ 10 ohm
-Xseg12      node12    node13    vss       rppd                   w=20u   l=0.50u b=0  $ 10 ohm
-Xseg13      node13    node14    vss       rppd                   w=20u   l=0.50u b=0  $ 10 ohm
-Xseg14      node14    vss       vss       rppd                   w=20u   l=0.50u b=0  $ 10 ohm
+Xseg0       node0     node1     vss       rppd         w=1u     l=2.21u b=0            $ 640 ohm, R(0) - R(1)
+Xseg1       node1     node2     vss       rppd         w=1u     l=1.41u b=0            $ 433 ohm
+Xseg2       node2     node3     vss       rppd         w=20u    l=0.50u b=0            $ 10 ohm, the least that keeps R falling
+Xseg3       node3     node4     vss       rppd         w=20u    l=0.50u b=0            $ 10 ohm
+Xseg4       node4     node5     vss       rppd         w=20u    l=0.50u b=0            $ 10 ohm
+Xseg5       node5     node6     vss       rppd         w=20u    l=0.50u b=0            $ 10 ohm
+Xseg6       node6     node7     vss       rppd         w=20u    l=0.50u b=0            $ 10 ohm
+Xseg7       node7     node8     vss       rppd         w=20u    l=0.50u b=0            $ 10 ohm
+Xseg8       node8     node9     vss       rppd         w=20u    l=0.50u b=0            $ 10 ohm
+Xseg9       node9     node10    vss       rppd         w=20u    l=0.50u b=0            $ 10 ohm
+Xseg10      node10    node11    vss       rppd         w=20u    l=0.50u b=0            $ 10 ohm
+Xseg11      node11    node12    vss       rppd         w=20u    l=0.50u b=0            $ 10 ohm
+Xseg12      node12    node13    vss       rppd         w=20u    l=0.50u b=0            $ 10 ohm
+Xseg13      node13    node14    vss       rppd         w=20u    l=0.50u b=0            $ 10 ohm
+Xseg14      node14    vss       vss       rppd         w=20u    l=0.50u b=0            $ 10 ohm
 
 * ------------------------------------------------------------------------------
 * Transmission gates
@@ -46,35 +46,35 @@ Xseg14      node14    vss       vss       rppd                   w=20u   l=0.50u
 * The NMOS carries each gate, since every node sits near vss and the PMOS half
 * is then off. 240 um gives about 2.5 ohm, so the 15 gates of code 15 add
 * 1 % to R(15), inside the 2 % of R(code) that this array is held to.
-Xtg0_n      node0     therm0    node1     vss       sg13_lv_nmos w=240u  l=0.13u ng=24
-Xtg0_p      node0     therm_b0  node1     vdd       sg13_lv_pmos w=4u    l=0.13u ng=1
-Xtg1_n      node1     therm1    node2     vss       sg13_lv_nmos w=240u  l=0.13u ng=24
-Xtg1_p      node1     therm_b1  node2     vdd       sg13_lv_pmos w=4u    l=0.13u ng=1
-Xtg2_n      node2     therm2    node3     vss       sg13_lv_nmos w=240u  l=0.13u ng=24
-Xtg2_p      node2     therm_b2  node3     vdd       sg13_lv_pmos w=4u    l=0.13u ng=1
-Xtg3_n      node3     therm3    node4     vss       sg13_lv_nmos w=240u  l=0.13u ng=24
-Xtg3_p      node3     therm_b3  node4     vdd       sg13_lv_pmos w=4u    l=0.13u ng=1
-Xtg4_n      node4     therm4    node5     vss       sg13_lv_nmos w=240u  l=0.13u ng=24
-Xtg4_p      node4     therm_b4  node5     vdd       sg13_lv_pmos w=4u    l=0.13u ng=1
-Xtg5_n      node5     therm5    node6     vss       sg13_lv_nmos w=240u  l=0.13u ng=24
-Xtg5_p      node5     therm_b5  node6     vdd       sg13_lv_pmos w=4u    l=0.13u ng=1
-Xtg6_n      node6     therm6    node7     vss       sg13_lv_nmos w=240u  l=0.13u ng=24
-Xtg6_p      node6     therm_b6  node7     vdd       sg13_lv_pmos w=4u    l=0.13u ng=1
-Xtg7_n      node7     therm7    node8     vss       sg13_lv_nmos w=240u  l=0.13u ng=24
-Xtg7_p      node7     therm_b7  node8     vdd       sg13_lv_pmos w=4u    l=0.13u ng=1
-Xtg8_n      node8     therm8    node9     vss       sg13_lv_nmos w=240u  l=0.13u ng=24
-Xtg8_p      node8     therm_b8  node9     vdd       sg13_lv_pmos w=4u    l=0.13u ng=1
-Xtg9_n      node9     therm9    node10    vss       sg13_lv_nmos w=240u  l=0.13u ng=24
-Xtg9_p      node9     therm_b9  node10    vdd       sg13_lv_pmos w=4u    l=0.13u ng=1
-Xtg10_n     node10    therm10   node11    vss       sg13_lv_nmos w=240u  l=0.13u ng=24
-Xtg10_p     node10    therm_b10 node11    vdd       sg13_lv_pmos w=4u    l=0.13u ng=1
-Xtg11_n     node11    therm11   node12    vss       sg13_lv_nmos w=240u  l=0.13u ng=24
-Xtg11_p     node11    therm_b11 node12    vdd       sg13_lv_pmos w=4u    l=0.13u ng=1
-Xtg12_n     node12    therm12   node13    vss       sg13_lv_nmos w=240u  l=0.13u ng=24
-Xtg12_p     node12    therm_b12 node13    vdd       sg13_lv_pmos w=4u    l=0.13u ng=1
-Xtg13_n     node13    therm13   node14    vss       sg13_lv_nmos w=240u  l=0.13u ng=24
-Xtg13_p     node13    therm_b13 node14    vdd       sg13_lv_pmos w=4u    l=0.13u ng=1
-Xtg14_n     node14    therm14   vss       vss       sg13_lv_nmos w=240u  l=0.13u ng=24
-Xtg14_p     node14    therm_b14 vss       vdd       sg13_lv_pmos w=4u    l=0.13u ng=1
+Xtg0_n      node0     therm0    node1     vss       sg13_lv_nmos w=240u   l=0.13u ng=24
+Xtg0_p      node0     therm_b0  node1     vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xtg1_n      node1     therm1    node2     vss       sg13_lv_nmos w=240u   l=0.13u ng=24
+Xtg1_p      node1     therm_b1  node2     vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xtg2_n      node2     therm2    node3     vss       sg13_lv_nmos w=240u   l=0.13u ng=24
+Xtg2_p      node2     therm_b2  node3     vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xtg3_n      node3     therm3    node4     vss       sg13_lv_nmos w=240u   l=0.13u ng=24
+Xtg3_p      node3     therm_b3  node4     vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xtg4_n      node4     therm4    node5     vss       sg13_lv_nmos w=240u   l=0.13u ng=24
+Xtg4_p      node4     therm_b4  node5     vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xtg5_n      node5     therm5    node6     vss       sg13_lv_nmos w=240u   l=0.13u ng=24
+Xtg5_p      node5     therm_b5  node6     vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xtg6_n      node6     therm6    node7     vss       sg13_lv_nmos w=240u   l=0.13u ng=24
+Xtg6_p      node6     therm_b6  node7     vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xtg7_n      node7     therm7    node8     vss       sg13_lv_nmos w=240u   l=0.13u ng=24
+Xtg7_p      node7     therm_b7  node8     vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xtg8_n      node8     therm8    node9     vss       sg13_lv_nmos w=240u   l=0.13u ng=24
+Xtg8_p      node8     therm_b8  node9     vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xtg9_n      node9     therm9    node10    vss       sg13_lv_nmos w=240u   l=0.13u ng=24
+Xtg9_p      node9     therm_b9  node10    vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xtg10_n     node10    therm10   node11    vss       sg13_lv_nmos w=240u   l=0.13u ng=24
+Xtg10_p     node10    therm_b10 node11    vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xtg11_n     node11    therm11   node12    vss       sg13_lv_nmos w=240u   l=0.13u ng=24
+Xtg11_p     node11    therm_b11 node12    vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xtg12_n     node12    therm12   node13    vss       sg13_lv_nmos w=240u   l=0.13u ng=24
+Xtg12_p     node12    therm_b12 node13    vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xtg13_n     node13    therm13   node14    vss       sg13_lv_nmos w=240u   l=0.13u ng=24
+Xtg13_p     node13    therm_b13 node14    vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xtg14_n     node14    therm14   vss       vss       sg13_lv_nmos w=240u   l=0.13u ng=24
+Xtg14_p     node14    therm_b14 vss       vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
 
 .ends dahlo_resistor_array

@@ -20,7 +20,6 @@ Vcode1      code1      0          {vdd * (floor(code / 2) - 2 * floor(code / 4))
 Vcode2      code2      0          {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 Vcode3      code3      0          {vdd * floor(code / 8)}
 Ven         en         0          {vdd}
-Ven_b       en_b       0          0
 Vfine       vfine      0          0.6
 
 * ------------------------------------------------------------------------------
@@ -32,7 +31,8 @@ Xbias       iref trim0 trim1 trim2 vbp vbn vbs vdd 0 dahlo_bias
 Xdecoder    code0 code1 code2 code3 en
 +           t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 +           b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vdd 0 dahlo_decoder
-Xcurrent    vvar vbp vfine en en_b
+Xcurrent    vvar vbp vfine
++           t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 +           b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vdd 0 dahlo_current_array
 Vprobe      vvar       ladder     0
 Xresistor   ladder

@@ -1,0 +1,44 @@
+# ==============================================================================
+# bias_startup.py    Tail reference start-up time after power-up
+# ==============================================================================
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from dahlo import measure
+
+RAMP_S    = 1e-6
+TOLERANCE = 0.05
+
+
+def main() -> None:
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    text = (folder / "bias_startup_dc.txt").read_text()
+    found = re.fullmatch(r"unit_dc_ua = (\S+)\s*", text)
+    if not found:
+        raise measure.MeasureError(f"unreadable operating point: {text!r}")
+    final = float(found[1])
+    if not final > 0:
+        raise measure.MeasureError(f"the operating point has no tail current ({final:g} A)")
+
+    # Time from the end of the ramp until the unit stays within 5 % of the DC value
+    # The unit sinks its current, so the source's current is negative
+    time, source = measure.vectors(folder / "bias_startup.raw", ["time", "i(vvbn_unit)"])
+    unit = -source
+    outside = np.flatnonzero(np.abs(unit - final) > TOLERANCE * final)
+    if outside.size and outside[-1] + 1 >= time.size:
+        raise measure.MeasureError(f"the tail unit ends at {unit[-1] * 1e6:.3g} uA, "
+                                   f"not within {TOLERANCE:.0%} of its {final * 1e6:.3g} uA")
+    settled = time[outside[-1] + 1] if outside.size else time[0]
+    measure.figure("start_time_us", max(settled - RAMP_S, 0.0) * 1e6)
+    measure.figure("unit_ua", final * 1e6)
+
+
+if __name__ == "__main__":
+    main()
