@@ -9,7 +9,7 @@ CONFIG        := signoff/dahlo.toml
 CORNER        ?= typical
 BENCHES       := oscillation tuning vbias startup supply noise headroom bias_dc bias_startup
 
-.PHONY: all venv decoder layout extract layout-png test curve signoff $(BENCHES) sweeps dc-table varactor drift settling buffer-slew kick clean
+.PHONY: all venv decoder layout extract layout-png test curve curve-png signoff $(BENCHES) sweeps dc-table varactor drift settling buffer-slew kick clean
 
 all: decoder test
 
@@ -68,19 +68,28 @@ layout-png: $(CORE_GDS)
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-curve: venv
+# The main job. It writes only into build/, so a fresh clone stays clean.
+curve: venv extract
 	signoff sim $(CONFIG) tuning --corner typical
-	$(PYTHON) -m dahlo.curve build/signoff/dahlo.sim.tuning/spec/tuning/typical/command.log doc/tuning_curve.png
+	$(PYTHON) -m dahlo.curve build/signoff/dahlo.sim.tuning/spec/tuning/typical/command.log build/tuning_curve.png
+
+# The datasheet's copy of the curve, from the run that curve made
+curve-png: build/tuning_curve.png
+	cp build/tuning_curve.png doc/tuning_curve.png
+
+build/tuning_curve.png:
+	$(MAKE) curve
 
 # ------------------------------------------------------------------------------
 # Benches and sign-off
 # ------------------------------------------------------------------------------
 
-$(BENCHES): venv
+$(BENCHES): venv extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-signoff: venv
+signoff: venv extract
 	signoff run $(CONFIG)
+	signoff run signoff/dahlo_core.toml
 
 # ------------------------------------------------------------------------------
 # Sweeps for the plan
@@ -106,16 +115,16 @@ drift: venv
 
 # signoff sim shortens its line of figures, so these targets type out the
 # post script's whole output after the run.
-settling: venv
+settling: venv extract
 	signoff sim $(SWEEPS) settling --corner typical -j 1 --out $(SWEEP_OUT)/settling
 	cat $(SWEEP_OUT)/settling/spec/settling/typical/post.log
 
-# Ten oscillating transients, about a quarter of an hour
-pushing: venv
+# Ten oscillating transients, about 25 minutes
+pushing: venv extract
 	signoff sim $(SWEEPS) pushing --corner typical -j 1 --out $(SWEEP_OUT)/pushing
 	cat $(SWEEP_OUT)/pushing/spec/pushing/typical/post.log
 
-fine-path: venv
+fine-path: venv extract
 	signoff sim $(SWEEPS) fine_path --corner typical -j 1 --out $(SWEEP_OUT)/fine_path
 	cat $(SWEEP_OUT)/fine_path/spec/fine_path/typical/post.log
 
@@ -127,7 +136,7 @@ noise-budget: venv
 
 # Oscillation, headroom and bias_dc at the five crossings, two runs at a time.
 # Each bench's figures land in build/crossings.
-crossings: venv
+crossings: venv extract
 	sweeps/crossings.sh
 
 clean:

@@ -7,9 +7,10 @@ bias_startup: dahlo_bias tail reference from a supply ramp
 * Supply ramp and reference
 * ------------------------------------------------------------------------------
 
-* The op analysis takes the DC value, the transient the 1 us ramp from zero
+* The op analysis takes the DC values, the transient the 1 us ramp from zero
+.param ramp = 0
 Vsupply     vdd      0        dc {vdd} PWL(0 0 1u {vdd})
-Biref       vdd      iref     I = 20u * (1 + 2000e-6 * (temper - 27)) * min(1, time / 1u)
+Biref       vdd      iref     I = 20u * (1 + 2000e-6 * (temper - 27)) * (ramp > 0 ? min(1, time / 1u) : 1)
 Riref       vdd      iref     10meg
 
 Vtrim0      trim0    0        0
@@ -30,6 +31,8 @@ Vvbn_unit   vbn_drain 0       0.1
 op
 let unit_dc = -i(vvbn_unit)
 echo "unit_dc_ua = $&unit_dc" > bias_startup_dc.txt
+alterparam ramp = 1
+reset
 save i(vvbn_unit)
 tran 10n 20u
 write bias_startup.raw i(vvbn_unit)

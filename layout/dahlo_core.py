@@ -22,14 +22,14 @@ DECAP       = dict(w=1000.0, l=1.0,  ng=200)
 
 # Resistor array: rppd (w, l), base first
 LADDER_BASE = (1.0, 14.9)
-SEGMENTS    = [(1.0, 2.21), (1.0, 1.41)] + [(20.0, 0.50)] * 13
+SEGMENTS    = [(1.0, 2.21), (1.0, 1.41), (1.0, 1.86)] + [(20.0, 0.50)] * 12
 GATE_N      = dict(w=240.0,  l=0.13, ng=24)
 GATE_P      = dict(w=4.0,    l=0.13, ng=1)
 
 # Current array
 UNIT_L      = 1.0
-BASE_UNIT   = dict(w=11.9,   ng=3)
-UNIT_WIDTHS = [4.72, 4.85, 2.97, 2.84, 2.75, 2.65, 2.62, 2.58, 2.57, 2.58, 2.60, 2.64, 2.71, 2.79, 2.91]
+BASE_UNIT   = dict(w=10.79,  ng=3)
+UNIT_WIDTHS = [4.07, 4.80, 4.80, 2.84, 2.75, 2.65, 2.62, 2.58, 2.57, 2.58, 2.60, 2.64, 2.71, 2.79, 2.91]
 STEER       = dict(w=2.0,    l=0.13, ng=1)
 KICK_P      = dict(w=4.0,    l=0.13, ng=2)
 KICK_N      = dict(w=2.0,    l=0.13, ng=1)

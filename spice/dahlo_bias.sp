@@ -59,7 +59,7 @@ Xfilter_c   vbp      vdd      cap_cmim     w=81.6u l=81.6u                      
 
 Xfeed       nfeed_s  ngate    vss      vss      sg13_lv_nmos w=13u  l=8u ng=13  $ 13 units, 10 uA to the turnaround
 Xfeed_cas   pturn    iref     nfeed_s  vss      sg13_lv_nmos w=52u  l=2u ng=13  $ cascode units
-Xturn       pturn    pturn    vdd      vdd      sg13_lv_pmos w=16u  l=4u ng=2   $ 2 units of w=8u l=4u at 5 uA, long L as vbs sits 0.15 V below pturn
+Xturn       pturn    pturn    vdd      vdd      sg13_lv_pmos w=16u  l=4u ng=2   $ 2 units of w=8u l=4u at 5 uA, long L as vbs and vbn sit 0.15 V below pturn
 Xvbs_src    vbs      pturn    vdd      vdd      sg13_lv_pmos w=64u  l=4u ng=8   $ 8 units, 40 uA
 Xvbs        vbs      vbs      vss      vss      sg13_lv_nmos w=4u   l=0.5u ng=2 $ 2 contract units on a node of its own, away from the tail
 Xvbs_bleed  vbs      ngate    vss      vss      sg13_lv_nmos w=1u   l=8u ng=1   $ 1 unit, 1.9 % of the diode's current, see above
@@ -68,20 +68,27 @@ Xvbs_bleed  vbs      ngate    vss      vss      sg13_lv_nmos w=1u   l=8u ng=1   
 * Tail reference
 * ------------------------------------------------------------------------------
 
-* The tail takes its current from Vgs / R rather than from iref, about
-* -1000 ppm/K against iref's +2000, so it gives more loop gain when cold and a
-* lower tank peak when hot. n2 copies the sense device's Vgs onto the rppd and
-* the PMOS mirror returns that current to the sense device.
+* The tail takes 25 uA from Vgs / R, about -1000 ppm/K, and 15 uA from iref,
+* +2000 ppm/K, so it follows temperature at about +125 ppm/K. That
+* gives more loop gain when cold and a lower tank peak when hot than iref
+* alone, and keeps code 0's swing at the divider when hot, where the tank's
+* loss is highest. Xcopy puts the sense device's Vgs on the rppd and the PMOS
+* mirror returns that current to the sense device.
 Xsense      sense_d  sense_g  vss      vss      sg13_lv_nmos w=4u   l=2u ng=1   $ Vgs of 0.37 V at 10 uA, moderate inversion
 Xsense_r    sense_g  vss      vss      rppd         w=0.5u l=80u b=0            $ 42 kOhm, 10 uA at typical
 Xcopy       tail_pd  sense_d  sense_g  vss      sg13_lv_nmos w=20u  l=1u ng=4   $ low Vgs, leaves 0.16 V of Vds at slow
 Xtail_pd    tail_pd  tail_pd  vdd      vdd      sg13_lv_pmos w=20u  l=2u ng=4   $ 10 uA
 Xtail_pm    sense_d  tail_pd  vdd      vdd      sg13_lv_pmos w=20u  l=2u ng=4   $ 10 uA back to the sense device
-Xvbn_src    vbn      tail_pd  vdd      vdd      sg13_lv_pmos w=80u  l=2u ng=16  $ 40 uA into the vbn diodes
+Xvbn_src    vbn      tail_pd  vdd      vdd      sg13_lv_pmos w=50u  l=2u ng=10  $ 25 uA into the vbn diodes
+Xvbn_iref   vbn      pturn    vdd      vdd      sg13_lv_pmos w=24u  l=4u ng=3   $ 3 turnaround units, 15 uA from iref
 
-* A weak always-on device leaks a fraction of a microampere from the PMOS
-* diode into the resistor, so the loop has no state without current.
-Xstart      tail_pd  vdd      sense_g  vss      sg13_lv_nmos w=0.15u l=40u ng=1
+* Start-up. While sense_d, the copy's gate, sits low the inverter holds
+* start high and its switch pours the PMOS diode's current into the rppd.
+* sense_d runs near 0.8 V at every corner, well above the inverter's NMOS
+* threshold, so the switch lets go once the loop carries current.
+Xstart_p    start    vss      vdd      vdd      sg13_lv_pmos w=0.15u l=20u ng=1 $ weak pull-up, about 0.2 uA
+Xstart_n    start    sense_d  vss      vss      sg13_lv_nmos w=1u   l=0.5u ng=1
+Xstart      tail_pd  start    sense_g  vss      sg13_lv_nmos w=0.5u l=1u ng=1
 
 Xvbn        vbn      vbn      vss      vss      sg13_lv_nmos w=4u   l=0.5u ng=2 $ 2 contract units, halves the impedance under the tail's gates
 Xvbn_bleed  vbn      ngate    vss      vss      sg13_lv_nmos w=1u   l=8u ng=1   $ 1 unit, as for vbs

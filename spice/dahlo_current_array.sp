@@ -18,15 +18,15 @@
 * Base source
 * ------------------------------------------------------------------------------
 
-Xbase       vvar      vbp       vdd       vdd       sg13_lv_pmos w=11.9u  l=1u    ng=3  $ 29.7 uA, VVAR(0) with the fine current at 0.6 V
+Xbase       vvar      vbp       vdd       vdd       sg13_lv_pmos w=10.79u l=1u    ng=3  $ 26.9 uA, VVAR(0) with the fine current at 0.6 V
 
 * ------------------------------------------------------------------------------
 * Unit sources
 * ------------------------------------------------------------------------------
 
-Xunit1      s1        vbp       vdd       vdd       sg13_lv_pmos w=4.72u  l=1u    ng=1  $ 11.78 uA
-Xunit2      s2        vbp       vdd       vdd       sg13_lv_pmos w=4.85u  l=1u    ng=1  $ 12.07 uA
-Xunit3      s3        vbp       vdd       vdd       sg13_lv_pmos w=2.97u  l=1u    ng=1  $ 7.36 uA
+Xunit1      s1        vbp       vdd       vdd       sg13_lv_pmos w=4.07u  l=1u    ng=1  $ 9.97 uA
+Xunit2      s2        vbp       vdd       vdd       sg13_lv_pmos w=4.80u  l=1u    ng=1  $ 11.76 uA
+Xunit3      s3        vbp       vdd       vdd       sg13_lv_pmos w=4.80u  l=1u    ng=1  $ 11.79 uA
 Xunit4      s4        vbp       vdd       vdd       sg13_lv_pmos w=2.84u  l=1u    ng=1  $ 7.01 uA
 Xunit5      s5        vbp       vdd       vdd       sg13_lv_pmos w=2.75u  l=1u    ng=1  $ 6.76 uA
 Xunit6      s6        vbp       vdd       vdd       sg13_lv_pmos w=2.65u  l=1u    ng=1  $ 6.60 uA

@@ -25,8 +25,8 @@ Xbase       vvar      node0     vss       rppd         w=1u     l=14.9u b=0     
 
 Xseg0       node0     node1     vss       rppd         w=1u     l=2.21u b=0            $ 640 ohm, R(0) - R(1)
 Xseg1       node1     node2     vss       rppd         w=1u     l=1.41u b=0            $ 433 ohm
-Xseg2       node2     node3     vss       rppd         w=20u    l=0.50u b=0            $ 10 ohm, the least that keeps R falling
-Xseg3       node3     node4     vss       rppd         w=20u    l=0.50u b=0            $ 10 ohm
+Xseg2       node2     node3     vss       rppd         w=1u     l=1.86u b=0            $ 550 ohm
+Xseg3       node3     node4     vss       rppd         w=20u    l=0.50u b=0            $ 10 ohm, the least that keeps R falling
 Xseg4       node4     node5     vss       rppd         w=20u    l=0.50u b=0            $ 10 ohm
 Xseg5       node5     node6     vss       rppd         w=20u    l=0.50u b=0            $ 10 ohm
 Xseg6       node6     node7     vss       rppd         w=20u    l=0.50u b=0            $ 10 ohm

@@ -1,55 +1,90 @@
-settling: varactor bias after the enable edge over 3 us, band codes 0 and 15
+settling: varactor bias after the enable edges and the band-code changes 0 to 15 and 15 to 0
 * ==============================================================================
-* settling.sp    VVAR settling from en rising
+* settling.sp    VVAR settling after enable and code changes
 * ==============================================================================
 
-* The tail's gate is held at vss, so the core stays still and the 3 us run can
-* take long steps. The settling therefore leaves out the few millivolts that
-* the oscillation's ripple adds to vvar.
-.param code = 0
+* The tail's gate is held at vss, so the core stays still and the 10.6 us run
+* can take long steps. The settling therefore leaves out the few millivolts
+* that the oscillation's ripple adds to vvar.
 
 * ------------------------------------------------------------------------------
-* Supplies and pins
+* Schedule
 * ------------------------------------------------------------------------------
+
+* en rises at code 0, the code steps up and down while enabled, then en falls,
+* the code goes to 15 while disabled, and en rises at code 15. Each event has
+* 2 us or more before the next.
+.param edge         = 50p
+.param enable_first = 0.1u
+.param code_up      = 2.1u
+.param code_down    = 4.1u
+.param disable      = 6.1u
+.param code_idle_up = 6.6u
+.param enable_again = 8.6u
+
+* ------------------------------------------------------------------------------
+* Supplies and reference
+* ------------------------------------------------------------------------------
+
+.param iref_tc = 2000e-6
 
 Vsupply     vdd        0          {vdd}
 Vdrive      vdd_drive  0          {vdd}
-Biref       vdd_drive  iref       I = 20u
+Vdivider    vdd_div    0          {vdd}
+Biref       vdd_drive  iref       I = 20u * (1 + iref_tc * (temper - 27))
 Riref       vdd_drive  iref       10meg
-Vtrim0      trim0      0          0
-Vtrim1      trim1      0          0
-Vtrim2      trim2      0          {vdd}
-Vcode0      code0      0          {vdd * (code - 2 * floor(code / 2))}
-Vcode1      code1      0          {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-Vcode2      code2      0          {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-Vcode3      code3      0          {vdd * floor(code / 8)}
-Vfine       vfine      0          0.6
-Ven         en_in      0          PWL(0 0 100n 0 100.05n {vdd})
+
+* ------------------------------------------------------------------------------
+* Static pins, trim 4 and fine input 0.6 V
+* ------------------------------------------------------------------------------
+
+Vtrim0      trim0_in   0          0
+Vtrim1      trim1_in   0          0
+Vtrim2      trim2_in   0          {vdd}
+Rtrim0      trim0_in   trim0      1k
+Rtrim1      trim1_in   trim1      1k
+Rtrim2      trim2_in   trim2      1k
+
+Vfine       vfine_in   0          0.6
+Rfine       vfine_in   vfine      1k
+Cfine       vfine      0          2p
+
+* ------------------------------------------------------------------------------
+* Code and enable drivers
+* ------------------------------------------------------------------------------
+
+* Kit buffer cells drive the pins from 50 ps ramps. All four code bits move
+* together, so the code steps between 0 and 15.
+Ven         en_in      0          PWL(0 0 {enable_first} 0 {enable_first + edge} {vdd}
++                                     {disable} {vdd} {disable + edge} 0
++                                     {enable_again} 0 {enable_again + edge} {vdd})
+Vcode       code_in    0          PWL(0 0 {code_up} 0 {code_up + edge} {vdd}
++                                     {code_down} {vdd} {code_down + edge} 0
++                                     {code_idle_up} 0 {code_idle_up + edge} {vdd})
+
 Xen_driver  en         en_in      vdd_drive 0      sg13g2_buf_2
+Xcode0_drv  code0      code_in    vdd_drive 0      sg13g2_buf_2
+Xcode1_drv  code1      code_in    vdd_drive 0      sg13g2_buf_2
+Xcode2_drv  code2      code_in    vdd_drive 0      sg13g2_buf_2
+Xcode3_drv  code3      code_in    vdd_drive 0      sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
-* Blocks
+* Macro and divider
 * ------------------------------------------------------------------------------
 
-Xbias       iref trim0 trim1 trim2 vbp vbn vbs vdd 0 dahlo_bias
-Xdecoder    code0 code1 code2 code3 en
-+           t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+           b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vdd 0 dahlo_decoder
-Xcore       tankp tankn vvar vbp 0 vfine en
-+           t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+           b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vdd 0 dahlo_core
-Xcoil       tankp tankn vdd 0 dahlo_coil
+Xvco        vdd 0 en code0 code1 code2 code3 trim0 trim1 trim2 vfine iref outp outn
++           held_vco
+Xdivider    outp outn vdd_div 0 divider_load
 
-.include $ROOT/spice/dahlo_decoder.sp
-.include $ROOT/spice/dahlo_coil.sp
+.include $ROOT/sweeps/held_vco.sp
+.include $ROOT/benches/divider_load.sp
+
+* ------------------------------------------------------------------------------
+* Transient
+* ------------------------------------------------------------------------------
 
 .control
-save v(vvar) v(en)
-foreach band 0 15
-  alterparam code = $band
-  reset
-  tran 1n 3.1u 0 1n
-  write settling_code{$band}.raw v(vvar) v(en)
-  destroy all
-end
+save v(xvco.vvar) v(en) v(code3)
+tran 1n 10.6u 0 1n
+write settling.raw v(xvco.vvar) v(en) v(code3)
 .endc

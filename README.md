@@ -8,13 +8,16 @@ DAHLO is a 5.2 to 6.0 GHz LC VCO hard macro with production trim on IHP
 SG13G2, for the frequency synthesizer of an automotive and industrial
 transceiver. Its band is set by a voltage-equivalent capacitance array: one
 pair of sg13_lv MOS varactors biased by a switched PMOS current-source array
-into a switched rppd resistor array. This release is the whole VCO on
-schematic transistors, oscillating and tuning at the typical corner.
+into a switched rppd resistor array. This release repairs the first cut for
+the real tank loss and draws the core (pair, tail, varactors and both arrays)
+with a klayout.db script. Every row is judged with the core's extraction in
+place, at the typical, slow and fast corners.
 
 ## 1. Block diagram
 
 The diagram below shows the blocks and the signals between them. The drawn
-cell dahlo_core holds the oscillator and both arrays.
+cell dahlo_core holds the oscillator and both arrays. The coil, the bias, the
+buffer and the decoder stay schematic.
 
 ```
                     vbp                       vvar
@@ -30,14 +33,14 @@ cell dahlo_core holds the oscillator and both arrays.
 
 ## 2. Set-up
 
-The project needs the `signoff` command, ngspice, Yosys and the IHP SG13G2
-kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool. Only a run
-whose last line is `SIGNOFF PASS` is signed off.
+The project needs the `signoff` command, ngspice, Yosys, KLayout, Magic,
+Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's
+sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 On a fresh machine two commands do all the set-up. The first runs the main
-job, the typical tuning curve of band codes 0, 5, 10 and 15 at fine input 0.2,
-0.6 and 1.0 V, which it prints as a table and draws as doc/tuning_curve.png.
-The second passes the tests.
+job: it draws the core, extracts it, and runs the typical tuning curve of band
+codes 0, 5, 10 and 15 at fine input 0.2, 0.6 and 1.0 V, which it prints as a
+table and draws as build/tuning_curve.png. The second passes the tests.
 
 ```
 make curve
@@ -45,8 +48,12 @@ make test
 ```
 
 CI runs `.ci/run`, which installs what it uses, builds the decoder netlist
-from its RTL, runs `make test`, then runs `signoff run` on every
-configuration in signoff/ and prints signoff/pending.
+from its RTL, runs `make test`, draws and extracts the core, measures the
+project's own layout rules on it (`layout/rules.py`), then runs `signoff run`
+on both configurations in signoff/ and prints signoff/pending. The
+configuration signoff/dahlo.toml holds every row of the macro, and
+signoff/dahlo_core.toml judges the drawn core alone (DRC, LVS and its
+oscillation in the whole VCO).
 
 ## 3. Results
 
@@ -91,10 +98,11 @@ The project's files are laid out as the table below gives.
 | Folder | Contents |
 |---|---|
 | spice/ | One hand-written subcircuit a file, and the generated decoder netlist with its generator |
+| layout/ | The core's klayout.db script, the rule script, and the finger merge of its extraction |
 | rtl/ | The band decoder in SystemVerilog and its Yosys script |
 | benches/ | The sign-off benches, their post scripts and the divider load |
-| sweeps/ | The plan measurements run outside sign-off, as make targets |
+| sweeps/ | The plan measurements and crossings run outside sign-off, as make targets |
 | dahlo/ | Measurement, trim search, Leeson's formula and the tuning plot |
 | signoff/ | The locked limits, the configuration and the open items |
-| doc/ | Design notes, the design review and the tuning curve |
-| tests/ | pytest, with the project's own inputs in tests/cases/ |
+| doc/ | Design notes, the design review, the tuning curve and the layout |
+| tests/ | pytest, with the project's own inputs in tests/cases/ and the planted faults in tests/faults/ |
