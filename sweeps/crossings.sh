@@ -49,7 +49,7 @@ run_crossing() {
     # Verdicts on the rows that the bench feeds. signoff sim exits 1 when one
     # is missed, which is a result here, not a failure of the run.
     grep '^row ' "$log" >>"$figures"
-    if [ "$status" -ne 0 ] && ! grep -q '^row .*, missed' "$log"; then
+    if [ "$status" -ne 0 ] && ! grep -q -e '^row .*, missed' -e '^FAILED' "$figures"; then
       echo "FAILED, signoff sim exited $status, see $log" >>"$figures"
     fi
   done
