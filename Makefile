@@ -54,7 +54,7 @@ CORE_EXTRACTED := build/extracted/dahlo_core_merged.spice
 
 extract: $(CORE_EXTRACTED)
 
-$(CORE_EXTRACTED): $(CORE_GDS) layout/merge_fingers.py venv
+$(CORE_EXTRACTED): $(CORE_GDS) layout/merge_fingers.py $(VENV)/.installed
 	signoff extract layout/extract.toml dahlo_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/dahlo_core.spice $@
 
@@ -119,7 +119,7 @@ settling: venv extract
 	signoff sim $(SWEEPS) settling --corner typical -j 1 --out $(SWEEP_OUT)/settling
 	cat $(SWEEP_OUT)/settling/spec/settling/typical/post.log
 
-# Ten oscillating transients, about 25 minutes
+# Ten oscillating transients, about half an hour
 pushing: venv extract
 	signoff sim $(SWEEPS) pushing --corner typical -j 1 --out $(SWEEP_OUT)/pushing
 	cat $(SWEEP_OUT)/pushing/spec/pushing/typical/post.log
