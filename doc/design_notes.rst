@@ -14,8 +14,12 @@ with its cause and fix. Every figure names the command that made it. Runs named
 ``make NAME`` are the sweeps of the Makefile, which run the benches of
 sweeps/sweeps.toml through ``signoff sim``. Runs named ``signoff sim`` are
 single benches of signoff/dahlo.toml. All figures are at typical (tt, 1.20 V,
-27 C) on the schematic unless a section says otherwise, and all were taken on
-the design as committed with these notes.
+27 C) unless a section says otherwise. Since release 2 the core is simulated
+from its extraction wherever signoff/dahlo.toml runs a bench, and a section
+says where a figure comes from the schematic instead. Sections 2.2, 4.1, 4.2
+and 4.4 keep the first cut's figures (commit 0c8bfad) and say so, and every
+other figure was taken on commit dcd9071 unless its section names another
+state.
 
 2. Varactor and frequency plan
 ==============================
@@ -95,12 +99,26 @@ removed that oscillated at 10.92 GHz.
 2.3 Frequency plan
 ------------------
 
-A cubic fit of the 150 um2 sweep set the varactor at 165 um2 a side, so that
-f(code 0) is 5.00 GHz at vvar 0.12 V and f(code 15) is 6.22 GHz near 0.55 V
-with the buffer's 30 fF of gate load. The current of each code is VVAR(k)
-divided by R(k), less the fine input's own current at 0.6 V. The table below
-gives the array at trim 4 and fine input 0.6 V from ``make dc-table``, with R
-as the ladder's voltage over its current.
+The first cut set f(code 0) at 5.00 GHz and f(code 15) at 6.22 GHz from a
+cubic fit of the varactor sweep, with VVAR rising about 29 mV a code. Release
+2 doubled the tail for the real tank loss (section 3.8), and the larger swing
+changed the slope of frequency against VVAR, which now falls from 4.0 GHz/V
+at mid-band to 2.9 GHz/V at code 0 and 3.3 GHz/V at code 15 (16-code grid at
+typical, trim 4, fine input 0.2, 0.6 and 1.0 V, on the schematic). The plan
+was set again from that grid. Code 0 moved up by 60 MHz, away from the flat
+end of the varactor, and the VVAR of each code was read off its own curve for
+equal frequency steps up to an unchanged code 15. The ladder's resistance was
+then chosen so that the gain, the varactor's slope times R(code), is level
+across codes, with 15 % more at code 0 tapering to 3 % more at code 4, since
+the fast corner takes most gain from the low codes. After the first runs on
+the extraction at fast, segment 2 grew from 10 to 550 ohm, which raises R(0)
+to R(2) by a further 11 % (sections 3.11 and 3.14). The ladder can only lower R as the
+code rises, so the mid-band codes, where the varactor is steepest, keep the
+most gain.
+
+The table below gives the array at trim 4 and fine input 0.6 V from ``make
+dc-table`` (typical, schematic arrays), with R as the ladder's voltage over
+its current.
 
 .. list-table::
    :header-rows: 1
@@ -110,76 +128,72 @@ as the ladder's voltage over its current.
      - I (uA)
      - VVAR (V)
    * - 0
-     - 5676
-     - 21.75
-     - 0.1234
+     - 5374
+     - 27.25
+     - 0.1464
    * - 1
-     - 5311
-     - 29.11
-     - 0.1546
+     - 4739
+     - 37.94
+     - 0.1798
    * - 2
-     - 4974
-     - 37.12
-     - 0.1847
+     - 4309
+     - 48.85
+     - 0.2105
    * - 3
-     - 4665
-     - 45.88
-     - 0.2140
+     - 4026
+     - 59.49
+     - 0.2395
    * - 4
-     - 4379
-     - 55.40
-     - 0.2426
-   * - 5
-     - 4116
-     - 65.76
-     - 0.2706
-   * - 6
-     - 4060
-     - 73.58
-     - 0.2987
-   * - 7
      - 4018
-     - 81.27
-     - 0.3265
+     - 66.58
+     - 0.2675
+   * - 5
+     - 4010
+     - 73.47
+     - 0.2946
+   * - 6
+     - 4002
+     - 80.12
+     - 0.3206
+   * - 7
+     - 3994
+     - 86.69
+     - 0.3462
    * - 8
-     - 3991
-     - 88.74
-     - 0.3542
+     - 3986
+     - 93.18
+     - 0.3714
    * - 9
-     - 3980
-     - 95.92
-     - 0.3817
+     - 3978
+     - 99.64
+     - 0.3963
    * - 10
-     - 3972
-     - 103.05
-     - 0.4093
+     - 3970
+     - 106.12
+     - 0.4212
    * - 11
-     - 3964
-     - 110.23
-     - 0.4369
+     - 3962
+     - 112.64
+     - 0.4462
    * - 12
-     - 3956
-     - 117.49
-     - 0.4648
+     - 3954
+     - 119.25
+     - 0.4715
    * - 13
-     - 3948
-     - 124.89
-     - 0.4930
+     - 3946
+     - 126.01
+     - 0.4972
    * - 14
-     - 3940
-     - 132.47
-     - 0.5219
+     - 3938
+     - 132.94
+     - 0.5235
    * - 15
-     - 3932
-     - 140.28
-     - 0.5515
+     - 3929
+     - 140.13
+     - 0.5506
 
-The first cut set R(0) at 4620 ohm for a flat gain, and the tuning bench then
-gave a gain ratio of 1.60 at fast, with code 0 the weakest. R(0) to R(4) were
-raised by 23 % to 5 % and their currents cut to hold VVAR, which brought the
-ratio to 1.30 at fast and 1.07 at typical
-(``signoff sim signoff/dahlo.toml tuning --corner fast`` and
-``--corner typical``).
+Segments 3 to 14 are 10 ohm each, the least that keeps R falling, so from
+code 3 up the band is set by the current alone.
 
 3. Design failures
 ==================
@@ -283,6 +297,109 @@ Fix. [spice] include loads the kit's standard-cell netlist for every run.
 ngspice then ignores the copies of those cells in a deck's own netlist, with
 a warning.
 
+3.8 Oscillation lost with the tank loss
+---------------------------------------
+
+Cause. With the loss estimate of section 5.1 in place and the first cut's
+tail of 2.9 mA at code 0, the tank's parallel resistance at code 0 fell to
+about 45 % of the coil's, and ``signoff sim signoff/dahlo.toml oscillation
+--corner typical`` gave 28 mV at the divider at code 0 against the 300 mV of
+the oscillation_amplitude row.
+
+Fix. The tail doubled to 5.4 mA at code 0 and 3.0 mA at code 15, 150 bias
+units with 8 units a step, and its enable switch doubled with it. The supply
+current at typical rose from 5.66 to about 7.9 mA, inside the 10 mA limit.
+
+3.9 Kick capacitors on the decoder's cells
+------------------------------------------
+
+Cause. The kick capacitors of the current array were first hung on the
+decoder's thermometer lines. The decoder's size-1 cells swing 0.48 pF in 5 to
+8 ns, and lines of different logic depth arrive out of order, so vvar reached
+its code's value only 10 ns after the enable edge.
+
+Fix. A local inverter on the complementary line drives each capacitor, and
+the capacitor grew to 0.52 pF. vvar then reaches 0.26, 0.38 and 0.51 V at
+codes 5, 10 and 15 within 3 ns of the edge, against final values of 0.27,
+0.41 and 0.555 V, on the schematic at typical.
+
+3.10 Start-up of the tail reference at slow and cold
+----------------------------------------------------
+
+Cause. The Vgs / R reference of the tail first had an inverter start-up that
+sensed the resistor's node. At ss and -40 C that node sits at 0.21 V, below
+the sensing NMOS's threshold, so the start-up never let go and the reference
+carried 256 uA instead of 20 uA.
+
+Fix. A weak always-on NMOS of 0.15 um by 40 um leaks a fraction of a
+microampere from the PMOS diode into the resistor, so the loop has no state
+without current. The current then moves by 2 % across the three corners at
+27 C. The project row bias_startup holds its start-up from a supply ramp.
+
+3.11 Steps and gain at fast after the tail change
+-------------------------------------------------
+
+Cause. The doubled tail swings the tank further, and at fast the higher
+supply also pushes the varactor deeper into accumulation at code 0. The
+frequency steps of the low codes compressed, and the tuning bench on the
+schematic at fast gave a step deviation of 24.3 % and a gain ratio of 1.70
+against 20 % and 1.5.
+
+Fix. The frequency plan was set again from a 16-code grid at typical (section
+2.3). The VVAR steps now shrink from 34 mV at code 0 to 26 mV at code 15, so
+that the frequency steps are equal, and the ladder gives codes 0 to 5 more
+gain than typical needs, since fast takes most from the low codes. On the
+extraction at fast the deviation fell to 8.2 % and the gain ratio to 1.52.
+Segment 2 then grew from 10 to 286 ohm, which raises R(0) to R(2) by 5.4 %,
+since segment 0 cannot grow in its slice of the drawn ladder, and the sign-off
+run on the extraction at fast gave a gain ratio of 1.447.
+
+3.12 Extracted netlist too slow
+-------------------------------
+
+Cause. Magic extracts every finger as a device of its own, about 1,040 PSP
+instances against 250 in the schematic. One 25 ns transient then took 6 min
+34 s against 1.5 min, which would have pushed CI past its two hours.
+
+Fix. ``make extract`` joins the parallel fingers off the tank into
+multi-finger devices with the junction areas summed on their nets, and keeps
+every capacitor (layout/merge_fingers.py). The sign-off configurations name
+the merged netlist as their extraction. A first merge that also joined the
+varactor's fingers gave 6.537 GHz at code 15 against Magic's 6.226 GHz,
+since the kit's cards divide the outer fringe capacitance by ng and the
+varactor is drawn as 33 separate fingers a side. Devices on tankp and tankn
+therefore stay as drawn. The merged netlist gives 6.229 GHz and 391 mV in
+2 min 26 s, against Magic's 6.226 GHz and 393 mV.
+
+3.13 Operating point of the start-up bench
+------------------------------------------
+
+Cause. The bias_startup bench ramps iref with the supply, so its operating
+point at time zero had no iref. Once the tail took part of its current from
+iref, the bench compared the transient's 13.2 uA with an operating point of
+6.9 uA and failed, although the reference had started.
+
+Fix. The bench takes its operating point with the full reference and ramps
+iref only in the transient. The reference's own start-up was made firmer at
+the same time, with an inverter that senses the copy device's gate, about
+0.8 V when running at every corner, in place of the weak leak of section 3.10.
+
+3.14 Amplitude at fast with the Vgs / R tail
+--------------------------------------------
+
+Cause. The first sign-off run of both configurations on the extraction gave
+285.8 mV at the divider at fast, code 0, against the 300 mV of
+oscillation_amplitude and core_oscillation (``signoff run
+signoff/dahlo_core.toml`` on the working tree between commits fa93b76 and
+dcd9071). At 125 C the tail on Vgs / R alone ran 10 % below its 27 C value,
+and code 0 has the lossiest tank.
+
+Fix. The tail now takes 15 of its 40 uA from iref and 25 uA from Vgs / R,
+about +125 ppm/K, which raises it by about 12 % at 125 C and lowers it by
+about 7 % at -40 C against the Vgs / R tail. The larger swing at fast costs
+code 0 some varactor slope, so segment 2 grew again, from 286 to 550 ohm, and
+the units 1 to 3 were resized to hold VVAR(0) to VVAR(3).
+
 4. Measurements for the plan
 ============================
 
@@ -341,14 +458,45 @@ Trim therefore centres the band and also changes its width.
 4.3 VVAR settling
 -----------------
 
-``make settling`` runs vvar for 3 us after the enable edge, with the tail held
-off so that the run can take long steps. Code 0 settles within 1 mV in
-740 ns and code 15 in 2630 ns. At code 15 vvar overshoots by 45 mV at
-0.4 us and then decays with a time constant near 0.7 us, that of the vbp
-filter. The array's switching kicks vbp through the sources' gate-drain
-capacitance. This does not touch the start-up row, which judges amplitude,
-but a synthesizer must wait for it before it trusts a band. The fix, current
-steering that holds each source's drain, stays open in signoff/pending.
+``make settling`` runs vvar at typical after the enable edge and after band
+code changes made while enabled, each given 2 us, with the tail's gate held
+at vss so that the long run can take long steps (the oscillation's ripple on
+vvar is therefore left out). The table below gives the time for vvar to stay
+within 1 mV of its final value, on commit dcd9071 with the core from its
+extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Within 1 mV (ns)
+     - Final vvar (V)
+     - Overshoot (mV)
+   * - en rises at code 0
+     - 0
+     - 0.1469
+     - 0.5
+   * - code 0 to 15
+     - 251
+     - 0.5499
+     - 23.1
+   * - code 15 to 0
+     - 397
+     - 0.1469
+     - 21.8
+   * - en rises at code 15
+     - 252
+     - 0.5499
+     - 23.2
+
+Every event meets the 1 us target, against 2.6 us at code 15 in the first cut.
+Since every unit source conducts always, the code change no longer kicks vbp.
+What remains is the kick capacitors' overshoot. They were sized for the first
+plan's step, and the new plan's VVAR(0) of 0.147 V shrank the step from code 0
+to 15 to 403 mV against a kick of about 423 mV, and vvar then recovers with
+the ladder's time constant of about 100 ns. On the earlier array, whose kick
+matched the step, the same events settled in 3, 108 and 14 ns, so capacitors
+about 5 % smaller would restore that.
 
 4.4 Start-up kick
 -----------------
@@ -360,40 +508,401 @@ with en low, which gives 58 uV rms. The benches' kick of 0.5 uA for about
 4.5 Wall time of the benches
 ----------------------------
 
-The wall time of each bench at typical was taken with ``time`` around
-``signoff sim signoff/dahlo.toml BENCH``, on this 8-core machine while other
-runs shared its cores, so the figures are indicative. The supply, startup,
-tuning and noise figures come from runs on earlier cuts of the circuit than
-the one committed, with the same benches and the same number of transients.
-The table below gives them.
+The first cut's benches ran on the schematic, where one 25 ns transient took
+about 1.5 min and the whole ``signoff run signoff/dahlo.toml`` at three
+corners took 15 min 52 s. With the core from its extraction, one transient
+takes 2 min 26 s alone on the merged netlist and 6 min 34 s on Magic's own
+(section 3.12), and up to 8 min when every core is busy, which is why the
+decks that run their transients in series have an hour each.
+
+The table below gives the steps of ``.ci/run`` on a clean clone of commit
+f1781ab on this 8-core machine, with a few of the project's own sweeps
+running beside it at low priority.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Transients
+   * - Step
      - Wall time
-   * - oscillation
-     - 3, in series
-     - 3 min 28 s
-   * - tuning
-     - 22, on 3 workers
-     - 8 min 55 s
-   * - startup (slow, both temperatures side by side)
-     - 4 a temperature
-     - 4 min 16 s
-   * - supply
-     - 2, in series
-     - 2 min 23 s
-   * - noise
-     - 3, and one .noise deck
-     - 2 min 19 s
-   * - vbias (10 samples)
-     - none, 8 operating points a sample
-     - 20 s
-   * - headroom
-     - none
-     - 2 s
+   * - Environment, decoder netlist, 205 tests, layout, extraction and rules
+     - 79 s
+   * - ``signoff run signoff/dahlo.toml``, three corners
+     - 43 min 6 s
+   * - ``signoff run signoff/dahlo_core.toml``, with its two planted faults
+     - @@CORETIME@@
+   * - Whole run
+     - @@CITIME@@
 
-The whole ``signoff run signoff/dahlo.toml`` at three corners took 15 min
-52 s on the cut before the last change of the resistor array.
+The tuning bench sets the length of the first configuration. Its 22 to 25
+transients a corner run on three workers each, and the trim search waits on
+its own answers.
+
+4.6 Supply pushing
+------------------
+
+The supply moves vdd - vvar almost one for one, because the coil's tap and the
+varactors' gates sit at vdd while vvar is referred to vss. ``make pushing``
+measures the static pushing from transients at 1.14, 1.20 and 1.26 V, and the
+pushing against ripple frequency from an .ac run of vdd to vdd - vvar times
+the varactor's slope. The figures below come from that target run on commit
+fa93b76 with the core from its extraction, before the last change of the
+ladder's low segments and of the tail's reference. The table below gives them
+at codes 0 and 15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Code 0
+     - Code 15
+   * - Frequency at 1.14, 1.20 and 1.26 V (GHz)
+     - 5.038, 4.891, 4.770
+     - 6.387, 6.229, 6.052
+   * - Static pushing (MHz/V)
+     - -2232
+     - -2792
+   * - Pushing at 10 kHz (MHz/V)
+     - 2470
+     - 2571
+   * - Pushing at 100 kHz (MHz/V)
+     - 2458
+     - 2542
+   * - Pushing at 1 MHz (MHz/V)
+     - 2066
+     - 2276
+   * - Pushing at 10 MHz (MHz/V)
+     - 969
+     - 500
+
+From 1 kHz to 100 kHz, 86 to 93 % of a supply movement appears across the
+varactor, since vvar is referred to vss while the tank sits at vdd. The
+estimate against frequency leaves out the supply's pull on the tank's other
+capacitances, on the swing and on the tail current, and the noise on the
+supplies of the drivers, the reference and the fine input. A supply noise of
+1 nV/sqrt(Hz) at 1 MHz gives about 2.1 to 2.3 Hz/sqrt(Hz) of frequency noise.
+The datasheet of the next release derives the supply noise that the macro
+needs from these figures.
+
+4.7 Fine path
+-------------
+
+``make fine-path`` runs an .ac sweep from the fine input, behind the bench's
+1 kohm and 2 pF, to vvar at every code with the oscillator held still. The
+table below gives the low-frequency gain and the -3 dB frequency. The gain is
+negative, since a rising fine input takes current out of the ladder. The pole
+is set by R(code) against vvar's capacitance, 21 to 23 pF with the kick
+capacitors, and stays above 1 MHz at every code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Gain (mV/V)
+     - Pole (MHz)
+   * - 0
+     - -118.0
+     - 1.25
+   * - 1
+     - -107.0
+     - 1.41
+   * - 2
+     - -99.9
+     - 1.55
+   * - 3
+     - -89.2
+     - 1.76
+   * - 4
+     - -90.3
+     - 1.78
+   * - 5
+     - -91.2
+     - 1.80
+   * - 6
+     - -92.2
+     - 1.81
+   * - 7
+     - -93.0
+     - 1.83
+   * - 8
+     - -93.9
+     - 1.84
+   * - 9
+     - -94.7
+     - 1.86
+   * - 10
+     - -95.4
+     - 1.88
+   * - 11
+     - -96.1
+     - 1.90
+   * - 12
+     - -96.8
+     - 1.91
+   * - 13
+     - -97.4
+     - 1.93
+   * - 14
+     - -97.9
+     - 1.96
+   * - 15
+     - -98.3
+     - 1.98
+
+4.8 VVAR noise budget
+---------------------
+
+``make noise-budget`` runs .noise on vvar at codes 0, 7 and 15 with the
+oscillator held still, on the schematic (the extraction renumbers the
+devices that the budget groups by name), and groups each device's
+contribution at 1 MHz. The table below gives the largest groups in nV/sqrt(Hz)
+with their share of the power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Code 0
+     - Code 7
+     - Code 15
+   * - Base source
+     - 12.3 (48 %)
+     - 9.8 (20 %)
+     - 9.7 (13 %)
+   * - Unit sources
+     - 0.1 (0 %)
+     - 14.7 (45 %)
+     - 19.9 (56 %)
+   * - Fine V-I
+     - 10.5 (35 %)
+     - 9.9 (21 %)
+     - 11.2 (18 %)
+   * - Resistor ladder
+     - 7.3 (17 %)
+     - 7.0 (10 %)
+     - 7.0 (7 %)
+   * - vbp filter resistor
+     - 1.6 (1 %)
+     - 4.2 (4 %)
+     - 6.7 (6 %)
+   * - Total
+     - 17.8
+     - 21.8
+     - 26.6
+
+The first cut had 21.9, 37.2 and 57.0 nV/sqrt(Hz), more than half of it
+through vbp. The filter's corner at about 2 kHz took that part down to the
+filter resistor's own residue, and the rest is the sources' channel noise and
+the ladder's thermal noise. Both are tied to the design's voltages. A unit's
+noise current over its current falls only with a larger overdrive, which the
+0.25 V of headroom at fast and 1.14 V does not leave, and the ladder's
+4kTR is that of the resistance that sets the gain. The stretch row needs
+2.3 nV/sqrt(Hz), so it stays open with this budget.
+
+5. Release 2 repairs
+====================
+
+5.1 Tank loss estimate
+----------------------
+
+The kit's lv MOS cards have no gate or well resistance in the mode that the
+design uses, and the extraction is capacitance only, so the tank's series
+loss is estimated from the drawn geometry and added in dahlo_vco, outside the
+drawn core. The varactor is a PMOS in its own well that never inverts, so its
+charge flows between the accumulation layer under the gate and the n-well
+ties through the well. Each side is drawn as 33 fingers of 5 um by 1 um, each
+finger with an n-well tie on both sides and its gate contacted at both ends.
+
+The table below gives the parts of the estimate for one side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Geometry
+     - Sheet resistance
+     - Resistance (ohm)
+   * - Gate poly
+     - 5 um fingers of 1 um, contacted at both ends, 33 in parallel
+     - 7 ohm/sq, salicided poly (process specification, Rsil)
+     - 0.09
+   * - n-well path
+     - L/6 under the gate, the 0.34 um S/D strip and the 0.21 um gap to the
+       tie, 0.72 um, to ties on both sides of 165 um of gate
+     - 1 kohm/sq, the kit's rf card's well term of 1 kohm.um per finger width
+     - 2.18
+   * - vvar straps
+     - Metal straps between the varactor banks, from the drawn layout
+     - metal
+     - 0.10
+   * - Total, varactor branch
+     -
+     -
+     - 2.37
+   * - Tank wiring in series with the coil
+     - 0.13 ohm of the core's TopMetal spines and bars and 0.11 ohm from the
+       core to the coil
+     - 11 and 18 mohm/sq
+     - 0.24
+
+The process specification gives no sheet resistance for the n-well, so the
+figure is taken from the kit's own rf model card, whose well resistance is
+1 kohm.um divided by the finger width. The accumulation layer in parallel
+with the well is left out, so the estimate errs towards more loss. The
+varactor's series resistance acts on the tank as a parallel conductance of
+w^2 * Cv^2 * Rs on each side. With Cv and f taken against vvar from the
+large-signal table of section 2.2, the varactor's Q is 8.4 at code 0 and 12.8
+at code 15. The coil's Q is 10.7 at code 0's 5.0 GHz, so at code 0 the tank's
+Q falls from 10.7 to 4.7 and its parallel resistance by the same factor.
+
+5.2 Start-up
+------------
+
+The first cut started in 11.5 ns at slow and -40 C and 6.93 ns at 125 C
+without any tank loss (``signoff sim signoff/dahlo.toml startup --corner
+slow`` on commit 0c8bfad). Three changes address it. The arrays stay biased
+while en is low, with the decoder holding code 0, so vvar sits at VVAR(0)
+when en rises. A 0.52 pF capacitor on each thermometer line, driven by a local
+inverter, then kicks vvar by one code step for each line that rises (section
+3.9), and the same capacitors move vvar after a code change. The tail doubled
+for the loss and takes a reference of its own (section 5.4). With the loss
+estimate in place, the startup row gives 2.66 ns at -40 C and 3.63 ns at
+125 C, both at slow and 1.14 V on the extraction (``.ci/run`` on a clean clone
+of commit f1781ab), against the target of 12 ns and the limit of 15 ns.
+
+5.3 Tank peak
+-------------
+
+The lv devices on the tank take at most 1.6 V, and the tank's highest point
+is its upward peak about vdd. The project rows tank_peak_oscillation and
+tank_peak_tuning hold the highest tank voltage over every oscillation run and
+every tuning run, the trim search's included, at every corner. The same
+sign-off run gives 1.506 V over the oscillation runs and 1.551 V over the
+tuning runs, both at fast, against 1.609 V in the first cut. The single-ended
+swing of the swing_stress row is 360 mV at most.
+
+5.4 Tail reference
+------------------
+
+The first cut's tail followed iref, +2000 ppm/K, so it was 13 % short at
+-40 C and 20 % over at 125 C. The tail now takes 25 of its 40 uA from a Vgs / R
+reference in dahlo_bias (a sense NMOS whose Vgs a follower copies onto a
+42 kohm rppd, with a PMOS mirror closing the loop) and 15 uA from iref, about
++125 ppm/K overall. The reference is self-biased, so an inverter that senses
+the follower's gate holds a start-up switch on until the loop carries current
+(section 3.13). The project row bias_startup holds the time from the end of a
+1 us supply ramp until a tail unit stays within 5 % of its DC current. It is
+0 us at every corner in the same sign-off run: the tail unit is within 5 % of
+its DC current by the end of the ramp.
+
+6. Layout of the core
+=====================
+
+dahlo_core is drawn by layout/dahlo_core.py with the kit's PCells and built
+by ``make layout`` into build/gds/dahlo_core.gds. The cell measures 270.9 um
+by 80.1 um, 21,690 um2. The varactor banks sit on the tank's axis at the top
+left with the centre capacitor between them, the pair, enable switch and
+tail below them, and the current array, its kick capacitors and the ladder to
+the right. The picture below is drawn by ``make layout-png``.
+
+.. image:: dahlo_core_layout.png
+
+The cell follows the matching plan. The pair is interdigitated in alternating
+units with dummies at both ends, and is symmetric under a half turn rather
+than a mirror, since a mirrored pair put both drain buses on one side and
+added about 22 fF between tankp and tankn. The varactors are mirrored about
+the axis, 33 fingers a side in three rows with an n-well tie beside every
+finger. The unit sources form one row with dummies at both ends, and the
+ladder's segments lie in one row in one orientation with dummies at both
+ends, each beside its transmission gate. Substrate-tie rings surround the
+pair, the tail and the ladder. The tank runs on TopMetal2 spines 3.0 um wide
+and TopMetal1 bars 1.9 um wide, sized from the process specification's
+16 mA/um and 15 mA/um for the tank's 15 mA peak.
+
+The capacitance-only extraction (``make extract``, signoff's Magic deck)
+holds 2,521 fF of wiring capacitance. The table below gives the nets that set
+the band and the vvar node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring capacitance (fF)
+     - Largest part
+   * - tankp
+     - 96.1
+     - 65.4 fF to vvar, from the varactor's gate heads and S/D strips
+   * - tankn
+     - 100.0
+     - 68.0 fF to vvar
+   * - vvar
+     - 567.6
+     - 206 fF to vdd
+   * - vbp
+     - 29.5
+     - 13.4 fF to vss
+
+The extraction lowers code 15 by about 4 % and code 0 by about 2.4 % against
+the schematic, and trim then moves up by one or two codes to recentre the
+band. DRC, LVS and the project's own rules (``layout/rules.py``, LU.b and the
+wide-line spacing) are clean on the built GDS.
+
+7. Crossings
+============
+
+``make crossings`` (sweeps/crossings.sh) runs each block's shortest bench
+once at the crossings that the specification's ranges allow: the oscillation
+bench for the whole VCO, headroom for the current array, and bias_dc for the
+bias. It ran on the working tree between commits fa93b76 and dcd9071, with the
+core from its extraction, before the tail took part of its current from iref.
+The table below gives the oscillation and headroom figures, with frequency
+and amplitude at codes 0, 8 and 15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - f (GHz)
+     - Amplitude (mV)
+     - Tank peak (V)
+     - Smallest Vsd (V)
+   * - ss, 125 C, 1.14 V
+     - 5.064, 5.975, 6.576
+     - 308.8, 387.3, 397.1
+     - 1.414
+     - 0.247, missed
+   * - ff, -40 C, 1.26 V
+     - 4.701, 5.231, 5.784
+     - 375.1, 374.0, 355.1
+     - 1.496
+     - 0.609
+   * - ff, 125 C, 1.14 V
+     - 4.885, 5.650, 6.280
+     - 284.6, missed, 338.5, 343.2
+     - 1.370
+     - 0.355
+   * - ss with bcs passives, -40 C, 1.14 V
+     - 5.162, 5.744, 6.236
+     - 433.2, 432.0, 416.3
+     - 1.410
+     - 0.423
+   * - ff with wcs passives, 125 C, 1.26 V
+     - 4.731, 5.543, 6.247
+     - 356.8, 426.0, 435.1
+     - 1.537
+     - 0.326
+
+The headroom run at ff with wcs passives stopped the first time, because the
+current array changed during the run, and its figure comes from a rerun on
+commit dcd9071. bias_dc worked at every crossing, with a largest trim-scale
+error of 0.81 % and trim scales of 0.695 to 0.698 at code 0 and 1.225 to 1.228
+at code 7.
+
+Two cases miss. The amplitude at ff, 125 C and 1.14 V is the case of section
+3.14, which the tail's share of iref addresses. On the circuit of commit
+f1781ab it gives 351.9, 395.6 and 395.3 mV at codes 0, 8 and 15 (``signoff sim
+signoff/dahlo.toml oscillation --corner fast --at vdd=1.14``). The headroom at ss,
+125 C and 1.14 V is 0.245 V on commit dcd9071 (``signoff sim
+signoff/dahlo.toml headroom --corner slow --at temp=125``) against the 0.25 V
+of the project row source_headroom, which holds the case at ff. The point is
+code 15 at trim 7 and fine input 0.2 V, where vvar reaches 0.86 V. It is
+listed in signoff/pending as crossing_headroom_ss_hot.

@@ -166,9 +166,11 @@ design notes, sections 5 and 6, each with the run that made it.
      - high
      - The arrays stay biased while en is low, so vvar sits at VVAR(0), and a
        capacitor on each thermometer line, driven by a local inverter, kicks
-       vvar to its code's value within 3 ns of the edge. The tail doubled for
-       the real tank loss, and takes its current from a Vgs / R reference of
-       about -1000 ppm/K instead of iref's +2000.
+       vvar by one code step for each line that rises. At code 15 vvar is
+       within 1 mV of its value 252 ns after the edge (``make settling``). The
+       tail doubled for the real tank loss, and takes 25 of its 40 uA from a
+       Vgs / R reference and 15 uA from iref, about +125 ppm/K against iref's
+       +2000.
      - The startup row on the extracted core with the loss estimate, slow at
        -40 and 125 C. The project row bias_startup holds the new reference's
        start-up at every corner.
@@ -194,7 +196,7 @@ design notes, sections 5 and 6, each with the run that made it.
      - The tank peaked at 1.609 V at fast, above the lv devices' 1.6 V, and
        no row held the upward peak.
      - medium
-     - The tail's new reference gives less current when hot.
+     - The tail's own reference gives less current when hot than iref alone.
      - Project rows tank_peak_oscillation and tank_peak_tuning, at most 1.6 V
        over every oscillation and tuning run at every corner.
    * - F5
@@ -210,7 +212,9 @@ design notes, sections 5 and 6, each with the run that made it.
        through vbp.
      - medium
      - The vbp filter's corner moved from 250 kHz to about 2 kHz with an
-       8 Mohm long-channel PMOS and 10 pF. The unit sources and the ladder
+       8 Mohm long-channel PMOS and 10 pF. vvar's noise at 1 MHz fell from
+       21.9, 37.2 and 57.0 to 17.8, 21.8 and 26.6 nV/sqrt(Hz) at codes 0, 7 and
+       15. The unit sources, the base source, the fine V-I and the ladder
        remain, and the stretch row stays open with its budget.
      - The noise bench and ``make noise-budget``, in the design notes.
    * - F7
@@ -219,6 +223,8 @@ design notes, sections 5 and 6, each with the run that made it.
      - medium
      - Current steering: every unit conducts into vvar or into vss through a
        PMOS pair, and the kick capacitors move vvar to the new code's value.
+       vvar is within 1 mV in 251 ns after a change from code 0 to 15 and in
+       397 ns after 15 to 0.
      - ``make settling`` after the enable edge and after code changes 0 to 15
        and 15 to 0, in the design notes.
    * - F8

@@ -57,34 +57,47 @@ oscillation in the whole VCO).
 
 ## 3. Results
 
-The table below gives every row of signoff/dahlo.limits.toml and the two
-rows that the project adds, each with its limit, its figure at typical, its
-worst figure over the corners that it runs at, and its status. All figures
-come from one run of `signoff run signoff/dahlo.toml` on commit ffef99e, on
-the schematic, whose verdict was SIGNOFF OPEN. Rows marked stretch gate
-nothing.
+The table below gives every row of signoff/dahlo.limits.toml and
+signoff/dahlo_core.limits.toml and the rows that the project adds, each with
+its limit, its figure at typical, its worst figure over the corners that it
+runs at, and its status. All figures come from the sign-off runs of `.ci/run`
+on a clean clone of commit f1781ab, with the core simulated from its
+capacitance extraction (fingers off the tank joined by `make extract`) and the
+bias, buffer, coil and decoder as schematics. The verdicts were @@VERDICTS@@.
+Rows marked stretch gate nothing.
 
 | Row | Limit | Typical | Worst, where | Status |
 |---|---|---|---|---|
-| oscillates_typical | 5.2 to 6.0 GHz | 5.723 GHz | typical only | met |
-| oscillation_amplitude | at least 300 mV | 476 mV | 433 mV, slow | met |
-| coverage_low | at most 5.2 GHz | 4.884 GHz | 5.076 GHz, slow | met |
-| coverage_high | at least 6.0 GHz | 6.383 GHz | 6.291 GHz, fast | met |
-| band_span | at least 1.5 steps | 2.52 steps | 1.86 steps, fast | met |
-| step_uniformity | at most 20 % | 8.0 % | 14.7 %, fast | met |
-| step_uniformity_untrimmed (stretch) | reported | 5.2 % | 17.4 %, fast | reported |
-| gain_ratio | at most 1.5 | 1.067 | 1.302, fast | met |
-| gain_ratio_stretch (stretch) | at most 1.3 | 1.067 | 1.302, fast | missed at fast |
-| vbias_mismatch | at most 15 % | 2.03 %, worst of 10 samples | typical only | met |
-| startup | at most 15 ns | not run there | 11.5 ns, slow at -40 C | met |
-| supply_current | at most 10 mA | 5.66 mA | typical only | met |
+| oscillates_typical | 5.2 to 6.0 GHz | 5.611 GHz | typical only | met |
+| oscillation_amplitude | at least 300 mV | 368 mV | 352 mV, slow | met |
+| coverage_low | at most 5.2 GHz | 4.832 GHz | 5.021 GHz, slow | met |
+| coverage_high | at least 6.0 GHz | 6.435 GHz | 6.277 GHz, fast | met |
+| band_span | at least 1.5 steps | 1.96 steps | 1.91 steps, fast | met |
+| step_uniformity | at most 20 % | 5.8 % | 11.1 %, slow | met |
+| step_uniformity_untrimmed (stretch) | reported | 1.0 % | 15.8 % | reported |
+| gain_ratio | at most 1.5 | 1.313 | 1.517, slow | missed at slow, pending |
+| gain_ratio_stretch (stretch) | at most 1.3 | 1.313 | 1.517, slow | missed |
+| vbias_mismatch | at most 15 % | 3.57 %, worst of 10 samples | typical only | met |
+| startup | at most 15 ns | not run there | 3.63 ns, slow at 125 C | met |
+| supply_current | at most 10 mA | 8.01 mA | typical only | met |
 | model_agreement | at most 0.2 % | no model yet | typical only | pending |
-| phase_noise (stretch) | at most -105 dBc/Hz | -81.0 dBc/Hz | typical only | missed |
-| source_headroom (project) | at least 0.25 V | not run there | 0.349 V, fast at 1.14 V | met |
-| swing_stress (project) | at most 500 mV | 479 mV | 484 mV, fast | met |
+| decoder_function, decoder_reset | 0 | no bench yet | typical only | pending |
+| decoder_routing, decoder_slack_slow, decoder_slack_fast | 0, at least 0 ns | no flow yet | typical only | pending |
+| phase_noise (stretch) | at most -105 dBc/Hz | -85.1 dBc/Hz | typical only | missed |
+| core_oscillation (drawn core) | at least 300 mV | @@CORETYP@@ | @@COREWORST@@ | @@CORESTATUS@@ |
+| source_headroom (project) | at least 0.25 V | not run there | 0.352 V, fast at 1.14 V | met |
+| swing_stress (project) | at most 500 mV | 360 mV | 360 mV, typical | met |
+| tank_peak_oscillation (project) | at most 1.6 V | 1.454 V | 1.506 V, fast | met |
+| tank_peak_tuning (project) | at most 1.6 V | 1.505 V | 1.551 V, fast | met |
+| bias_startup (project) | at most 10 us | 0 us | 0 us | met |
+
+The drawn core is clean in the kit's DRC and matches its schematic in LVS
+(183 devices, 39 ports), and the project's own rule script finds no LU.b or
+wide-line spacing violation on it. Its area is 21,690 um2.
 
 The tuning curve below comes from the typical tuning run of the same sign-off
-run, at trim code 3. `make curve` draws it again from a fresh run.
+run, at trim code 5. `make curve` draws it again from a fresh run into
+build/, and `make curve-png` copies that run's picture here.
 
 ![Tuning curve at typical](doc/tuning_curve.png)
 
