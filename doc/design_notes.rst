@@ -517,7 +517,9 @@ decks that run their transients in series have an hour each.
 
 The table below gives the steps of ``.ci/run`` on a clean clone of commit
 f1781ab on this 8-core machine, with a few of the project's own sweeps
-running beside it at low priority.
+running beside it at low priority. That run exited 1, since signoff/dahlo.toml
+ended SIGNOFF FAIL on gain_ratio at slow before the row was listed in
+signoff/pending, and signoff/dahlo_core.toml ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -529,9 +531,9 @@ running beside it at low priority.
    * - ``signoff run signoff/dahlo.toml``, three corners
      - 43 min 6 s
    * - ``signoff run signoff/dahlo_core.toml``, with its two planted faults
-     - @@CORETIME@@
+     - 28 min 38 s
    * - Whole run
-     - @@CITIME@@
+     - 73 min 4 s
 
 The tuning bench sets the length of the first configuration. Its 22 to 25
 transients a corner run on three workers each, and the trim search waits on

@@ -63,8 +63,14 @@ its limit, its figure at typical, its worst figure over the corners that it
 runs at, and its status. All figures come from the sign-off runs of `.ci/run`
 on a clean clone of commit f1781ab, with the core simulated from its
 capacitance extraction (fingers off the tank joined by `make extract`) and the
-bias, buffer, coil and decoder as schematics. The verdicts were @@VERDICTS@@.
-Rows marked stretch gate nothing.
+bias, buffer, coil and decoder as schematics. In that run signoff/dahlo.toml
+ended SIGNOFF FAIL, because gain_ratio missed at slow before it was listed in
+signoff/pending, where it now stands with its three recorded attempts. In the
+same run signoff/dahlo_core.toml ended SIGNOFF PASS, with DRC, LVS,
+extraction and core_oscillation at every corner. Both planted faults failed the check that
+they aim at: the varactor's tie gap failed DRC, and the coupling capacitor
+took core_oscillation to 231 mV at typical and 212 mV at slow. Rows marked
+stretch gate nothing.
 
 | Row | Limit | Typical | Worst, where | Status |
 |---|---|---|---|---|
@@ -84,7 +90,7 @@ Rows marked stretch gate nothing.
 | decoder_function, decoder_reset | 0 | no bench yet | typical only | pending |
 | decoder_routing, decoder_slack_slow, decoder_slack_fast | 0, at least 0 ns | no flow yet | typical only | pending |
 | phase_noise (stretch) | at most -105 dBc/Hz | -85.1 dBc/Hz | typical only | missed |
-| core_oscillation (drawn core) | at least 300 mV | @@CORETYP@@ | @@COREWORST@@ | @@CORESTATUS@@ |
+| core_oscillation (drawn core) | at least 300 mV | 368 mV | 352 mV, slow | met |
 | source_headroom (project) | at least 0.25 V | not run there | 0.352 V, fast at 1.14 V | met |
 | swing_stress (project) | at most 500 mV | 360 mV | 360 mV, typical | met |
 | tank_peak_oscillation (project) | at most 1.6 V | 1.454 V | 1.506 V, fast | met |
