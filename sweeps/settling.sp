@@ -73,10 +73,15 @@ Xcode3_drv  code3      code_in    vdd_drive 0      sg13g2_buf_2
 * ------------------------------------------------------------------------------
 
 Xvco        vdd 0 en code0 code1 code2 code3 trim0 trim1 trim2 vfine iref outp outn
-+           held_vco
++           dahlo_vco
 Xdivider    outp outn vdd_div 0 divider_load
 
-.include $ROOT/sweeps/held_vco.sp
+* The tail's gate node is held at vss, so the oscillator stays still while
+* the arrays, the decoder and the enable work as in the macro. The bias's vbn
+* branch then sinks its 40 uA into this source.
+Vhold_tail  xvco.vbn   0          0
+
+.include $ROOT/spice/dahlo_vco.sp
 .include $ROOT/benches/divider_load.sp
 
 * ------------------------------------------------------------------------------
