@@ -9,7 +9,7 @@ CONFIG        := signoff/dahlo.toml
 CORNER        ?= typical
 BENCHES       := oscillation tuning vbias startup supply noise headroom bias_dc bias_startup
 
-.PHONY: all venv decoder layout extract layout-png test curve curve-png signoff $(BENCHES) sweeps dc-table varactor drift settling buffer-slew kick clean
+.PHONY: all venv decoder model model-bench decoder-bench decoder-flow layout extract layout-png test curve curve-png signoff $(BENCHES) sweeps dc-table varactor drift settling buffer-slew kick clean
 
 all: decoder test
 
@@ -33,6 +33,19 @@ decoder: venv
 	mkdir -p build/decoder
 	TMPDIR=/tmp yosys -q -c rtl/synth.tcl
 	$(PYTHON) spice/write_decoder.py build/decoder/dahlo_decoder.json spice/dahlo_decoder.sp
+
+# ------------------------------------------------------------------------------
+# Verilog-A model
+# ------------------------------------------------------------------------------
+
+# signoff loads the compiled model into every simulation, so every bench needs it.
+MODEL_OSDI := build/model/dahlo_vco.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/dahlo_vco.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
 # Layout of the drawn core
@@ -69,7 +82,7 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # The main job. It writes only into build/, so a fresh clone stays clean.
-curve: venv extract
+curve: venv extract model
 	signoff sim $(CONFIG) tuning --corner typical
 	$(PYTHON) -m dahlo.curve build/signoff/dahlo.sim.tuning/spec/tuning/typical/command.log build/tuning_curve.png
 
@@ -84,10 +97,19 @@ build/tuning_curve.png:
 # Benches and sign-off
 # ------------------------------------------------------------------------------
 
-$(BENCHES): venv extract
+$(BENCHES): venv extract model
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-signoff: venv extract
+model-bench: venv extract model
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+decoder-bench: venv
+	signoff sim $(CONFIG) decoder_bench --corner typical
+
+decoder-flow: venv
+	signoff sim $(CONFIG) decoder_flow --corner typical
+
+signoff: venv extract model
 	signoff run $(CONFIG)
 	signoff run signoff/dahlo_core.toml
 

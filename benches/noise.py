@@ -31,7 +31,7 @@ TAIL_CURRENT_A   = (2.0e-3, 4.5e-3)
 VVAR_STEP_LIMIT  = 0.005
 
 TAIL_NODE        = "xvco.xcore.xoscillator_tail"
-COIL_CURRENTS    = "i(l.xvco.xcoil.l_plus) i(l.xvco.xcoil.l_minus)"
+COIL_CURRENTS    = "i(l.xvco.xtank.xcoil.l_plus) i(l.xvco.xtank.xcoil.l_minus)"
 TRANSIENT_SAVES  = f"v(xvco.tankp) v(xvco.tankn) v(xvco.vvar) {COIL_CURRENTS}"
 
 
@@ -86,7 +86,7 @@ Xcoil_alone coil_p     coil_n     0      0      dahlo_coil
 
 .control
 op
-let tail_current = i(l.xvco.xcoil.l_plus) + i(l.xvco.xcoil.l_minus)
+let tail_current = i(l.xvco.xtank.xcoil.l_plus) + i(l.xvco.xtank.xcoil.l_minus)
 let pair_gm      = @{pair}[gm]
 let pair_sid     = @{pair}[sid]
 write noise_op.raw v(xvco.tankp) v(xvco.tankn) v(xvco.vvar) tail_current pair_gm pair_sid
@@ -144,7 +144,7 @@ def window_mean(time: np.ndarray, signal: np.ndarray) -> float:
 def steady_state(path: Path) -> dict[str, float]:
     time, tankp, tankn, vvar, current_plus, current_minus = measure.vectors(
         path, ["time", "v(xvco.tankp)", "v(xvco.tankn)", "v(xvco.vvar)",
-               "i(l.xvco.xcoil.l_plus)", "i(l.xvco.xcoil.l_minus)"])
+               "i(l.xvco.xtank.xcoil.l_plus)", "i(l.xvco.xtank.xcoil.l_minus)"])
     differential = tankp - tankn
     amplitude = measure.amplitude(time, differential, WINDOW_S)
 

@@ -14,7 +14,7 @@ KICK_UA       = 0.5
 
 
 def vco_head(title: str, header, netlist, band: int, trim: int, fine: float,
-             kick_ua: float = KICK_UA) -> str:
+             kick_ua: float = KICK_UA, top=ROOT / "spice/dahlo_vco.sp") -> str:
     """Title, corner, cells and the bench around the macro, as the plain decks have them."""
     return f"""{title}
 .include "{header}"
@@ -30,7 +30,7 @@ def vco_head(title: str, header, netlist, band: int, trim: int, fine: float,
 
 .include "{ROOT}/benches/vco_bench.sp"
 .include "{ROOT}/benches/divider_load.sp"
-.include "{ROOT}/spice/dahlo_vco.sp"
+.include "{top}"
 """
 
 

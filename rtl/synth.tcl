@@ -5,7 +5,11 @@
 yosys -import
 
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+# DECODER_OUT lets a bench synthesise into its own run folder
 set output  build/decoder
+if {[info exists ::env(DECODER_OUT)]} {
+    set output $::env(DECODER_OUT)
+}
 
 # ------------------------------------------------------------------------------
 # Read
