@@ -9,7 +9,7 @@ CONFIG        := signoff/dahlo.toml
 CORNER        ?= typical
 BENCHES       := oscillation tuning vbias startup supply noise headroom bias_dc bias_startup
 
-.PHONY: all venv decoder model model-bench decoder-bench decoder-flow layout extract layout-png test curve curve-png signoff $(BENCHES) sweeps dc-table varactor drift settling buffer-slew kick clean
+.PHONY: all venv decoder model model-bench model-params decoder-bench decoder-flow layout extract layout-png test curve curve-png signoff $(BENCHES) sweeps dc-table varactor drift settling buffer-slew kick clean
 
 all: decoder test
 
@@ -102,6 +102,15 @@ $(BENCHES): venv extract model
 
 model-bench: venv extract model
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# Parameter sets for users who run the model alone, each from the model
+# bench's characterisation at its corner. The cards are committed.
+model-params: venv extract model
+	mkdir -p model/params
+	for corner in typical slow fast; do \
+	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out $(SWEEP_OUT)/model_$$corner || exit 1; \
+	  cp $(SWEEP_OUT)/model_$$corner/spec/model/$$corner/dahlo_vco_$$corner.sp model/params/ || exit 1; \
+	done
 
 decoder-bench: venv
 	signoff sim $(CONFIG) decoder_bench --corner typical

@@ -127,3 +127,45 @@ def test_garbled_card_fails(tmp_path, text):
 def test_missing_card_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         model_fit.read_card(tmp_path / "absent.sp")
+
+
+# ------------------------------------------------------------------------------
+# Characterisation log
+# ------------------------------------------------------------------------------
+
+LOG = """Note: Starting dynamic gmin stepping
+char code0 vvar 0.147389
+char code0 conductance 1.83803E-04
+char code15 fine_vfine 0.1 0.15 0.2
+"""
+
+
+def test_characterisation_log_reads_values():
+    table = model_fit.read_characterisation(LOG)
+    assert model_fit.one(table, "code0", "vvar") == 0.147389
+    assert model_fit.one(table, "code0", "conductance") == pytest.approx(1.83803e-4)
+    assert list(table["code15", "fine_vfine"]) == [0.1, 0.15, 0.2]
+
+
+@pytest.mark.parametrize("text", ["", "no figures here\n", "char code0 vvar 0.1 volts\n"])
+def test_garbled_characterisation_fails(text):
+    with pytest.raises(model_fit.FitError):
+        model_fit.read_characterisation(text)
+
+
+@pytest.mark.parametrize("group, name", [("code1", "vvar"), ("code15", "fine_vfine")])
+def test_missing_or_vector_figure_fails(group, name):
+    table = model_fit.read_characterisation(LOG)
+    with pytest.raises(model_fit.FitError):
+        model_fit.one(table, group, name)
+
+
+def test_blank_figure_is_missing():
+    table = model_fit.read_characterisation(LOG + "char code1 conductance \n")
+    with pytest.raises(model_fit.FitError):
+        model_fit.one(table, "code1", "conductance")
+
+
+def test_quoted_vector_line_reads():
+    table = model_fit.read_characterisation('"char code0 fine_vvar 0.2 0.19 0.18"\n')
+    assert list(table["code0", "fine_vvar"]) == [0.2, 0.19, 0.18]

@@ -1,0 +1,432 @@
+# ==============================================================================
+# model.py    Characterisation, fit and check of the Verilog-A model
+# ==============================================================================
+
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from dahlo import deck, measure, model_fit
+
+CODES          = range(16)
+BANDS          = (0, 5, 10, 15)
+FINE_V         = (0.2, 0.6, 1.0)
+TRIM           = 4
+WORKERS        = 3
+STOP_S         = 25e-9
+HELD_STOP_S    = 15e-9
+WINDOW_S       = 8e-9
+HELD_KICK_UA   = 20
+HELD_POINTS    = 7
+MODEL_TOP      = ROOT / "model/dahlo_vco_model.sp"
+
+# ------------------------------------------------------------------------------
+# Block decks
+# ------------------------------------------------------------------------------
+
+# The core, bias, decoder and buffer as the macro holds them, with the tank
+# held at vdd by sources whose currents give the tail. delta splits the tank
+# for the pair's transconductance, and vbp_off turns the array sources off,
+# which leaves the fine current alone on vvar.
+BLOCKS = """model: DC and small-signal characterisation of the blocks
+.include "{header}"
+.include "{netlist}"
+
+.param code     = 0
+.param trim     = 4
+.param vfine_v  = 0.6
+.param delta    = 0
+.param vbp_off  = 0
+
+Vsupply     vdd        0          {{vdd}}
+Vdrive      vdd_drive  0          {{vdd}}
+Vdivider    vdd_div    0          {{vdd}}
+Biref       vdd_drive  iref       I = {iref}
+Riref       vdd_drive  iref       10meg
+Vcode0      code0      0          {{vdd * (code - 2 * floor(code / 2))}}
+Vcode1      code1      0          {{vdd * (floor(code / 2) - 2 * floor(code / 4))}}
+Vcode2      code2      0          {{vdd * (floor(code / 4) - 2 * floor(code / 8))}}
+Vcode3      code3      0          {{vdd * floor(code / 8)}}
+Vtrim0      trim0      0          {{vdd * (trim - 2 * floor(trim / 2))}}
+Vtrim1      trim1      0          {{vdd * (floor(trim / 2) - 2 * floor(trim / 4))}}
+Vtrim2      trim2      0          {{vdd * floor(trim / 4)}}
+Ven         en         0          {{vdd}}
+Vfine       vfine      0          {{vfine_v}} ac 0
+Iinject     0          vvar       0 ac 0
+Vtank_p     tankp      vdd        {{delta / 2}}
+Vtank_n     tankn      vdd        {{-delta / 2}}
+
+Xdecoder    code0 code1 code2 code3 en
++           t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
++           b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vdd_drive 0 dahlo_decoder
+Xbias       iref trim0 trim1 trim2 vbp_bias vbn vbs vdd 0 dahlo_bias
+Bvbp        vbp        0          V = {{vbp_off}} * v(vdd) + (1 - {{vbp_off}}) * v(vbp_bias)
+Xcore       tankp tankn vvar vbp vbn vfine en
++           t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
++           b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vdd 0 dahlo_core
+Xbuffer     tankp tankn outp outn vbs en vdd 0 dahlo_buffer
+Xdivider    outp outn vdd_div 0 divider_load
+Itest       0          xbuffer.followp 0
+
+.include "{root}/spice/dahlo_decoder.sp"
+.include "{root}/benches/divider_load.sp"
+
+.control
+let pi2 = 2 * 3.14159265358979
+
+* Every code: vvar, tail, supply, and the node's conductance and capacitance
+let band = 0
+while band < 16
+  alterparam code = $&band
+  reset
+  op
+  let tail = -i(vtank_p) - i(vtank_n)
+  let supply = -i(vsupply)
+  echo "char code$&band vvar $&v(vvar)"
+  echo "char code$&band tail $&tail"
+  echo "char code$&band supply $&supply"
+  echo "char code$&band iref $&v(iref)"
+  echo "char code$&band follow $&v(xbuffer.followp)"
+  alter iinject acmag = 1
+  ac lin 1 1e3 1e3
+  let conductance = real(1 / v(vvar))
+  echo "char code$&band conductance $&conductance"
+  ac lin 1 1e6 1e6
+  let capacitance = imag(1 / v(vvar)) / (pi2 * 1e6)
+  echo "char code$&band capacitance $&capacitance"
+  alter iinject acmag = 0
+  destroy all
+  alterparam delta = 0.01
+  reset
+  op
+  let split = (i(vtank_p) - i(vtank_n)) / 0.01
+  echo "char code$&band transconductance $&split"
+  echo "char code$&band follow_split $&v(xbuffer.followp)"
+  alterparam delta = 0
+  let band = band + 1
+end
+
+* Fine path at codes 0 and 15: V-I sweep and the pole from vfine
+foreach band 0 15
+  alterparam code = $band
+  reset
+  dc vfine 0.1 1.1 0.05
+  echo "char code$band fine_vfine $&v(vfine)"
+  echo "char code$band fine_vvar $&v(vvar)"
+  alter vfine acmag = 1
+  ac dec 40 1e4 1e8
+  let gain = abs(v(vvar))
+  let target = gain[0] / sqrt(2)
+  meas ac corner when gain = $&target fall = 1
+  echo "char code$band pole $&corner"
+  alter vfine acmag = 0
+  destroy all
+end
+
+* Fine current alone, array sources off
+alterparam vbp_off = 1
+alterparam code = 0
+reset
+op
+echo "char code0 fine_only_vvar $&v(vvar)"
+alterparam vbp_off = 0
+
+* Trim at codes 0 and 15
+foreach band 0 15
+  alterparam code = $band
+  foreach trimcode 0 1 2 3 4 5 6 7
+    alterparam trim = $trimcode
+    reset
+    op
+    echo "char code$band trim$trimcode $&v(vvar)"
+  end
+  alterparam trim = 4
+end
+
+* Follower output resistance
+alterparam code = 0
+reset
+alter itest dc = 10u
+op
+echo "char code0 follow_loaded $&v(xbuffer.followp)"
+.endc
+.end
+"""
+
+# The tank's own network (coil, loss estimate, wiring) on a differential
+# source at each held point's vvar and frequency.
+NETWORK = """model: admittance of the tank network
+.include "{header}"
+.param vvar_hold = 0.3
+Vsupply     vdd        0          {{vdd}}
+Vvvar       vvar       0          {{vvar_hold}}
+Vdrive_p    tankp      vdd        0 ac 0.5
+Vdrive_n    tankn      vdd        0 ac -0.5
+Xtank       tankp tankn vvar vdd 0 dahlo_tank
+.include "{root}/spice/dahlo_tank.sp"
+.control
+{points}
+.endc
+.end
+"""
+
+NETWORK_POINT = """alterparam vvar_hold = {vvar:.6g}
+reset
+ac lin 1 {frequency:.9g} {frequency:.9g}
+let susceptance = imag(-2 * i(vdrive_p))
+echo "char point{index} susceptance $&susceptance"
+destroy all
+"""
+
+BUFFER_CAP = """model: coupling capacitor of the buffer
+.include "{header}"
+Vdrive      top        0          0 ac 1
+Xcouple     top        0          cap_cmim     w={width} l={length}
+.control
+ac lin 1 5.6e9 5.6e9
+let capacitance = imag(-i(vdrive)) / (2 * 3.14159265358979 * 5.6e9)
+echo "char buffer capacitance $&capacitance"
+.endc
+.end
+"""
+
+TRANSIENT = """
+.control
+save v(outp) v(outn) v(xvco.tankp) v(xvco.tankn)
+tran 2p {stop_ns:g}n
+write run.raw v(outp) v(outn) v(xvco.tankp) v(xvco.tankn)
+.endc
+.end
+"""
+
+MODEL_POLE = """
+.control
+alter vfine acmag = 1
+ac dec 40 1e4 1e8
+let gain = abs(v(xvco.vvar))
+let target = gain[0] / sqrt(2)
+meas ac corner when gain = $&target fall = 1
+echo "char model pole $&corner"
+.endc
+.end
+"""
+
+def coupling_size() -> tuple[str, str]:
+    text = (ROOT / "spice/dahlo_buffer.sp").read_text()
+    found = re.search(r"^Xcouple_p\s.*cap_cmim\s+w=(\S+)\s+l=(\S+)", text, re.MULTILINE)
+    if not found:
+        raise model_fit.FitError("spice/dahlo_buffer.sp has no Xcouple_p line")
+    return found[1], found[2]
+
+
+# ------------------------------------------------------------------------------
+# Transient runs
+# ------------------------------------------------------------------------------
+
+class Runs:
+    def __init__(self, folder, header, netlist):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        self.pool = ThreadPoolExecutor(max_workers=WORKERS)
+
+    def oscillation(self, label, band, fine, *, model=None, hold=None, trim=TRIM):
+        return self.pool.submit(self._oscillation, label, band, fine, model, hold, trim)
+
+    def _oscillation(self, label, band, fine, model, hold, trim):
+        folder = self.folder / "runs" / label
+        folder.mkdir(parents=True, exist_ok=True)
+        raw = folder / "run.raw"
+        raw.unlink(missing_ok=True)
+        view = "model" if model else "transistors"
+        title = f"model: dahlo_vco ({view}) at trim {trim}, band code {band}, fine input {fine:g} V"
+        top = MODEL_TOP if model else ROOT / "spice/dahlo_vco.sp"
+        kick = HELD_KICK_UA if hold is not None else deck.KICK_UA
+        stop = HELD_STOP_S if hold is not None else STOP_S
+        text = deck.vco_head(title, self.header, self.netlist, band, trim, fine, kick_ua=kick, top=top)
+        if model:
+            text += f'.include "{model}"\n'
+        if hold is not None:
+            text += f"Vhold       xvco.vvar  0          {hold:.6g}\n"
+        deck.run(folder, "run", text + TRANSIENT.format(stop_ns=stop * 1e9))
+        time, outp, outn, tankp, tankn = measure.vectors(
+            raw, ["time", "v(outp)", "v(outn)", "v(xvco.tankp)", "v(xvco.tankn)"])
+        if time[-1] < stop * (1 - 1e-9):
+            raise deck.SimulationError(f"transient in {folder} ends at {time[-1]:g} s")
+        return (measure.frequency(time, outp - outn, WINDOW_S),
+                measure.amplitude(time, tankp - tankn, WINDOW_S))
+
+    def model_pole(self, label, band, model):
+        folder = self.folder / "runs" / label
+        folder.mkdir(parents=True, exist_ok=True)
+        title = f"model: fine path of the model at band code {band}"
+        text = deck.vco_head(title, self.header, self.netlist, band, TRIM, 0.6, top=MODEL_TOP)
+        text += f'.include "{model}"\n' + MODEL_POLE
+        log = deck.run(folder, "run", text)
+        return model_fit.one(model_fit.read_characterisation(log), "model", "pole")
+
+    def close(self):
+        self.pool.shutdown(wait=True, cancel_futures=True)
+
+
+# ------------------------------------------------------------------------------
+# Fit
+# ------------------------------------------------------------------------------
+
+def fit_blocks(table, vdd, iref) -> dict[str, float]:
+    vvar = np.array([model_fit.one(table, f"code{band}", "vvar") for band in CODES])
+    conductance = np.array([model_fit.one(table, f"code{band}", "conductance") for band in CODES])
+    fine_centre = model_fit.one(table, "code0", "fine_only_vvar") * conductance[0]
+    parameters = model_fit.bias_law(vvar, conductance, fine_centre)
+    currents = np.array([parameters["i_base"]]
+                        + [parameters[f"i_unit{unit}"] for unit in range(1, 16)]).cumsum()
+
+    # Fine law from both end codes
+    vfine, fine = [], []
+    for band in (0, 15):
+        sweep = table[f"code{band}", "fine_vfine"]
+        level = table[f"code{band}", "fine_vvar"]
+        inside = (sweep > 0.15) & (sweep < 1.05)
+        vfine.append(sweep[inside])
+        fine.append(conductance[band] * level[inside] - currents[band])
+    parameters |= model_fit.fine_law(np.concatenate(vfine), np.concatenate(fine), fine_centre)
+
+    # Trim law, the array's scale at code 0 and code 15
+    scale = []
+    for step in range(model_fit.TRIM_CODES):
+        ratios = [(conductance[band] * model_fit.one(table, f"code{band}", f"trim{step}") - fine_centre) / currents[band]
+                  for band in (0, 15)]
+        scale.append(np.mean(ratios))
+    parameters |= model_fit.trim_law(scale)
+
+    # Decoupling on vvar
+    capacitance = np.array([model_fit.one(table, f"code{band}", "capacitance") for band in CODES])
+    parameters |= model_fit.line_law(vvar, capacitance, ("c_vvar_0", "c_vvar_1"))
+
+    # Tail and pair
+    tail = np.array([model_fit.one(table, f"code{band}", "tail") for band in CODES])
+    line = model_fit.line_law(np.arange(16), tail, ("tail_code0", "tail_slope"))
+    parameters["tail_code0"] = line["tail_code0"]
+    parameters["tail_step"] = -line["tail_slope"]
+    for band in (0, 15):
+        slope = model_fit.one(table, f"code{band}", "transconductance")
+        if not slope > 0:
+            raise model_fit.FitError(f"the pair gives no positive transconductance at code {band}")
+        parameters[f"v_limit_{band}"] = tail[band] / slope
+
+    # Reference, buffer and supply
+    parameters["r_iref"] = model_fit.one(table, "code0", "iref") / iref
+    parameters["i_iref"] = iref
+    follow = model_fit.one(table, "code0", "follow")
+    parameters["buffer_level"] = follow
+    parameters["buffer_rout"] = (model_fit.one(table, "code0", "follow_loaded") - follow) / 10e-6
+    parameters["buffer_gain"] = (model_fit.one(table, "code0", "follow_split") - follow) / 0.005
+    supply = np.array([model_fit.one(table, f"code{band}", "supply") for band in CODES])
+    parameters["i_other"] = float(np.mean(supply - tail - currents[-1]))
+    return parameters
+
+
+def main() -> None:
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    iref = 20e-6 * (1 + deck.IREF_TC_PER_K * (temp - 27))
+
+    # Blocks
+    blocks = folder / "blocks"
+    blocks.mkdir(parents=True, exist_ok=True)
+    text = BLOCKS.format(header=header, netlist=netlist, root=ROOT,
+                         iref=f"{iref:.6g}")
+    table = model_fit.read_characterisation(deck.run(blocks, "blocks", text))
+    width, length = coupling_size()
+    table |= model_fit.read_characterisation(deck.run(blocks, "coupling", BUFFER_CAP.format(header=header, width=width,
+                                                                                  length=length)))
+    parameters = fit_blocks(table, vdd, iref)
+    parameters["c_couple"] = model_fit.one(table, "buffer", "capacitance")
+    parameters["v_logic"] = 0.03
+    parameters["c_common"] = 0.2e-12
+
+    # VVAR range of the fine input at the end codes
+    fine_low = np.interp(1.0, table["code0", "fine_vfine"], table["code0", "fine_vvar"])
+    fine_high = np.interp(0.2, table["code15", "fine_vfine"], table["code15", "fine_vvar"])
+    levels = np.linspace(min(fine_low, fine_high) - 0.02, max(fine_low, fine_high) + 0.02, HELD_POINTS)
+    vvar_codes = np.array([model_fit.one(table, f"code{band}", "vvar") for band in CODES])
+    held_bands = [int(np.argmin(np.abs(vvar_codes - level))) for level in levels]
+
+    runs = Runs(folder, header, netlist)
+    try:
+        # Transistor references first, since they take longest
+        held = [runs.oscillation(f"held{index}", band, 0.6, hold=level)
+                for index, (band, level) in enumerate(zip(held_bands, levels))]
+        reference = {}
+        if corner == "typical":
+            reference = {(band, fine): runs.oscillation(f"transistors_code{band}_fine{fine:g}", band, fine)
+                         for band in BANDS for fine in FINE_V}
+        held = [run.result() for run in held]
+        frequency = np.array([each[0] for each in held])
+        amplitude = np.array([each[1] for each in held])
+
+        # Tank capacitance that resonates with the network at each held point
+        points = "".join(NETWORK_POINT.format(index=index, vvar=level, frequency=value)
+                         for index, (level, value) in enumerate(zip(levels, frequency)))
+        network = model_fit.read_characterisation(deck.run(blocks, "network", NETWORK.format(header=header, root=ROOT,
+                                                                                   points=points)))
+        susceptance = np.array([model_fit.one(network, f"point{index}", "susceptance") for index in range(HELD_POINTS)])
+        capacitance = model_fit.side_capacitance(frequency, susceptance)
+        u = vdd - levels
+        parameters |= model_fit.tank_law(u, capacitance)
+
+        # One correction from the model's own frequency at the held points
+        card = folder / f"dahlo_vco_{corner or 'corner'}_first.sp"
+        card.write_text(model_fit.model_card(parameters, f"first fit at {corner}"))
+        check = [runs.oscillation(f"model_held{index}", band, 0.6, model=card, hold=level)
+                 for index, (band, level) in enumerate(zip(held_bands, levels))]
+        model_frequency = np.array([run.result()[0] for run in check])
+        capacitance = capacitance * (model_frequency / frequency) ** 2
+        parameters |= model_fit.tank_law(u, capacitance)
+        card = folder / f"dahlo_vco_{corner or 'corner'}.sp"
+        card.write_text(model_fit.model_card(parameters, f"DAHLO model parameters at {corner}, "
+                                             f"written by benches/model.py"))
+
+        # The model over every code and fine input
+        grid = {(band, fine): runs.oscillation(f"model_code{band}_fine{fine:g}", band, fine, model=card)
+                for band in CODES for fine in FINE_V}
+        poles = {band: runs.pool.submit(runs.model_pole, f"model_pole{band}", band, card) for band in (0, 15)}
+        grid = {key: run.result()[0] for key, run in grid.items()}
+        poles = {band: run.result() for band, run in poles.items()}
+        reference = {key: run.result()[0] for key, run in reference.items()}
+    finally:
+        runs.close()
+
+    # Figures of the model over all 16 codes
+    centre = np.array([grid[band, 0.6] for band in CODES])
+    steps = np.diff(centre)
+    mean_step = (centre[-1] - centre[0]) / 15
+    gains = np.array([abs(grid[band, 0.2] - grid[band, 1.0]) / 0.8 for band in CODES])
+    measure.figure("step_error_pct", float(np.max(np.abs(steps - mean_step)) / mean_step * 100))
+    measure.figure("gain_ratio", float(gains.max() / gains.min()))
+    measure.figure("pole_code0_mhz", poles[0] / 1e6)
+    measure.figure("pole_code15_mhz", poles[15] / 1e6)
+    measure.figure("transistor_pole_code0_mhz", model_fit.one(table, "code0", "pole") / 1e6)
+    measure.figure("transistor_pole_code15_mhz", model_fit.one(table, "code15", "pole") / 1e6)
+    measure.figure("held_amplitude_mv", float(np.min(amplitude)) * 1e3)
+    if reference:
+        errors = {key: abs(grid[key] - value) / value * 100 for key, value in reference.items()}
+        measure.figure("freq_error_pct", max(errors.values()))
+        for (band, fine), error in errors.items():
+            measure.figure(f"error_code{band}_fine{round(fine * 10):02d}_pct", error)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,193 @@
+# ==============================================================================
+# model_fit.py    Parameters of the Verilog-A model from block runs
+# ==============================================================================
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+CODES       = 16
+FINE_CENTRE = 0.6
+TRIM_CODES  = 8
+MODEL_CARD  = "dahlo_vco_va"
+MODEL_TYPE  = "dahlo_vco_model"
+
+
+class FitError(ValueError):
+    pass
+
+
+def _finite(values, what) -> np.ndarray:
+    array = np.asarray(values, dtype=float)
+    if array.size == 0 or not np.all(np.isfinite(array)):
+        raise FitError(f"{what} holds no value or a value that is not finite")
+    return array
+
+
+# ------------------------------------------------------------------------------
+# Characterisation log
+# ------------------------------------------------------------------------------
+
+# ngspice quotes an echo that holds a vector
+CHAR_LINE = re.compile(r'^"?char (\w+) (\w+) ([^"\n]+)"?$', re.MULTILINE)
+
+
+def read_characterisation(text) -> dict[tuple[str, str], np.ndarray]:
+    found = {}
+    for group, name, values in CHAR_LINE.findall(text):
+        try:
+            found[group, name] = np.array([float(value) for value in values.split()])
+        except ValueError:
+            raise FitError(f"unreadable characterisation line: {group} {name} {values}") from None
+    if not found:
+        raise FitError("the characterisation printed no figure")
+    return found
+
+
+def one(table, group, name) -> float:
+    if (group, name) not in table:
+        raise FitError(f"the characterisation lacks {group} {name}")
+    values = table[group, name]
+    if values.size != 1 or not math.isfinite(values[0]):
+        raise FitError(f"{group} {name} is not one finite value")
+    return float(values[0])
+
+
+# ------------------------------------------------------------------------------
+# Varactor bias
+# ------------------------------------------------------------------------------
+
+def bias_law(vvar, conductance, fine_centre) -> dict[str, float]:
+    """Ladder segments and unit currents from VVAR and the node's conductance at every code."""
+    vvar = _finite(vvar, "vvar")
+    conductance = _finite(conductance, "conductance")
+    if vvar.shape != (CODES,) or conductance.shape != (CODES,):
+        raise FitError(f"the bias law needs {CODES} codes")
+    if np.any(conductance <= 0):
+        raise FitError("a code has no positive conductance on vvar")
+    resistance = 1 / conductance
+    current = conductance * vvar - fine_centre
+    parameters = {"r_base": resistance[-1], "i_base": current[0]}
+    for unit in range(1, CODES):
+        parameters[f"r_seg{unit}"] = resistance[unit - 1] - resistance[unit]
+        parameters[f"i_unit{unit}"] = current[unit] - current[unit - 1]
+    return parameters
+
+
+def fine_law(vfine, current, fine_centre) -> dict[str, float]:
+    """Cubic about 0.6 V through the measured fine current, exact at 0.6 V."""
+    vfine = _finite(vfine, "vfine")
+    current = _finite(current, "fine current")
+    if vfine.shape != current.shape or vfine.size < 4:
+        raise FitError("the fine law needs at least 4 points of vfine and current")
+    offset = vfine - FINE_CENTRE
+    matrix = np.column_stack([offset, offset**2, offset**3])
+    slope, curve, cubic = np.linalg.lstsq(matrix, current - fine_centre, rcond=None)[0]
+    return {"fine_0": fine_centre, "fine_1": slope, "fine_2": curve, "fine_3": cubic}
+
+
+def fine_value(parameters, vfine) -> np.ndarray:
+    offset = np.asarray(vfine, dtype=float) - FINE_CENTRE
+    return (parameters["fine_0"] + offset * (parameters["fine_1"]
+            + offset * (parameters["fine_2"] + offset * parameters["fine_3"])))
+
+
+def trim_law(scale) -> dict[str, float]:
+    """Mirror units of the trim from the array's scale at trim codes 0 to 7, 1 at trim 4."""
+    scale = _finite(scale, "trim scale")
+    if scale.shape != (TRIM_CODES,):
+        raise FitError(f"the trim law needs {TRIM_CODES} trim codes")
+    # s(t) (B + 4) = B + b0 w0 + b1 w1 + 4 b2, with bit 2 fixed at 4 units
+    rows, targets = [], []
+    for code, value in enumerate(scale):
+        bits = [(code >> bit) & 1 for bit in range(3)]
+        rows.append([value - 1, -bits[0], -bits[1]])
+        targets.append(4 * bits[2] - 4 * value)
+    base, bit0, bit1 = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)[0]
+    if not base > 0:
+        raise FitError(f"trim law gives a base of {base:g} units")
+    return {"trim_base": base, "trim_bit0": bit0, "trim_bit1": bit1, "trim_bit2": 4.0}
+
+
+def trim_value(parameters, code) -> float:
+    bits = [(code >> bit) & 1 for bit in range(3)]
+    units = parameters["trim_base"] + sum(parameters[f"trim_bit{bit}"] * bits[bit] for bit in range(3))
+    return units / (parameters["trim_base"] + parameters["trim_bit2"])
+
+
+def line_law(x, y, names) -> dict[str, float]:
+    x = _finite(x, "abscissa")
+    y = _finite(y, "ordinate")
+    if x.shape != y.shape or x.size < 2:
+        raise FitError("a line needs at least 2 points")
+    slope, intercept = np.polyfit(x, y, 1)
+    return {names[0]: intercept, names[1]: slope}
+
+
+# ------------------------------------------------------------------------------
+# Tank
+# ------------------------------------------------------------------------------
+
+def side_capacitance(frequency, network_susceptance) -> np.ndarray:
+    """Capacitance a side that resonates with the tank network at each frequency."""
+    frequency = _finite(frequency, "frequency")
+    network_susceptance = _finite(network_susceptance, "network susceptance")
+    capacitance = -network_susceptance / (2 * math.pi * frequency)
+    if np.any(capacitance <= 0):
+        raise FitError("the tank network leaves no positive capacitance to resonate")
+    return capacitance
+
+
+def tank_law(u, capacitance, degree=4) -> dict[str, float]:
+    """Polynomial of the side capacitance in u, the tank level less vvar."""
+    u = _finite(u, "u")
+    capacitance = _finite(capacitance, "tank capacitance")
+    if u.shape != capacitance.shape:
+        raise FitError("u and capacitance differ in length")
+    degree = min(degree, u.size - 2)
+    if degree < 1:
+        raise FitError("the tank law needs at least 3 points")
+    centre = float(np.mean(u))
+    coefficients = np.polynomial.polynomial.polyfit(u - centre, capacitance, degree)
+    parameters = {"u_centre": centre}
+    for power in range(5):
+        parameters[f"c_tank_{power}"] = float(coefficients[power]) if power <= degree else 0.0
+    return parameters
+
+
+def tank_value(parameters, u) -> np.ndarray:
+    offset = np.asarray(u, dtype=float) - parameters["u_centre"]
+    return sum(parameters[f"c_tank_{power}"] * offset**power for power in range(5))
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+def model_card(parameters, title) -> str:
+    lines = [f"* {title}", f".model {MODEL_CARD} {MODEL_TYPE}"]
+    for name in sorted(parameters):
+        value = parameters[name]
+        if not math.isfinite(value):
+            raise FitError(f"parameter {name} is {value}")
+        lines.append(f"+ {name:<14} = {value:.8g}")
+    return "\n".join(lines) + "\n"
+
+
+CARD_LINE = re.compile(r"^\+\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def read_card(path) -> dict[str, float]:
+    text = Path(path).read_text()
+    if f".model {MODEL_CARD} {MODEL_TYPE}" not in text:
+        raise FitError(f"{path} holds no model card {MODEL_CARD}")
+    parameters = {}
+    for line in text.splitlines():
+        if line.startswith("+"):
+            found = CARD_LINE.match(line)
+            if not found:
+                raise FitError(f"{path}: unreadable line '{line}'")
+            parameters[found[1]] = float(found[2])
+    return parameters

@@ -1,0 +1,233 @@
+// ==============================================================================
+// dahlo_vco.va    Behavioural model of the DAHLO core, bias and buffer
+// ==============================================================================
+
+`include "disciplines.vams"
+
+module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
+                       therm0, therm1, therm2,  therm3,  therm4,  therm5,  therm6,  therm7,
+                       therm8, therm9, therm10, therm11, therm12, therm13, therm14,
+                       outp, outn, vdd, vss);
+
+    inout tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2;
+    inout therm0, therm1, therm2,  therm3,  therm4,  therm5,  therm6,  therm7;
+    inout therm8, therm9, therm10, therm11, therm12, therm13, therm14;
+    inout outp, outn, vdd, vss;
+    electrical tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2;
+    electrical therm0, therm1, therm2,  therm3,  therm4,  therm5,  therm6,  therm7;
+    electrical therm8, therm9, therm10, therm11, therm12, therm13, therm14;
+    electrical outp, outn, vdd, vss;
+    electrical followp, follown;
+
+    // ------------------------------------------------------------------------------
+    // Parameters
+    // ------------------------------------------------------------------------------
+
+    // Logic inputs
+    parameter real v_logic      = 0.03     from (0:inf);   // width of a pin's switching law (V)
+
+    // Reference pin
+    parameter real r_iref       = 30e3     from (0:inf);   // input resistance of iref (ohm)
+    parameter real i_iref       = 20e-6    from (0:inf);   // iref of the characterisation (A)
+
+    // Trim, in units of the bias mirror
+    parameter real trim_base    = 9.0      from (0:inf);
+    parameter real trim_bit0    = 1.0      from [0:inf);
+    parameter real trim_bit1    = 2.0      from [0:inf);
+    parameter real trim_bit2    = 4.0      from [0:inf);
+
+    // Array current at trim 4, base source and unit k (A)
+    parameter real i_base       = 27e-6;
+    parameter real i_unit1      = 10e-6;
+    parameter real i_unit2      = 10e-6;
+    parameter real i_unit3      = 10e-6;
+    parameter real i_unit4      = 7e-6;
+    parameter real i_unit5      = 7e-6;
+    parameter real i_unit6      = 7e-6;
+    parameter real i_unit7      = 7e-6;
+    parameter real i_unit8      = 7e-6;
+    parameter real i_unit9      = 7e-6;
+    parameter real i_unit10     = 7e-6;
+    parameter real i_unit11     = 7e-6;
+    parameter real i_unit12     = 7e-6;
+    parameter real i_unit13     = 7e-6;
+    parameter real i_unit14     = 7e-6;
+    parameter real i_unit15     = 7e-6;
+
+    // Ladder at code 15 and segment k, shorted from code k on (ohm)
+    parameter real r_base       = 4e3      from (0:inf);
+    parameter real r_seg1       = 300;
+    parameter real r_seg2       = 300;
+    parameter real r_seg3       = 300;
+    parameter real r_seg4       = 300;
+    parameter real r_seg5       = 300;
+    parameter real r_seg6       = 300;
+    parameter real r_seg7       = 300;
+    parameter real r_seg8       = 300;
+    parameter real r_seg9       = 300;
+    parameter real r_seg10      = 300;
+    parameter real r_seg11      = 300;
+    parameter real r_seg12      = 300;
+    parameter real r_seg13      = 300;
+    parameter real r_seg14      = 300;
+    parameter real r_seg15      = 300;
+
+    // Fine current into vvar, a cubic about vfine = 0.6 V (A, A/V, A/V2, A/V3)
+    parameter real fine_0       = 0.0;
+    parameter real fine_1       = -20e-6;
+    parameter real fine_2       = 0.0;
+    parameter real fine_3       = 0.0;
+
+    // Capacitance from vvar to vdd, c_vvar_0 + c_vvar_1 * vvar (F, F/V)
+    parameter real c_vvar_0     = 14e-12   from (0:inf);
+    parameter real c_vvar_1     = 0.0;
+
+    // Tank capacitance a side against u = Vtank - vvar, a quartic about 0.8 V (F, F/V^n)
+    parameter real c_tank_0     = 1.5e-12  from (0:inf);
+    parameter real c_tank_1     = 1.0e-12;
+    parameter real c_tank_2     = 0.0;
+    parameter real c_tank_3     = 0.0;
+    parameter real c_tank_4     = 0.0;
+    parameter real u_centre     = 0.8;
+    parameter real c_common     = 0.2e-12  from (0:inf);   // part of it to vss, for the common mode (F)
+
+    // Tail current and its limiting voltage
+    parameter real tail_code0   = 5.4e-3   from (0:inf);   // tail at code 0 (A)
+    parameter real tail_step    = 0.16e-3;                 // tail lost per code (A)
+    parameter real tail_share   = 0.375    from [0:1];     // share of the tail that follows iref
+    parameter real v_limit_0    = 0.15     from (0:inf);   // tanh voltage at code 0 (V)
+    parameter real v_limit_15   = 0.15     from (0:inf);   // tanh voltage at code 15 (V)
+
+    // Buffer
+    parameter real buffer_gain  = 0.8;                     // follower gain
+    parameter real buffer_level = 0.53;                    // follower output, tank at vdd (V)
+    parameter real buffer_rout  = 50       from (0:inf);   // follower output resistance (ohm)
+    parameter real c_couple     = 400e-15  from (0:inf);   // coupling capacitor (F)
+
+    // Supply current besides the tail and the arrays (A)
+    parameter real i_other      = 3.0e-3   from [0:inf);
+
+    // ------------------------------------------------------------------------------
+    // Variables
+    // ------------------------------------------------------------------------------
+
+    real half, w1, w2, w3, w4, w5, w6, w7, w8, w9, w10, w11, w12, w13, w14, w15;
+    real code, enable, scale, iref_ratio;
+    real i_array, i_dump, r_ladder, x_fine, i_fine;
+    real u, du, c_side, vd, tail, v_limit;
+
+    analog function real level;
+        input v, threshold, width;
+        real v, threshold, width;
+        level = 0.5 * (1 + tanh((v - threshold) / width));
+    endfunction
+
+    analog begin
+
+        // ------------------------------------------------------------------------------
+        // Logic levels
+        // ------------------------------------------------------------------------------
+
+        half   = 0.5 * V(vdd, vss);
+        enable = level(V(en, vss), half, v_logic);
+        w1  = level(V(therm0,  vss), half, v_logic);
+        w2  = level(V(therm1,  vss), half, v_logic);
+        w3  = level(V(therm2,  vss), half, v_logic);
+        w4  = level(V(therm3,  vss), half, v_logic);
+        w5  = level(V(therm4,  vss), half, v_logic);
+        w6  = level(V(therm5,  vss), half, v_logic);
+        w7  = level(V(therm6,  vss), half, v_logic);
+        w8  = level(V(therm7,  vss), half, v_logic);
+        w9  = level(V(therm8,  vss), half, v_logic);
+        w10 = level(V(therm9,  vss), half, v_logic);
+        w11 = level(V(therm10, vss), half, v_logic);
+        w12 = level(V(therm11, vss), half, v_logic);
+        w13 = level(V(therm12, vss), half, v_logic);
+        w14 = level(V(therm13, vss), half, v_logic);
+        w15 = level(V(therm14, vss), half, v_logic);
+        code = w1 + w2 + w3 + w4 + w5 + w6 + w7 + w8 + w9 + w10 + w11 + w12 + w13 + w14 + w15;
+
+        // ------------------------------------------------------------------------------
+        // Reference and trim
+        // ------------------------------------------------------------------------------
+
+        I(iref, vss) <+ V(iref, vss) / r_iref;
+        iref_ratio = V(iref, vss) / r_iref / i_iref;
+        scale = iref_ratio
+              * (trim_base + trim_bit0 * level(V(trim0, vss), half, v_logic)
+                           + trim_bit1 * level(V(trim1, vss), half, v_logic)
+                           + trim_bit2 * level(V(trim2, vss), half, v_logic))
+              / (trim_base + trim_bit2);
+
+        // ------------------------------------------------------------------------------
+        // Varactor bias
+        // ------------------------------------------------------------------------------
+
+        // Array current, I(code, trim). Units off the code are dumped to vss.
+        i_array = scale * (i_base + w1 * i_unit1 + w2 * i_unit2 + w3 * i_unit3 + w4 * i_unit4
+                         + w5 * i_unit5 + w6 * i_unit6 + w7 * i_unit7 + w8 * i_unit8
+                         + w9 * i_unit9 + w10 * i_unit10 + w11 * i_unit11 + w12 * i_unit12
+                         + w13 * i_unit13 + w14 * i_unit14 + w15 * i_unit15);
+        i_dump  = scale * ((1 - w1) * i_unit1 + (1 - w2) * i_unit2 + (1 - w3) * i_unit3
+                         + (1 - w4) * i_unit4 + (1 - w5) * i_unit5 + (1 - w6) * i_unit6
+                         + (1 - w7) * i_unit7 + (1 - w8) * i_unit8 + (1 - w9) * i_unit9
+                         + (1 - w10) * i_unit10 + (1 - w11) * i_unit11 + (1 - w12) * i_unit12
+                         + (1 - w13) * i_unit13 + (1 - w14) * i_unit14 + (1 - w15) * i_unit15);
+
+        // Ladder, R(code)
+        r_ladder = r_base + (1 - w1) * r_seg1 + (1 - w2) * r_seg2 + (1 - w3) * r_seg3
+                 + (1 - w4) * r_seg4 + (1 - w5) * r_seg5 + (1 - w6) * r_seg6
+                 + (1 - w7) * r_seg7 + (1 - w8) * r_seg8 + (1 - w9) * r_seg9
+                 + (1 - w10) * r_seg10 + (1 - w11) * r_seg11 + (1 - w12) * r_seg12
+                 + (1 - w13) * r_seg13 + (1 - w14) * r_seg14 + (1 - w15) * r_seg15;
+
+        // Fine current, I(vfine)
+        x_fine = V(vfine, vss) - 0.6;
+        i_fine = fine_0 + x_fine * (fine_1 + x_fine * (fine_2 + x_fine * fine_3));
+
+        // VVAR = R(code) * (I(code, trim) + I(vfine)), with its decoupling
+        I(vdd, vvar) <+ i_array;
+        I(vdd, vss)  <+ i_dump;
+        I(vss, vvar) <+ i_fine;
+        I(vvar, vss) <+ V(vvar, vss) / r_ladder;
+        I(vdd, vvar) <+ ddt(c_vvar_0 * V(vdd, vvar) - 0.5 * c_vvar_1 * V(vvar, vss) * V(vvar, vss));
+
+        // ------------------------------------------------------------------------------
+        // Tank
+        // ------------------------------------------------------------------------------
+
+        // Each side holds C(u), the large-signal capacitance against the tank's
+        // common level less vvar. c_common of it goes to vss and the rest lies
+        // between the sides, so the charge stays linear in the swing.
+        vd = V(tankp, tankn);
+        u  = 0.5 * (V(tankp, vss) + V(tankn, vss)) - V(vvar, vss);
+        du = u - u_centre;
+        c_side = c_tank_0 + du * (c_tank_1 + du * (c_tank_2 + du * (c_tank_3 + du * c_tank_4)));
+        I(tankp, tankn) <+ ddt(0.5 * (c_side - c_common) * vd);
+        I(tankp, vss)   <+ ddt(c_common * V(tankp, vss));
+        I(tankn, vss)   <+ ddt(c_common * V(tankn, vss));
+
+        // Cross-coupled pair, a tanh of the differential voltage on the code's tail
+        tail = enable * (tail_code0 - tail_step * code) * (1 - tail_share + tail_share * iref_ratio);
+        v_limit = v_limit_0 + (v_limit_15 - v_limit_0) * code / 15;
+        I(tankp, vss) <+ 0.5 * tail * (1 - tanh(vd / v_limit));
+        I(tankn, vss) <+ 0.5 * tail * (1 + tanh(vd / v_limit));
+
+        // ------------------------------------------------------------------------------
+        // Buffer
+        // ------------------------------------------------------------------------------
+
+        I(followp, vss) <+ (V(followp, vss) - enable * (buffer_level + buffer_gain * V(tankp, vdd))) / buffer_rout;
+        I(follown, vss) <+ (V(follown, vss) - enable * (buffer_level + buffer_gain * V(tankn, vdd))) / buffer_rout;
+        I(followp, outp) <+ ddt(c_couple * V(followp, outp));
+        I(follown, outn) <+ ddt(c_couple * V(follown, outn));
+
+        // ------------------------------------------------------------------------------
+        // Supply
+        // ------------------------------------------------------------------------------
+
+        I(vdd, vss) <+ i_other * enable;
+
+    end
+
+endmodule
