@@ -9,7 +9,7 @@ CONFIG        := signoff/dahlo.toml
 CORNER        ?= typical
 BENCHES       := oscillation tuning vbias startup supply noise headroom bias_dc bias_startup
 
-.PHONY: all venv decoder model model-bench model-params decoder-bench decoder-flow layout extract layout-png test curve curve-png signoff $(BENCHES) sweeps dc-table varactor drift settling buffer-slew kick clean
+.PHONY: all venv decoder model model-bench model-params model-step decoder-bench decoder-flow layout extract layout-png test curve curve-png signoff $(BENCHES) sweeps dc-table varactor drift settling buffer-slew kick clean
 
 all: decoder test
 
@@ -111,6 +111,13 @@ model-params: venv extract model
 	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out $(SWEEP_OUT)/model_$$corner || exit 1; \
 	  cp $(SWEEP_OUT)/model_$$corner/spec/model/$$corner/dahlo_vco_$$corner.sp model/params/ || exit 1; \
 	done
+
+# Fine-input steps and an enable edge with the model and the transistors
+# side by side, from the committed typical parameter set. Its plot goes into
+# doc/ for the datasheet.
+model-step: venv extract model
+	signoff sim $(SWEEPS) model_step --corner typical -j 1 --out $(SWEEP_OUT)/model_step
+	cp $(SWEEP_OUT)/model_step/spec/model_step/typical/model_step.png doc/model_step.png
 
 decoder-bench: venv
 	signoff sim $(CONFIG) decoder_bench --corner typical

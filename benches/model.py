@@ -20,7 +20,7 @@ CODES          = range(16)
 BANDS          = (0, 5, 10, 15)
 FINE_V         = (0.2, 0.6, 1.0)
 TRIM           = 4
-WORKERS        = 3
+WORKERS        = 4
 STOP_S         = 25e-9
 HELD_STOP_S    = 15e-9
 WINDOW_S       = 8e-9
@@ -290,14 +290,16 @@ def fit_blocks(table, vdd, iref) -> dict[str, float]:
                         + [parameters[f"i_unit{unit}"] for unit in range(1, 16)]).cumsum()
 
     # Fine law from both end codes
-    vfine, fine = [], []
+    vfine, level, fine = [], [], []
     for band in (0, 15):
         sweep = table[f"code{band}", "fine_vfine"]
-        level = table[f"code{band}", "fine_vvar"]
+        vvar_sweep = table[f"code{band}", "fine_vvar"]
         inside = (sweep > 0.15) & (sweep < 1.05)
         vfine.append(sweep[inside])
-        fine.append(conductance[band] * level[inside] - currents[band])
-    parameters |= model_fit.fine_law(np.concatenate(vfine), np.concatenate(fine), fine_centre)
+        level.append(vvar_sweep[inside])
+        fine.append(conductance[band] * vvar_sweep[inside] - currents[band])
+    parameters |= model_fit.fine_law(np.concatenate(vfine), np.concatenate(level), np.concatenate(fine),
+                                     fine_centre)
 
     # Trim law, the array's scale at code 0 and code 15
     scale = []
@@ -323,8 +325,11 @@ def fit_blocks(table, vdd, iref) -> dict[str, float]:
         parameters[f"v_limit_{band}"] = tail[band] / slope
 
     # Reference, buffer and supply
-    parameters["r_iref"] = model_fit.one(table, "code0", "iref") / iref
-    parameters["i_iref"] = iref
+    # The pin takes the bench's 10 Mohm leak from vdd beside the source
+    pin_voltage = model_fit.one(table, "code0", "iref")
+    pin_current = iref + (vdd - pin_voltage) / 10e6
+    parameters["r_iref"] = pin_voltage / pin_current
+    parameters["i_iref"] = pin_current
     follow = model_fit.one(table, "code0", "follow")
     parameters["buffer_level"] = follow
     parameters["buffer_rout"] = (model_fit.one(table, "code0", "follow_loaded") - follow) / 10e-6

@@ -76,22 +76,28 @@ def bias_law(vvar, conductance, fine_centre) -> dict[str, float]:
     return parameters
 
 
-def fine_law(vfine, current, fine_centre) -> dict[str, float]:
-    """Cubic about 0.6 V through the measured fine current, exact at 0.6 V."""
+def fine_law(vfine, vvar, current, fine_centre) -> dict[str, float]:
+    """Fine current about 0.6 V, a cubic whose terms also grow with VVAR, exact at 0.6 V."""
     vfine = _finite(vfine, "vfine")
+    vvar = _finite(vvar, "vvar")
     current = _finite(current, "fine current")
-    if vfine.shape != current.shape or vfine.size < 4:
-        raise FitError("the fine law needs at least 4 points of vfine and current")
+    if not (vfine.shape == vvar.shape == current.shape) or vfine.size < 6:
+        raise FitError("the fine law needs at least 6 points of vfine, vvar and current")
     offset = vfine - FINE_CENTRE
-    matrix = np.column_stack([offset, offset**2, offset**3])
-    slope, curve, cubic = np.linalg.lstsq(matrix, current - fine_centre, rcond=None)[0]
-    return {"fine_0": fine_centre, "fine_1": slope, "fine_2": curve, "fine_3": cubic}
+    powers = np.column_stack([offset, offset**2, offset**3])
+    matrix = np.column_stack([powers, powers * vvar[:, None]])
+    solution = np.linalg.lstsq(matrix, current - fine_centre, rcond=None)[0]
+    names = ("fine_1", "fine_2", "fine_3", "fine_v1", "fine_v2", "fine_v3")
+    return {"fine_0": fine_centre} | {name: float(value) for name, value in zip(names, solution)}
 
 
-def fine_value(parameters, vfine) -> np.ndarray:
+def fine_value(parameters, vfine, vvar) -> np.ndarray:
     offset = np.asarray(vfine, dtype=float) - FINE_CENTRE
-    return (parameters["fine_0"] + offset * (parameters["fine_1"]
-            + offset * (parameters["fine_2"] + offset * parameters["fine_3"])))
+    vvar = np.asarray(vvar, dtype=float)
+    return (parameters["fine_0"]
+            + offset * (parameters["fine_1"] + offset * (parameters["fine_2"] + offset * parameters["fine_3"]))
+            + vvar * offset * (parameters["fine_v1"] + offset * (parameters["fine_v2"]
+                                                                 + offset * parameters["fine_v3"])))
 
 
 def trim_law(scale) -> dict[str, float]:

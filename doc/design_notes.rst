@@ -400,6 +400,17 @@ about 7 % at -40 C against the Vgs / R tail. The larger swing at fast costs
 code 0 some varactor slope, so segment 2 grew again, from 286 to 550 ohm, and
 the units 1 to 3 were resized to hold VVAR(0) to VVAR(3).
 
+3.15 Characterisation deck of the model
+---------------------------------------
+
+The first runs of the model bench's block deck printed no conductance or
+capacitance for vvar and then stopped on the trim loop. Three ngspice
+behaviours caused it. ``ac lin 2 1e3 1e6`` ran a single point, so the deck
+runs one .ac a frequency. A vector made with ``let`` while an analysis's plot
+is current is lost at the next analysis, so the loops count with ``foreach``
+or with vectors made before the first analysis. ngspice quotes an echoed
+vector, so the bench's reader accepts a quoted line.
+
 4. Measurements for the plan
 ============================
 
@@ -534,6 +545,26 @@ signoff/pending, and signoff/dahlo_core.toml ended SIGNOFF PASS.
      - 28 min 38 s
    * - Whole run
      - 73 min 4 s
+
+The second table gives the same steps on a clean clone of commit d8b65c1,
+which added the model bench (typical only, since only model_agreement uses it),
+the decoder's bench and flow, and the decoder's planted fault. That run
+exited 0, with signoff/dahlo.toml SIGNOFF OPEN and signoff/dahlo_core.toml
+SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Wall time
+   * - Environment, decoder netlist, 316 tests, layout, extraction and rules
+     - 58 s
+   * - ``signoff run signoff/dahlo.toml``, three corners
+     - 43 min 5 s
+   * - ``signoff run signoff/dahlo_core.toml``, with its two planted faults
+     - 11 min 6 s
+   * - Whole run
+     - 55 min 9 s
 
 The tuning bench sets the length of the first configuration. Its 22 to 25
 transients a corner run on three workers each, and the trim search waits on
@@ -908,3 +939,121 @@ signoff/dahlo.toml headroom --corner slow --at temp=125``) against the 0.25 V
 of the project row source_headroom, which holds the case at ff. The point is
 code 15 at trim 7 and fine input 0.2 V, where vvar reaches 0.86 V. It is
 listed in signoff/pending as crossing_headroom_ss_hot.
+
+8. Decoder bench and flow
+=========================
+
+8.1 Self-checking bench
+-----------------------
+
+benches/decoder_bench.py synthesises the decoder afresh with rtl/synth.tcl
+into its run folder and runs Icarus twice, once on the RTL and once on the
+gate netlist with the kit's cell models. The bench (benches/decoder_tb.sv)
+compares all 30 outputs against a reference model written apart from the RTL
+(benches/decoder_reference.sv), which builds the lines with a shift. It first
+holds en low from time zero with unknown code inputs and counts every output
+that is not a known level, then checks every ordered pair of the 32 code and
+en states, 992 transitions and 1984 checks. On the tree of commit e50fc40 it
+gave 0 failures and 0 unknown outputs in both views, and the planted fault of
+tests/faults/decoder_compare_off_by_one.patch, applied to a copy, gave 3720
+failures (1860 in each view).
+
+8.2 Flow
+--------
+
+flow/decoder_flow.py runs the kit's stock OpenROAD flow on the netlist of
+rtl/synth.tcl (SYNTH_NETLIST_FILES), after checking that this netlist types
+out the same SPICE as spice/dahlo_decoder.sp, so that ngspice and the flow use
+the same synthesis. The flow repairs both corners (the kit's slow 1.08 V,
+125 C and fast 1.32 V, -40 C Liberty, the nearest to the macro's supply
+range) with a 5 % derate. The constraints in flow/decoder.sdc take a 25 ns
+clock of a 40 MHz reference as the band-select machine's, 2 ns of input
+delay, half the period for the arrays' settling, and 0.30 pF on each therm
+line and 0.12 pF on each therm_b line for the array switches' gates and
+wiring. On the tree of commit e50fc40 the routed decoder had no routing
+violation, a worst slack of 0.802 ns at slow (hold) and 0.327 ns at fast
+(hold), and setup slacks of 8.56 and 9.68 ns. The flow took 47 to 52 s on
+2 cores. The flow adds 40 buffers that the netlist simulated by ngspice does
+not hold.
+
+9. Model
+========
+
+9.1 Characterisation and fit
+----------------------------
+
+benches/model.py characterises the extracted core with the schematic bias,
+buffer and decoder at its corner, fits the parameters of model/dahlo_vco.va
+(dahlo/model_fit.py) and writes the model card dahlo_vco_CORNER.sp into its
+run folder. The VVAR law comes from an operating point and .ac runs at 1 kHz
+and 1 MHz at every code, the fine law from a vfine sweep at codes 0 and 15,
+the fine current alone from a run with the array sources off, and the trim
+law from all 8 trim codes at codes 0 and 15. The tank capacitance comes from
+7 oscillating transients with VVAR held by a source, as the capacitance a side
+that resonates with the tank network (spice/dahlo_tank.sp, by .ac) at each
+measured frequency, corrected once by the model's own frequency at the same
+points. The first fit's held points agreed with the transistors within
+0.14 % before that correction.
+
+9.2 Agreement
+-------------
+
+The table below gives the model bench's figures at each corner. The typical
+column is the second attempt (``signoff sim signoff/dahlo.toml model --corner
+typical`` on the tree after commit d8b65c1), and the slow and fast columns
+come from the same command at those corners. The step error and the gain ratio
+are over all 16 codes at trim 4, where the ladder's three low segments give
+codes 0 to 3 larger steps than the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Largest step error, 16 codes (%)
+     - 26.0
+     - 46.4
+     - 34.8
+   * - Gain ratio, 16 codes
+     - 1.228
+     - 1.604
+     - 1.523
+   * - Fine pole, code 0, model and transistors (MHz)
+     - 1.247, 1.250
+     - 1.132, 1.131
+     - 1.397, 1.404
+   * - Fine pole, code 15, model and transistors (MHz)
+     - 1.991, 1.987
+     - 1.798, 1.794
+     - 2.208, 2.213
+   * - Largest frequency error, 12 points (%)
+     - 0.264
+     - not run
+     - not run
+
+The first attempt, in the clean-clone run of commit d8b65c1, gave a largest
+error of 0.204 % at code 0 and fine input 1.0 V. Its fine law was one cubic
+for every code, which left VVAR up to 4.6 mV off at the ends of the fine range,
+and its iref pin left out the bench's 10 Mohm leak, which gave 0.36 % more
+array current than the transistors. The second attempt counts the leak and
+lets the fine law's terms grow with VVAR, which brings the DC of VVAR within
+0.15 mV at codes 0 and 15, but its errors run from -0.264 to +0.030 %, about
+0.1 % lower on average. The first attempt's excess current had hidden that
+bias. It lies on the tank side or in the difference between VVAR in the
+free-running oscillator and in the DC characterisation, and the next attempt
+records VVAR in the transistor runs to separate the two. model_agreement
+stays in signoff/pending.
+
+9.3 Step response
+-----------------
+
+``make model-step`` runs a 0.1 V fine-input step at codes 0 and 15 and an
+enable edge at code 15 with the tank held at vdd, for the model and for the
+transistors, with the typical card of model/params/. The fine-path pole from
+the step is 1.222 MHz in the model against 1.213 MHz in the transistors at
+code 0, and 1.936 against 1.868 MHz at code 15. The model has no kick
+capacitors, so after the enable edge VVAR settles within 1 mV in 488 ns
+against 252 ns. The model's 1.6 us transient took 4.7 to 5.1 s against 14.1
+to 15.0 s for the transistors, on the tree after commit d8b65c1. doc/model_step.png is that run's plot.

@@ -234,3 +234,50 @@ design notes, sections 5 and 6, each with the run that made it.
        current, since every shorted node sits within a few millivolts of
        vss, as the netlist's comment says.
      - LVS of the drawn core, which matches both halves of every gate.
+
+5. Planted faults and open items
+================================
+
+Each planted fault is a patch in tests/faults/ that CI applies to a copy of
+the project, and each must fail the check named beside it. The table below
+lists them with the configuration that holds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Patch
+     - Slip
+     - Check that must fail
+   * - varactor_tie_gap.patch
+     - A gap in the varactor's n-well ties in layout/dahlo_core.py
+     - DRC, in signoff/dahlo_core.toml
+   * - coupling_capacitor.patch
+     - A dropped digit in the buffer's coupling capacitors, 6.3 um for 16.3 um
+     - core_oscillation, in signoff/dahlo_core.toml
+   * - decoder_compare_off_by_one.patch
+     - The decoder's compare written as code >= line in place of code > line
+     - decoder_function, in signoff/dahlo.toml
+
+The items below remain open. Each stands in signoff/pending with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Reason
+   * - gain_ratio at slow
+     - 1.517 against 1.5 after three recorded attempts on the extraction
+   * - model_agreement
+     - 0.204 % against 0.2 % in the clean-clone run of commit d8b65c1, after
+       two recorded attempts (design notes, section 9.2)
+   * - Model at slow and fast, trim from the model
+     - The model bench runs in CI at typical only, and the trim tool has no
+       model source yet
+   * - Fourth planted fault
+     - The circuit slip that a figure of the model bench catches is not built
+   * - phase_noise stretch row
+     - -85.1 dBc/Hz, set by the sources' and the ladder's noise on vvar
+   * - Source headroom at ss, 125 C, 1.14 V
+     - 0.245 V against 0.25 V, not mended

@@ -72,11 +72,14 @@ module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
     parameter real r_seg14      = 300;
     parameter real r_seg15      = 300;
 
-    // Fine current into vvar, a cubic about vfine = 0.6 V (A, A/V, A/V2, A/V3)
-    parameter real fine_0       = 0.0;
-    parameter real fine_1       = -20e-6;
-    parameter real fine_2       = 0.0;
-    parameter real fine_3       = 0.0;
+    // Fine current into vvar, a cubic about vfine = 0.6 V whose terms grow with vvar
+    parameter real fine_0       = 0.0;                     // A
+    parameter real fine_1       = -20e-6;                  // A/V
+    parameter real fine_2       = 0.0;                     // A/V2
+    parameter real fine_3       = 0.0;                     // A/V3
+    parameter real fine_v1      = 0.0;                     // A/V2
+    parameter real fine_v2      = 0.0;                     // A/V3
+    parameter real fine_v3      = 0.0;                     // A/V4
 
     // Capacitance from vvar to vdd, c_vvar_0 + c_vvar_1 * vvar (F, F/V)
     parameter real c_vvar_0     = 14e-12   from (0:inf);
@@ -181,9 +184,10 @@ module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
                  + (1 - w10) * r_seg10 + (1 - w11) * r_seg11 + (1 - w12) * r_seg12
                  + (1 - w13) * r_seg13 + (1 - w14) * r_seg14 + (1 - w15) * r_seg15;
 
-        // Fine current, I(vfine)
+        // Fine current, I(vfine), whose inputs' drains sit on vvar
         x_fine = V(vfine, vss) - 0.6;
-        i_fine = fine_0 + x_fine * (fine_1 + x_fine * (fine_2 + x_fine * fine_3));
+        i_fine = fine_0 + x_fine * (fine_1 + x_fine * (fine_2 + x_fine * fine_3))
+               + V(vvar, vss) * x_fine * (fine_v1 + x_fine * (fine_v2 + x_fine * fine_v3));
 
         // VVAR = R(code) * (I(code, trim) + I(vfine)), with its decoupling
         I(vdd, vvar) <+ i_array;

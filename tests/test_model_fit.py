@@ -40,16 +40,24 @@ def test_bias_law_refuses_bad_tables(vvar, conductance):
         model_fit.bias_law(vvar, conductance, FINE)
 
 
-def test_fine_law_recovers_a_cubic_and_holds_the_centre():
-    vfine = np.linspace(0.15, 1.05, 19)
+def test_fine_law_recovers_a_cubic_that_grows_with_vvar_and_holds_the_centre():
+    vfine = np.tile(np.linspace(0.15, 1.05, 19), 2)
+    vvar = np.r_[np.full(19, 0.15), np.full(19, 0.55)] - 0.05 * (vfine - 0.6)
     offset = vfine - 0.6
-    current = FINE - 20e-6 * offset + 3e-6 * offset**2 - 5e-6 * offset**3
-    parameters = model_fit.fine_law(vfine, current, FINE)
+    current = (FINE - 20e-6 * offset + 3e-6 * offset**2 - 5e-6 * offset**3
+               + vvar * (-8e-6 * offset + 1e-6 * offset**2))
+    parameters = model_fit.fine_law(vfine, vvar, current, FINE)
     assert parameters["fine_0"] == FINE
     assert parameters["fine_1"] == pytest.approx(-20e-6, rel=1e-9)
-    assert parameters["fine_2"] == pytest.approx(3e-6, rel=1e-9)
-    assert parameters["fine_3"] == pytest.approx(-5e-6, rel=1e-9)
-    assert model_fit.fine_value(parameters, vfine) == pytest.approx(current, rel=1e-9)
+    assert parameters["fine_v1"] == pytest.approx(-8e-6, rel=1e-9)
+    assert parameters["fine_v3"] == pytest.approx(0, abs=1e-15)
+    assert model_fit.fine_value(parameters, vfine, vvar) == pytest.approx(current, rel=1e-9)
+    assert model_fit.fine_value(parameters, 0.6, 0.9) == pytest.approx(FINE)
+
+
+def test_fine_law_refuses_unequal_lengths():
+    with pytest.raises(model_fit.FitError):
+        model_fit.fine_law(np.ones(8), np.ones(7), np.ones(8), FINE)
 
 
 def test_trim_law_recovers_mirror_units():

@@ -8,10 +8,12 @@ DAHLO is a 5.2 to 6.0 GHz LC VCO hard macro with production trim on IHP
 SG13G2, for the frequency synthesizer of an automotive and industrial
 transceiver. Its band is set by a voltage-equivalent capacitance array: one
 pair of sg13_lv MOS varactors biased by a switched PMOS current-source array
-into a switched rppd resistor array. This release repairs the first cut for
-the real tank loss and draws the core (pair, tail, varactors and both arrays)
-with a klayout.db script. Every row is judged with the core's extraction in
-place, at the typical, slow and fast corners.
+into a switched rppd resistor array. The core (pair, tail, varactors and both
+arrays) is drawn with a klayout.db script, and every row is judged with its
+extraction in place, at the typical, slow and fast corners. This release adds
+a Verilog-A model of the core, bias and buffer with its characterisation
+bench, the production trim tool, and the decoder's self-checking bench and
+OpenROAD flow. doc/datasheet.rst is the macro's datasheet.
 
 ## 1. Block diagram
 
@@ -33,8 +35,9 @@ buffer and the decoder stay schematic.
 
 ## 2. Set-up
 
-The project needs the `signoff` command, ngspice, Yosys, KLayout, Magic,
-Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's
+The project needs the `signoff` command, ngspice, OpenVAF, Yosys, Icarus
+Verilog, KLayout, Magic, Netgen, OpenROAD-flow-scripts under `$FLOW_HOME` and
+the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's
 sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 On a fresh machine two commands do all the set-up. The first runs the main
@@ -61,16 +64,17 @@ The table below gives every row of signoff/dahlo.limits.toml and
 signoff/dahlo_core.limits.toml and the rows that the project adds, each with
 its limit, its figure at typical, its worst figure over the corners that it
 runs at, and its status. All figures come from the sign-off runs of `.ci/run`
-on a clean clone of commit f1781ab, with the core simulated from its
-capacitance extraction (fingers off the tank joined by `make extract`) and the
-bias, buffer, coil and decoder as schematics. In that run signoff/dahlo.toml
-ended SIGNOFF FAIL, because gain_ratio missed at slow before it was listed in
-signoff/pending, where it now stands with its three recorded attempts. In the
-same run signoff/dahlo_core.toml ended SIGNOFF PASS, with DRC, LVS,
-extraction and core_oscillation at every corner. Both planted faults failed the check that
-they aim at: the varactor's tie gap failed DRC, and the coupling capacitor
-took core_oscillation to 231 mV at typical and 212 mV at slow. Rows marked
-stretch gate nothing.
+on a clean clone of commit d8b65c1 (exit 0, 55 min 9 s), with the core
+simulated from its capacitance extraction (fingers off the tank joined by
+`make extract`) and the bias, buffer, coil and decoder as schematics. In that
+run signoff/dahlo.toml ended SIGNOFF OPEN, with gain_ratio at slow and
+model_agreement open in signoff/pending, and signoff/dahlo_core.toml ended
+SIGNOFF PASS, with DRC, LVS, extraction and core_oscillation at every corner.
+All three planted faults failed the check that they aim at: the varactor's
+tie gap failed DRC, the coupling capacitor failed core_oscillation, and the
+decoder's off-by-one compare failed decoder_function. The model figure is
+that of the model's first fit, before the changes of section 12 of the
+datasheet. Rows marked stretch gate nothing.
 
 | Row | Limit | Typical | Worst, where | Status |
 |---|---|---|---|---|
@@ -86,9 +90,10 @@ stretch gate nothing.
 | vbias_mismatch | at most 15 % | 3.57 %, worst of 10 samples | typical only | met |
 | startup | at most 15 ns | not run there | 3.63 ns, slow at 125 C | met |
 | supply_current | at most 10 mA | 8.01 mA | typical only | met |
-| model_agreement | at most 0.2 % | no model yet | typical only | pending |
-| decoder_function, decoder_reset | 0 | no bench yet | typical only | pending |
-| decoder_routing, decoder_slack_slow, decoder_slack_fast | 0, at least 0 ns | no flow yet | typical only | pending |
+| model_agreement (model) | at most 0.2 % | 0.204 % | typical only | missed, pending |
+| decoder_function, decoder_reset (Icarus) | 0 | 0 and 0 | no corner | met |
+| decoder_routing (OpenROAD flow) | 0 | 0 | no corner | met |
+| decoder_slack_slow, decoder_slack_fast | at least 0 ns | 0.802 ns, 0.327 ns | no corner | met |
 | phase_noise (stretch) | at most -105 dBc/Hz | -85.1 dBc/Hz | typical only | missed |
 | core_oscillation (drawn core) | at least 300 mV | 368 mV | 352 mV, slow | met |
 | source_headroom (project) | at least 0.25 V | not run there | 0.352 V, fast at 1.14 V | met |
@@ -101,9 +106,10 @@ The drawn core is clean in the kit's DRC and matches its schematic in LVS
 (183 devices, 39 ports), and the project's own rule script finds no LU.b or
 wide-line spacing violation on it. Its area is 21,690 um2.
 
-The tuning curve below comes from the typical tuning run of the same sign-off
-run, at trim code 5. `make curve` draws it again from a fresh run into
-build/, and `make curve-png` copies that run's picture here.
+The tuning curve below comes from the typical tuning run of the sign-off run
+on commit f1781ab, at trim code 5, whose figures the run on d8b65c1 repeated.
+`make curve` draws it again from a fresh run into build/, and `make curve-png`
+copies that run's picture here.
 
 ![Tuning curve at typical](doc/tuning_curve.png)
 
@@ -121,7 +127,9 @@ The project's files are laid out as the table below gives.
 | rtl/ | The band decoder in SystemVerilog and its Yosys script |
 | benches/ | The sign-off benches, their post scripts and the divider load |
 | sweeps/ | The plan measurements and crossings run outside sign-off, as make targets |
-| dahlo/ | Measurement, trim search, Leeson's formula and the tuning plot |
+| model/ | The Verilog-A model, its wrapper as dahlo_vco, and its parameter sets |
+| flow/ | The decoder's OpenROAD flow script, its configuration and constraints |
+| dahlo/ | Measurement, trim search and tool, model fit, Leeson's formula and the tuning plot |
 | signoff/ | The locked limits, the configuration and the open items |
-| doc/ | Design notes, the design review, the tuning curve and the layout |
+| doc/ | Datasheet, design notes, the design review, the tuning curve and the layout |
 | tests/ | pytest, with the project's own inputs in tests/cases/ and the planted faults in tests/faults/ |
