@@ -73,8 +73,8 @@ SIGNOFF PASS, with DRC, LVS, extraction and core_oscillation at every corner.
 All three planted faults failed the check that they aim at: the varactor's
 tie gap failed DRC, the coupling capacitor failed core_oscillation, and the
 decoder's off-by-one compare failed decoder_function. The model figure is
-that of the model's first fit, before the changes of section 12 of the
-datasheet. Rows marked stretch gate nothing.
+that of the model's first fit, before the changes of section 9.2 of the
+design notes. Rows marked stretch gate nothing.
 
 | Row | Limit | Typical | Worst, where | Status |
 |---|---|---|---|---|
