@@ -2,7 +2,6 @@
 # model.py    Characterisation, fit and check of the Verilog-A model
 # ==============================================================================
 
-import math
 import os
 import re
 import sys
