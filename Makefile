@@ -9,7 +9,7 @@ CONFIG        := signoff/dahlo.toml
 CORNER        ?= typical
 BENCHES       := oscillation tuning vbias startup supply noise headroom bias_dc bias_startup
 
-.PHONY: all venv decoder model model-bench model-params model-step decoder-bench decoder-flow layout extract layout-png test curve curve-png signoff $(BENCHES) sweeps dc-table varactor drift settling buffer-slew kick clean
+.PHONY: all venv decoder model model-bench model-params model-step model-curve decoder-bench decoder-flow layout extract layout-png test curve curve-png signoff $(BENCHES) sweeps dc-table varactor drift settling buffer-slew kick clean
 
 all: decoder test
 
@@ -118,6 +118,10 @@ model-params: venv extract model
 model-step: venv extract model
 	signoff sim $(SWEEPS) model_step --corner typical -j 1 --out $(SWEEP_OUT)/model_step
 	cp $(SWEEP_OUT)/model_step/spec/model_step/typical/model_step.png doc/model_step.png
+
+# The model's 16-code curve for the datasheet, drawn from the last sign-off run
+model-curve: venv
+	$(PYTHON) -m dahlo.model_curve build/signoff/dahlo doc/model_curve.png
 
 decoder-bench: venv
 	signoff sim $(CONFIG) decoder_bench --corner typical

@@ -13,7 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from dahlo import deck, measure, model_fit
+from dahlo import deck, measure, model_fit, model_run
+from dahlo import trim as trim_tool
 
 CODES          = range(16)
 BANDS          = (0, 5, 10, 15)
@@ -23,6 +24,8 @@ WORKERS        = 4
 STOP_S         = 25e-9
 HELD_STOP_S    = 15e-9
 WINDOW_S       = 8e-9
+SWING_WINDOW_S = 4e-9
+CORRECTIONS    = 2
 HELD_KICK_UA   = 20
 HELD_POINTS    = 7
 MODEL_TOP      = ROOT / "model/dahlo_vco_model.sp"
@@ -34,7 +37,9 @@ MODEL_TOP      = ROOT / "model/dahlo_vco_model.sp"
 # The core, bias, decoder and buffer as the macro holds them, with the tank
 # held at vdd by sources whose currents give the tail. delta splits the tank
 # for the pair's transconductance, and vbp_off turns the array sources off,
-# which leaves the fine current alone on vvar.
+# which leaves the fine current alone on vvar. vbp stays loaded by the core,
+# since the array's gate leakage through the bias filter's 8 Mohm lowers the
+# sources' current by about 0.3 %.
 BLOCKS = """model: DC and small-signal characterisation of the blocks
 .include "{header}"
 .include "{netlist}"
@@ -67,7 +72,8 @@ Xdecoder    code0 code1 code2 code3 en
 +           t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 +           b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vdd_drive 0 dahlo_decoder
 Xbias       iref trim0 trim1 trim2 vbp_bias vbn vbs vdd 0 dahlo_bias
-Bvbp        vbp        0          V = {{vbp_off}} * v(vdd) + (1 - {{vbp_off}}) * v(vbp_bias)
+Rvbp        vbp_bias   vbp        {{vbp_off > 0.5 ? 1e12 : 1m}}
+Bvbp_off    vdd        vbp        I = {{vbp_off}} * (v(vdd) - v(vbp))
 Xcore       tankp tankn vvar vbp vbn vfine en
 +           t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 +           b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vdd 0 dahlo_core
@@ -103,6 +109,14 @@ while band < 16
   echo "char code$&band capacitance $&capacitance"
   alter iinject acmag = 0
   destroy all
+  alter vfine acmag = 1
+  ac dec 40 1e4 1e8
+  let gain = abs(v(vvar))
+  let target = gain[0] / sqrt(2)
+  meas ac corner when gain = $&target fall = 1
+  echo "char code$&band pole $&corner"
+  alter vfine acmag = 0
+  destroy all
   alterparam delta = 0.01
   reset
   op
@@ -113,20 +127,13 @@ while band < 16
   let band = band + 1
 end
 
-* Fine path at codes 0 and 15: V-I sweep and the pole from vfine
+* Fine path's V-I sweep at codes 0 and 15
 foreach band 0 15
   alterparam code = $band
   reset
   dc vfine 0.1 1.1 0.05
   echo "char code$band fine_vfine $&v(vfine)"
   echo "char code$band fine_vvar $&v(vvar)"
-  alter vfine acmag = 1
-  ac dec 40 1e4 1e8
-  let gain = abs(v(vvar))
-  let target = gain[0] / sqrt(2)
-  meas ac corner when gain = $&target fall = 1
-  echo "char code$band pole $&corner"
-  alter vfine acmag = 0
   destroy all
 end
 
@@ -185,44 +192,50 @@ echo "char point{index} susceptance $&susceptance"
 destroy all
 """
 
-BUFFER_CAP = """model: coupling capacitor of the buffer
+# The buffer's coupling capacitor at the oscillation, and one kick capacitor
+CAPACITORS = """model: MIM capacitors of the buffer and the current array
 .include "{header}"
-Vdrive      top        0          0 ac 1
-Xcouple     top        0          cap_cmim     w={width} l={length}
+Vcouple     couple     0          0 ac 1
+Xcouple     couple     0          cap_cmim     w={couple[0]} l={couple[1]}
+Vkick       kick       0          0 ac 1
+Xkick       kick       0          cap_cmim     w={kick[0]} l={kick[1]}
 .control
 ac lin 1 5.6e9 5.6e9
-let capacitance = imag(-i(vdrive)) / (2 * 3.14159265358979 * 5.6e9)
+let capacitance = imag(-i(vcouple)) / (2 * 3.14159265358979 * 5.6e9)
 echo "char buffer capacitance $&capacitance"
+destroy all
+ac lin 1 1e6 1e6
+let capacitance = imag(-i(vkick)) / (2 * 3.14159265358979 * 1e6)
+echo "char kick capacitance $&capacitance"
 .endc
 .end
 """
 
-TRANSIENT = """
+MODEL_POLES = """
 .control
-save v(outp) v(outn) v(xvco.tankp) v(xvco.tankn)
-tran 2p {stop_ns:g}n
-write run.raw v(outp) v(outn) v(xvco.tankp) v(xvco.tankn)
+let band = 0
+while band < 16
+  alterparam code = $&band
+  reset
+  alter vfine acmag = 1
+  ac dec 40 1e4 1e8
+  let gain = abs(v(xvco.vvar))
+  let target = gain[0] / sqrt(2)
+  meas ac corner when gain = $&target fall = 1
+  echo "char code$&band pole $&corner"
+  destroy all
+  let band = band + 1
+end
 .endc
 .end
 """
 
-MODEL_POLE = """
-.control
-alter vfine acmag = 1
-ac dec 40 1e4 1e8
-let gain = abs(v(xvco.vvar))
-let target = gain[0] / sqrt(2)
-meas ac corner when gain = $&target fall = 1
-echo "char model pole $&corner"
-.endc
-.end
-"""
 
-def coupling_size() -> tuple[str, str]:
-    text = (ROOT / "spice/dahlo_buffer.sp").read_text()
-    found = re.search(r"^Xcouple_p\s.*cap_cmim\s+w=(\S+)\s+l=(\S+)", text, re.MULTILINE)
+def capacitor_size(source, device) -> tuple[str, str]:
+    text = (ROOT / source).read_text()
+    found = re.search(rf"^{device}\s.*cap_cmim\s+w=(\S+)\s+l=(\S+)", text, re.MULTILINE)
     if not found:
-        raise model_fit.FitError("spice/dahlo_buffer.sp has no Xcouple_p line")
+        raise model_fit.FitError(f"{source} has no {device} line")
     return found[1], found[2]
 
 
@@ -241,39 +254,39 @@ class Runs:
         return self.pool.submit(self._oscillation, label, band, fine, model, hold, trim)
 
     def _oscillation(self, label, band, fine, model, hold, trim):
-        folder = self.folder / "runs" / label
-        folder.mkdir(parents=True, exist_ok=True)
-        raw = folder / "run.raw"
-        raw.unlink(missing_ok=True)
         view = "model" if model else "transistors"
         title = f"model: dahlo_vco ({view}) at trim {trim}, band code {band}, fine input {fine:g} V"
-        top = MODEL_TOP if model else ROOT / "spice/dahlo_vco.sp"
-        kick = HELD_KICK_UA if hold is not None else deck.KICK_UA
-        stop = HELD_STOP_S if hold is not None else STOP_S
-        text = deck.vco_head(title, self.header, self.netlist, band, trim, fine, kick_ua=kick, top=top)
-        if model:
-            text += f'.include "{model}"\n'
-        if hold is not None:
-            text += f"Vhold       xvco.vvar  0          {hold:.6g}\n"
-        deck.run(folder, "run", text + TRANSIENT.format(stop_ns=stop * 1e9))
-        time, outp, outn, tankp, tankn = measure.vectors(
-            raw, ["time", "v(outp)", "v(outn)", "v(xvco.tankp)", "v(xvco.tankn)"])
-        if time[-1] < stop * (1 - 1e-9):
-            raise deck.SimulationError(f"transient in {folder} ends at {time[-1]:g} s")
-        return (measure.frequency(time, outp - outn, WINDOW_S),
-                measure.amplitude(time, tankp - tankn, WINDOW_S))
+        held = hold is not None
+        return model_run.oscillation(self.folder / "runs" / label, title, self.header, self.netlist,
+                                     band, trim, fine, top=MODEL_TOP if model else ROOT / "spice/dahlo_vco.sp",
+                                     card=model, hold=hold, kick_ua=HELD_KICK_UA if held else deck.KICK_UA,
+                                     stop_s=HELD_STOP_S if held else STOP_S, window_s=WINDOW_S)
 
-    def model_pole(self, label, band, model):
-        folder = self.folder / "runs" / label
+    def trim_source(self, card):
+        def frequencies(trim):
+            runs = [self.oscillation(f"model_trim{trim}_code{band}", band, trim_tool.FINE_V, model=card, trim=trim)
+                    for band in trim_tool.BANDS]
+            low, high = (run.result().frequency for run in runs)
+            return low, high
+        return frequencies
+
+    def model_poles(self, card, trim):
+        folder = self.folder / "runs" / "model_poles"
         folder.mkdir(parents=True, exist_ok=True)
-        title = f"model: fine path of the model at band code {band}"
-        text = deck.vco_head(title, self.header, self.netlist, band, TRIM, 0.6, top=MODEL_TOP)
-        text += f'.include "{model}"\n' + MODEL_POLE
-        log = deck.run(folder, "run", text)
-        return model_fit.one(model_fit.read_characterisation(log), "model", "pole")
+        title = "model: fine path of the model at every band code"
+        text = deck.vco_head(title, self.header, self.netlist, 0, trim, 0.6, top=MODEL_TOP)
+        table = model_fit.read_characterisation(deck.run(folder, "run", text + f'.include "{card}"\n' + MODEL_POLES))
+        return np.array([model_fit.one(table, f"code{band}", "pole") for band in CODES])
 
     def close(self):
         self.pool.shutdown(wait=True, cancel_futures=True)
+
+
+def swing_coefficients(run) -> tuple[float, float]:
+    """Mean and in-cycle charge on the held vvar per unit of vd^2."""
+    time, current, tankp, tankn = measure.vectors(run.raw, ["time", "i(vhold)", "v(xvco.tankp)", "v(xvco.tankn)"])
+    return (model_fit.swing_charge(time, current, tankp - tankn, SWING_WINDOW_S),
+            model_fit.ripple_charge(time, current, tankp - tankn, SWING_WINDOW_S))
 
 
 # ------------------------------------------------------------------------------
@@ -353,11 +366,12 @@ def main() -> None:
     text = BLOCKS.format(header=header, netlist=netlist, root=ROOT,
                          iref=f"{iref:.6g}")
     table = model_fit.read_characterisation(deck.run(blocks, "blocks", text))
-    width, length = coupling_size()
-    table |= model_fit.read_characterisation(deck.run(blocks, "coupling", BUFFER_CAP.format(header=header, width=width,
-                                                                                  length=length)))
+    sizes = {"couple": capacitor_size("spice/dahlo_buffer.sp", "Xcouple_p"),
+             "kick": capacitor_size("spice/dahlo_current_array.sp", "Xkick0")}
+    table |= model_fit.read_characterisation(deck.run(blocks, "capacitors", CAPACITORS.format(header=header, **sizes)))
     parameters = fit_blocks(table, vdd, iref)
     parameters["c_couple"] = model_fit.one(table, "buffer", "capacitance")
+    parameters["c_kick"] = model_fit.one(table, "kick", "capacitance")
     parameters["v_logic"] = 0.03
     parameters["c_common"] = 0.2e-12
 
@@ -378,8 +392,9 @@ def main() -> None:
             reference = {(band, fine): runs.oscillation(f"transistors_code{band}_fine{fine:g}", band, fine)
                          for band in BANDS for fine in FINE_V}
         held = [run.result() for run in held]
-        frequency = np.array([each[0] for each in held])
-        amplitude = np.array([each[1] for each in held])
+        frequency = np.array([run.frequency for run in held])
+        amplitude = np.array([run.amplitude for run in held])
+        swing, ripple = np.array([swing_coefficients(run) for run in held]).T
 
         # Tank capacitance that resonates with the network at each held point
         points = "".join(NETWORK_POINT.format(index=index, vvar=level, frequency=value)
@@ -390,44 +405,82 @@ def main() -> None:
         capacitance = model_fit.side_capacitance(frequency, susceptance)
         u = vdd - levels
         parameters |= model_fit.tank_law(u, capacitance)
+        parameters |= model_fit.swing_law(u, swing, parameters["u_centre"])
+        parameters |= model_fit.line_law(u - parameters["u_centre"], ripple, ("k_ripple_0", "k_ripple_1"))
+        parameters["drive"] = 1.0
 
-        # One correction from the model's own frequency at the held points
-        card = folder / f"dahlo_vco_{corner or 'corner'}_first.sp"
-        card.write_text(model_fit.model_card(parameters, f"first fit at {corner}"))
-        check = [runs.oscillation(f"model_held{index}", band, 0.6, model=card, hold=level)
-                 for index, (band, level) in enumerate(zip(held_bands, levels))]
-        model_frequency = np.array([run.result()[0] for run in check])
-        capacitance = capacitance * (model_frequency / frequency) ** 2
-        parameters |= model_fit.tank_law(u, capacitance)
+        # Corrections from the model's own frequency and swing at the held points
+        for step in range(CORRECTIONS):
+            card = folder / f"dahlo_vco_{corner or 'corner'}_step{step}.sp"
+            card.write_text(model_fit.model_card(parameters, f"fit at {corner} before correction {step + 1}"))
+            check = [runs.oscillation(f"model_held{step}_{index}", band, 0.6, model=card, hold=level)
+                     for index, (band, level) in enumerate(zip(held_bands, levels))]
+            check = [run.result() for run in check]
+            capacitance = capacitance * (np.array([run.frequency for run in check]) / frequency) ** 2
+            parameters |= model_fit.tank_law(u, capacitance)
+            parameters["drive"] *= float(np.mean(amplitude / np.array([run.amplitude for run in check])))
         card = folder / f"dahlo_vco_{corner or 'corner'}.sp"
         card.write_text(model_fit.model_card(parameters, f"DAHLO model parameters at {corner}, "
                                              f"written by benches/model.py"))
 
-        # The model over every code and fine input
-        grid = {(band, fine): runs.oscillation(f"model_code{band}_fine{fine:g}", band, fine, model=card)
+        # Trim from the model, then every code and fine input at that trim
+        trimmed, asked = trim_tool.choose(runs.trim_source(card))
+        grid = {(band, fine): runs.oscillation(f"model_code{band}_fine{fine:g}", band, fine, model=card,
+                                               trim=trimmed.code)
                 for band in CODES for fine in FINE_V}
-        poles = {band: runs.pool.submit(runs.model_pole, f"model_pole{band}", band, card) for band in (0, 15)}
-        grid = {key: run.result()[0] for key, run in grid.items()}
-        poles = {band: run.result() for band, run in poles.items()}
-        reference = {key: run.result()[0] for key, run in reference.items()}
+        untrimmed = {}
+        if reference and trimmed.code != TRIM:
+            untrimmed = {key: runs.oscillation(f"model_trim{TRIM}_code{key[0]}_fine{key[1]:g}", *key, model=card)
+                         for key in reference}
+        poles = runs.pool.submit(runs.model_poles, card, TRIM)
+        grid = {key: run.result().frequency for key, run in grid.items()}
+        untrimmed = {key: run.result().frequency for key, run in untrimmed.items()}
+        poles = poles.result()
+        reference = {key: run.result().frequency for key, run in reference.items()}
     finally:
         runs.close()
 
-    # Figures of the model over all 16 codes
+    # The model's curve after trim
+    with open(folder / "curve.csv", "w") as curve:
+        curve.write("band_code,fine_v,trim,frequency_hz\n")
+        for (band, fine), value in sorted(grid.items()):
+            curve.write(f"{band},{fine:.1f},{trimmed.code},{value:.9g}\n")
+
+    # Figures of the model over all 16 codes, after trim
     centre = np.array([grid[band, 0.6] for band in CODES])
     steps = np.diff(centre)
     mean_step = (centre[-1] - centre[0]) / 15
-    gains = np.array([abs(grid[band, 0.2] - grid[band, 1.0]) / 0.8 for band in CODES])
+    low = np.array([min(grid[band, 0.2], grid[band, 1.0]) for band in CODES])
+    high = np.array([max(grid[band, 0.2], grid[band, 1.0]) for band in CODES])
+    gains = (high - low) / 0.8
+    measure.figure("trim_code", trimmed.code)
+    measure.figure("trim_error_mhz", trimmed.error_hz / 1e6)
+    measure.figure("trim_at_end", int(trimmed.at_end))
+    for code, (low_code, high_code) in asked.items():
+        measure.figure(f"trim{code}_code0_ghz", low_code / 1e9)
+        measure.figure(f"trim{code}_code15_ghz", high_code / 1e9)
+    measure.figure("low_edge_ghz", low[0] / 1e9)
+    measure.figure("high_edge_ghz", high[-1] / 1e9)
     measure.figure("step_error_pct", float(np.max(np.abs(steps - mean_step)) / mean_step * 100))
+    measure.figure("overlap_steps", float(np.min(high[:-1] - low[1:]) / mean_step))
     measure.figure("gain_ratio", float(gains.max() / gains.min()))
-    measure.figure("pole_code0_mhz", poles[0] / 1e6)
-    measure.figure("pole_code15_mhz", poles[15] / 1e6)
-    measure.figure("transistor_pole_code0_mhz", model_fit.one(table, "code0", "pole") / 1e6)
-    measure.figure("transistor_pole_code15_mhz", model_fit.one(table, "code15", "pole") / 1e6)
+
+    # Fine path's pole at trim 4, model against the extracted blocks
+    transistor_poles = np.array([model_fit.one(table, f"code{band}", "pole") for band in CODES])
+    measure.figure("pole_lowest_mhz", float(poles.min()) / 1e6)
+    measure.figure("transistor_pole_lowest_mhz", float(transistor_poles.min()) / 1e6)
+    measure.figure("pole_error_pct", float(np.max(np.abs(poles / transistor_poles - 1))) * 100)
+    for band in CODES:
+        measure.figure(f"pole_code{band}_mhz", poles[band] / 1e6)
+        measure.figure(f"transistor_pole_code{band}_mhz", transistor_poles[band] / 1e6)
     measure.figure("held_amplitude_mv", float(np.min(amplitude)) * 1e3)
+    measure.figure("drive", parameters["drive"])
+
+    # Agreement with the transistors at trim 4
     if reference:
-        errors = {key: abs(grid[key] - value) / value * 100 for key, value in reference.items()}
-        measure.figure("freq_error_pct", max(errors.values()))
+        model = untrimmed or {key: grid[key] for key in reference}
+        errors = {key: (model[key] - value) / value * 100 for key, value in reference.items()}
+        measure.figure("freq_error_pct", max(abs(error) for error in errors.values()))
         for (band, fine), error in errors.items():
             measure.figure(f"error_code{band}_fine{round(fine * 10):02d}_pct", error)
 

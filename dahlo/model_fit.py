@@ -168,6 +168,59 @@ def tank_value(parameters, u) -> np.ndarray:
     return sum(parameters[f"c_tank_{power}"] * offset**power for power in range(5))
 
 
+def _window_mean(time, values, start) -> float:
+    inside = time >= start
+    if np.count_nonzero(inside) < 3:
+        raise FitError("the window holds fewer than 3 time points")
+    time, values = time[inside], values[inside]
+    return float(np.trapezoid(values, time) / (time[-1] - time[0]))
+
+
+def _held_charge(time, current, vd, window):
+    time = _finite(time, "time")
+    current = _finite(current, "held current")
+    vd = _finite(vd, "tank swing")
+    if not (time.shape == current.shape == vd.shape) or time.size < 3:
+        raise FitError("time, held current and swing differ in length")
+    if not 0 < window < time[-1] - time[0]:
+        raise FitError(f"a window of {window:g} s does not fit the run")
+    # Charge above the operating point's current
+    excess = current - current[0]
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (excess[1:] + excess[:-1]) * np.diff(time))])
+    return time, charge, vd**2, time[-1] - window
+
+
+def swing_charge(time, current, vd, window) -> float:
+    """Charge given to a held vvar per unit of mean vd^2, over the last window."""
+    time, charge, square, start = _held_charge(time, current, vd, window)
+    mean_square = _window_mean(time, square, start)
+    if not mean_square > 0:
+        raise FitError("the tank did not swing in the window")
+    return _window_mean(time, charge, start) / mean_square
+
+
+def ripple_charge(time, current, vd, window, points=4001) -> float:
+    """Charge given to a held vvar per unit of vd^2 within the cycle, over the last window."""
+    time, charge, square, start = _held_charge(time, current, vd, window)
+    grid = np.linspace(start, time[-1], points)
+    square = np.interp(grid, time, square)
+    if not np.ptp(square) > 0:
+        raise FitError("the tank did not swing in the window")
+    # Least squares on vd^2 beside an offset and a drift
+    matrix = np.column_stack([square, np.ones(points), grid - grid.mean()])
+    return float(np.linalg.lstsq(matrix, np.interp(grid, time, charge), rcond=None)[0][0])
+
+
+def swing_law(u, coefficient, centre) -> dict[str, float]:
+    """Quadratic of the swing charge coefficient in u, about the tank law's centre."""
+    u = _finite(u, "u")
+    coefficient = _finite(coefficient, "swing charge coefficient")
+    if u.shape != coefficient.shape or u.size < 4:
+        raise FitError("the swing law needs at least 4 points")
+    coefficients = np.polynomial.polynomial.polyfit(u - centre, coefficient, 2)
+    return {f"k_swing_{power}": float(coefficients[power]) for power in range(3)}
+
+
 # ------------------------------------------------------------------------------
 # Parameter file
 # ------------------------------------------------------------------------------

@@ -11,6 +11,8 @@ from collections.abc import Callable, Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
+from dahlo import model_run
+
 FIRST_CODE        = 0
 LAST_CODE         = 7
 TARGET_HZ         = 5.60e9
@@ -274,10 +276,11 @@ def print_report(result: TrimResult, asked: dict[int, tuple[float, float]],
 # ------------------------------------------------------------------------------
 
 DESCRIPTION = """\
-Chooses DAHLO's trim code from a tester's table of measured frequencies. The
-chosen code is the one whose midpoint of f(band code 0) and f(band code 15),
-at fine input 0.6 V, 27 C and 1.20 V, is nearest 5.60 GHz. A target midway
-between two codes takes the lower code."""
+Chooses DAHLO's trim code from a tester's table of measured frequencies, or
+from the Verilog-A model at a sign-off corner. The chosen code is the one
+whose midpoint of f(band code 0) and f(band code 15), at fine input 0.6 V,
+27 C and 1.20 V for a table, is nearest 5.60 GHz. A target midway between two
+codes takes the lower code."""
 
 EPILOG = """\
 1. Table
@@ -313,24 +316,67 @@ The report gives the codes that the search asked for with their frequencies,
 the chosen code, its midpoint frequency, its error from 5.60 GHz in MHz and in
 percent, and whether it is an end code. An error above zero means the chosen
 code lies above the target. An end code is code 0 with the target below its
-frequency, or code 7 with the target above its frequency."""
+frequency, or code 7 with the target above its frequency.
+
+4. Model
+
+With --model CORNER the frequencies come from transients of the Verilog-A
+model, model/dahlo_vco_model.sp with the parameter card --card, at a corner
+of signoff/dahlo.limits.toml (typical, slow or fast), whose supply and
+temperature replace the table's 1.20 V and 27 C. Each trim code that the
+search asks for takes two transients of 25 ns, band codes 0 and 15 in
+parallel, measured over their last 8 ns, and a search takes a few minutes.
+The runs are kept under --folder. The model needs PDK_ROOT and the compiled model
+of `make model`. A missing card or compiled model, an unknown corner or a
+failed run is an error, with the reason on stderr, no code and exit status 1.
+The report is that of a table, and names the card and the corner."""
 
 
 def main(argv: Sequence[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m dahlo.trim", description=DESCRIPTION, epilog=EPILOG,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("table", type=Path, help="the tester's CSV file of measured frequencies")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("table", type=Path, nargs="?", help="the tester's CSV file of measured frequencies")
+    source.add_argument("--model", metavar="CORNER",
+                        help="simulate the model at this sign-off corner instead of reading a table")
+    parser.add_argument("--card", type=Path, metavar="PATH",
+                        help="the model's parameter card (default model/params/dahlo_vco_CORNER.sp)")
+    parser.add_argument("--folder", type=Path, metavar="DIR",
+                        help="the folder for the model's runs (default build/trim/CORNER)")
     arguments = parser.parse_args(argv)
 
+    if arguments.model is None:
+        if arguments.card is not None or arguments.folder is not None:
+            parser.error("--card and --folder go with --model only")
+        return _from_table(arguments.table)
+    return _from_model(arguments.model, arguments.card, arguments.folder)
+
+
+def _from_table(path: Path) -> int:
     try:
-        table = read_table(arguments.table)
+        table = read_table(path)
         result, asked = choose(table_source(table))
     except (OSError, ValueError, RuntimeError) as error:
-        print(f"dahlo.trim: {arguments.table}: {error}", file=sys.stderr)
+        print(f"dahlo.trim: {path}: {error}", file=sys.stderr)
         return 1
 
     unused = [code for code in table if code not in asked]
-    print_report(result, asked, unused, str(arguments.table))
+    print_report(result, asked, unused, str(path))
+    return 0
+
+
+def _from_model(corner: str, card: Path | None, folder: Path | None) -> int:
+    card = card if card is not None else model_run.ROOT / f"model/params/dahlo_vco_{corner}.sp"
+    folder = folder if folder is not None else model_run.ROOT / "build/trim" / corner
+    try:
+        source = model_run.ModelSource(corner, card, folder)
+        result, asked = choose(source)
+    except (OSError, ValueError, RuntimeError) as error:
+        print(f"dahlo.trim: model at {corner}: {error}", file=sys.stderr)
+        return 1
+
+    unused = [code for code in range(FIRST_CODE, LAST_CODE + 1) if code not in asked]
+    print_report(result, asked, unused, f"the model card {card} at corner {corner}")
     return 0
 
 

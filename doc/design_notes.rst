@@ -411,6 +411,45 @@ is current is lost at the next analysis, so the loops count with ``foreach``
 or with vectors made before the first analysis. ngspice quotes an echoed
 vector, so the bench's reader accepts a quoted line.
 
+3.16 Fine-path pole of the model at every code
+----------------------------------------------
+
+The first run of the model's pole deck at all 16 codes printed no pole and
+stopped the bench after 25 minutes. The deck set the fine input's .ac
+magnitude once before its loop, and each ``reset`` in the loop reloaded the
+circuit with a magnitude of 0. The deck now sets it after every ``reset``, and
+a new deck is first run alone on a saved run folder before a bench run.
+
+3.17 Swing charge drawn from the tank
+-------------------------------------
+
+The first form of the model's swing charge on vvar took the charge from the
+tank's common mode. The tank's common mode holds only c_common and the wiring,
+so at start-up the charge stepped it by 70 mV, vvar ran to -8 V and the tank
+to 2.2 V. The charge is now drawn from vdd, where the coil's centre tap
+returns it in the circuit.
+
+3.18 Gate leakage on vbp hidden by the block deck
+-------------------------------------------------
+
+The block deck buffered vbp to the core with a B source, so that one run could
+turn the array off. The model then carried 0.3 % more array current than the
+transistors in the bench (vvar 1.7 mV high at code 15), since in the macro the
+gate leakage of the array's PMOS sources flows through the bias filter's
+8 Mohm and lifts vbp by 0.41 mV. The core now loads vbp through a 1 mohm
+resistor, which the off run opens, and vvar of the block deck matches the
+bench's operating point within 0.01 mV at codes 0 and 15.
+
+3.19 Planted slip in the drawn core
+-----------------------------------
+
+A planted slip in the core's layout script (a wider unit source, a longer or
+larger vvar decoupling) fails LVS or shorts nets in ``make extract``, because
+the script places its rows from fixed pitches. A slip that keeps the layout
+and its schematic in step cannot be typed into one number there, so the
+planted circuit slip that the model bench catches sits in the schematic bias
+(section 9.5).
+
 4. Measurements for the plan
 ============================
 
@@ -988,63 +1027,60 @@ buffer and decoder at its corner, fits the parameters of model/dahlo_vco.va
 run folder. The VVAR law comes from an operating point and .ac runs at 1 kHz
 and 1 MHz at every code, the fine law from a vfine sweep at codes 0 and 15,
 the fine current alone from a run with the array sources off, and the trim
-law from all 8 trim codes at codes 0 and 15. The tank capacitance comes from
-7 oscillating transients with VVAR held by a source, as the capacitance a side
-that resonates with the tank network (spice/dahlo_tank.sp, by .ac) at each
-measured frequency, corrected once by the model's own frequency at the same
-points. The first fit's held points agreed with the transistors within
-0.14 % before that correction.
+law from all 8 trim codes at codes 0 and 15. The coupling and kick capacitors
+come from .ac runs of one kit MIM capacitor of each size. The tank
+capacitance comes from 7 oscillating transients with VVAR held by a source,
+as the capacitance a side that resonates with the tank network
+(spice/dahlo_tank.sp, by .ac) at each measured frequency. The same held runs
+give the charge that the swing moves onto VVAR, from the held source's
+current. Two corrections follow, each from the model's own frequency and
+amplitude at the held points. The first scales the capacitance by the square
+of the frequency ratio, and the second scales the pair's drive by the
+amplitude ratio.
+
+The bench then chooses the trim from the model with the search of
+dahlo/trim.py, runs all 16 codes at fine input 0.2, 0.6 and 1.0 V at that trim
+and writes them to curve.csv. The model trims at its corner's own supply and
+temperature, since a card holds its devices at that temperature, while
+production trims at 27 C and 1.20 V. Only the typical corner's trim is
+therefore the production procedure, and the model_trim_range row judges that
+corner alone.
 
 9.2 Agreement
 -------------
 
-The table below gives the model bench's figures at each corner. The typical
-column is the second attempt (``signoff sim signoff/dahlo.toml model --corner
-typical`` on the tree after commit d8b65c1), and the slow and fast columns
-come from the same command at those corners. The step error and the gain ratio
-are over all 16 codes at trim 4, where the ladder's three low segments give
-codes 0 to 3 larger steps than the rest.
+The model_agreement row compares the model with the transistors at codes 0, 5,
+10 and 15 at fine input 0.2, 0.6 and 1.0 V, trim 4, typical. Three attempts
+are recorded.
 
-.. list-table::
-   :header-rows: 1
+1. The first fit gave 0.204 % at code 0 and fine input 1.0 V (clean-clone run
+   of commit d8b65c1). Its fine law was one cubic for every code, which left
+   VVAR up to 4.6 mV off at the ends of the fine range, and its iref pin left
+   out the bench's 10 Mohm leak, which gave 0.36 % more array current than the
+   transistors.
+2. The second fit counted the leak and let the fine law's terms grow with
+   VVAR. The DC of VVAR came within 0.15 mV of the block deck at codes 0 and
+   15, but the errors ran from -0.264 to +0.030 % (``signoff sim
+   signoff/dahlo.toml model --corner typical`` on the tree after commit
+   d8b65c1).
+3. VVAR was then recorded in six of the transistor runs. In the free-running
+   oscillator it sat 1.7 to 3.1 mV above its operating point, because the
+   varactors' mean charge on VVAR moves with the swing, and it carried a
+   ripple of 4 to 7 mV at twice the oscillation frequency that falls as
+   vd\ :sup:`2` rises. The held runs give both as charge per unit of
+   vd\ :sup:`2`, 0.25 to 0.59 pF for the mean and -0.10 to -0.22 pF within the
+   cycle. The model now moves a low-passed mean charge and an in-cycle charge
+   onto VVAR (section 3.17), loads vbp as the macro
+   does (section 3.18), and matches its amplitude to the held runs by the
+   pair's drive. The largest error fell to 0.141 %, with errors from -0.135
+   to +0.141 % (``signoff sim signoff/dahlo.toml model --corner typical -j 1
+   --out build/sweeps/model_typical`` on the tree of this release).
 
-   * - Figure
-     - Typical
-     - Slow
-     - Fast
-   * - Largest step error, 16 codes (%)
-     - 26.0
-     - 46.4
-     - 34.8
-   * - Gain ratio, 16 codes
-     - 1.228
-     - 1.604
-     - 1.523
-   * - Fine pole, code 0, model and transistors (MHz)
-     - 1.247, 1.250
-     - 1.132, 1.131
-     - 1.397, 1.404
-   * - Fine pole, code 15, model and transistors (MHz)
-     - 1.991, 1.987
-     - 1.798, 1.794
-     - 2.208, 2.213
-   * - Largest frequency error, 12 points (%)
-     - 0.264
-     - not run
-     - not run
-
-The first attempt, in the clean-clone run of commit d8b65c1, gave a largest
-error of 0.204 % at code 0 and fine input 1.0 V. Its fine law was one cubic
-for every code, which left VVAR up to 4.6 mV off at the ends of the fine range,
-and its iref pin left out the bench's 10 Mohm leak, which gave 0.36 % more
-array current than the transistors. The second attempt counts the leak and
-lets the fine law's terms grow with VVAR, which brings the DC of VVAR within
-0.15 mV at codes 0 and 15, but its errors run from -0.264 to +0.030 %, about
-0.1 % lower on average. The first attempt's excess current had hidden that
-bias. It lies on the tank side or in the difference between VVAR in the
-free-running oscillator and in the DC characterisation, and the next attempt
-records VVAR in the transistor runs to separate the two. model_agreement
-stays in signoff/pending.
+The in-cycle charge alone moved the errors by about 0.04 %. A model that
+injected the mean charge within the cycle, with the wrong phase of ripple,
+gave up to 0.38 %, and the amplitude match costs about 0.03 %, which the
+model keeps so that its swing and supply figures stay close to the
+transistors'.
 
 9.3 Step response
 -----------------
@@ -1053,7 +1089,27 @@ stays in signoff/pending.
 enable edge at code 15 with the tank held at vdd, for the model and for the
 transistors, with the typical card of model/params/. The fine-path pole from
 the step is 1.222 MHz in the model against 1.213 MHz in the transistors at
-code 0, and 1.936 against 1.868 MHz at code 15. The model has no kick
-capacitors, so after the enable edge VVAR settles within 1 mV in 488 ns
-against 252 ns. The model's 1.6 us transient took 4.7 to 5.1 s against 14.1
-to 15.0 s for the transistors, on the tree after commit d8b65c1. doc/model_step.png is that run's plot.
+code 0, and 1.936 against 1.868 MHz at code 15. With the kick capacitors in
+the model, VVAR settles within 1 mV of its final value 234 ns after the enable
+edge against 252 ns for the transistors (488 ns before the kick capacitors
+were modelled). The model's 1.6 us transient took 8.1 to 9.1 s against 23.8
+to 27.4 s for the transistors on a loaded machine, on the tree of this
+release. doc/model_step.png is that run's plot.
+
+9.4 Parameter sets
+------------------
+
+``make model-params`` runs the model bench at typical, slow and fast and
+copies each run's card into model/params/. The cards of this release come
+from the three runs of that bench named in section 9.2, with the command of
+the make target run at each corner by hand in parallel.
+
+9.5 Planted circuit slip
+------------------------
+
+tests/faults/base_mirror_length.patch types the bias mirror's base units as
+4 um long for 8 um. Their current doubles, so at typical even trim code 0
+leaves the array about 40 % above the current that the target needs, and the
+model's trim search ends at code 0. The model_trim_range row must fail. A
+signoff sim run of the model bench at fast on a patched copy ran through and
+fitted 19.2 base units against 8.6, which confirmed the slip's size.

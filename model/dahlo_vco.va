@@ -17,7 +17,7 @@ module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
     electrical therm0, therm1, therm2,  therm3,  therm4,  therm5,  therm6,  therm7;
     electrical therm8, therm9, therm10, therm11, therm12, therm13, therm14;
     electrical outp, outn, vdd, vss;
-    electrical followp, follown;
+    electrical followp, follown, swing;
 
     // ------------------------------------------------------------------------------
     // Parameters
@@ -84,6 +84,7 @@ module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
     // Capacitance from vvar to vdd, c_vvar_0 + c_vvar_1 * vvar (F, F/V)
     parameter real c_vvar_0     = 14e-12   from (0:inf);
     parameter real c_vvar_1     = 0.0;
+    parameter real c_kick       = 0.0      from [0:inf);   // kick capacitor of each thermometer line (F)
 
     // Tank capacitance a side against u = Vtank - vvar, a quartic about 0.8 V (F, F/V^n)
     parameter real c_tank_0     = 1.5e-12  from (0:inf);
@@ -94,12 +95,23 @@ module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
     parameter real u_centre     = 0.8;
     parameter real c_common     = 0.2e-12  from (0:inf);   // part of it to vss, for the common mode (F)
 
+    // Varactor charge moved onto vvar by the swing, k_swing(u) * vd^2, a quadratic about u_centre (F/V^n)
+    parameter real k_swing_0    = 0.0;
+    parameter real k_swing_1    = 0.0;
+    parameter real k_swing_2    = 0.0;
+    parameter real tau_swing    = 0.3e-9   from (0:inf);   // time constant of the mean square swing (s)
+
+    // Charge that follows the swing within the cycle, k_ripple(u) * (vd^2 less its mean), a line (F/V^n)
+    parameter real k_ripple_0   = 0.0;
+    parameter real k_ripple_1   = 0.0;
+
     // Tail current and its limiting voltage
     parameter real tail_code0   = 5.4e-3   from (0:inf);   // tail at code 0 (A)
     parameter real tail_step    = 0.16e-3;                 // tail lost per code (A)
     parameter real tail_share   = 0.375    from [0:1];     // share of the tail that follows iref
     parameter real v_limit_0    = 0.15     from (0:inf);   // tanh voltage at code 0 (V)
     parameter real v_limit_15   = 0.15     from (0:inf);   // tanh voltage at code 15 (V)
+    parameter real drive        = 1.0      from (0:inf);   // swing gain of the pair over a plain tanh, from the held runs
 
     // Buffer
     parameter real buffer_gain  = 0.8;                     // follower gain
@@ -117,7 +129,7 @@ module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
     real half, w1, w2, w3, w4, w5, w6, w7, w8, w9, w10, w11, w12, w13, w14, w15;
     real code, enable, scale, iref_ratio;
     real i_array, i_dump, r_ladder, x_fine, i_fine;
-    real u, du, c_side, vd, tail, v_limit;
+    real u, du, c_side, k_swing, k_ripple, vd, tail, v_limit;
 
     analog function real level;
         input v, threshold, width;
@@ -196,6 +208,10 @@ module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
         I(vvar, vss) <+ V(vvar, vss) / r_ladder;
         I(vdd, vvar) <+ ddt(c_vvar_0 * V(vdd, vvar) - 0.5 * c_vvar_1 * V(vvar, vss) * V(vvar, vss));
 
+        // Each thermometer line that rises lifts its kick capacitor's far
+        // plate to vdd. The capacitors' own load on vvar is in c_vvar.
+        I(vss, vvar) <+ ddt(c_kick * code * V(vdd, vss));
+
         // ------------------------------------------------------------------------------
         // Tank
         // ------------------------------------------------------------------------------
@@ -211,11 +227,21 @@ module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
         I(tankp, vss)   <+ ddt(c_common * V(tankp, vss));
         I(tankn, vss)   <+ ddt(c_common * V(tankn, vss));
 
+        // The varactors' C(V) is not linear, so their mean charge on vvar
+        // shifts with the swing, and vvar relaxes back through R(code). The
+        // charge is drawn from vdd, where the coil's centre tap returns it,
+        // since the tank's own common mode holds too little capacitance to
+        // give it without a large common-mode step.
+        k_swing  = k_swing_0 + du * (k_swing_1 + du * k_swing_2);
+        k_ripple = k_ripple_0 + k_ripple_1 * du;
+        I(swing, vss)   <+ V(swing, vss) - vd * vd + ddt(tau_swing * V(swing, vss));
+        I(vdd, vvar)    <+ ddt(k_swing * V(swing, vss) + k_ripple * (vd * vd - V(swing, vss)));
+
         // Cross-coupled pair, a tanh of the differential voltage on the code's tail
         tail = enable * (tail_code0 - tail_step * code) * (1 - tail_share + tail_share * iref_ratio);
         v_limit = v_limit_0 + (v_limit_15 - v_limit_0) * code / 15;
-        I(tankp, vss) <+ 0.5 * tail * (1 - tanh(vd / v_limit));
-        I(tankn, vss) <+ 0.5 * tail * (1 + tanh(vd / v_limit));
+        I(tankp, vss) <+ 0.5 * tail * (1 - drive * tanh(vd / v_limit));
+        I(tankn, vss) <+ 0.5 * tail * (1 + drive * tanh(vd / v_limit));
 
         // ------------------------------------------------------------------------------
         // Buffer

@@ -100,6 +100,52 @@ def test_tank_law_recovers_a_quartic():
     assert model_fit.tank_value(parameters, 0.5) > model_fit.tank_value(parameters, 0.9)
 
 
+def test_swing_charge_finds_a_charge_step_per_mean_square_swing():
+    # A 2 V/ns ramp of 30 fC after an operating-point current of 5 uA, under a 0.5 V sine
+    time = np.linspace(0, 15e-9, 30001)
+    charge = 30e-15 * np.clip((time - 2e-9) / 3e-9, 0, 1)
+    current = 5e-6 + np.gradient(charge, time)
+    vd = 0.5 * np.sin(2 * math.pi * 5e9 * time)
+    assert model_fit.swing_charge(time, current, vd, 5e-9) == pytest.approx(30e-15 / 0.125, rel=2e-3)
+
+
+def test_ripple_charge_finds_the_charge_that_follows_the_swing_within_the_cycle():
+    # -0.2 pF of vd^2 within the cycle on top of a slow 30 fC step
+    time = np.linspace(0, 15e-9, 30001)
+    vd = 0.5 * np.sin(2 * math.pi * 5e9 * time)
+    charge = 30e-15 * np.clip((time - 2e-9) / 3e-9, 0, 1) - 0.2e-12 * vd**2
+    current = 5e-6 + np.gradient(charge, time)
+    assert model_fit.ripple_charge(time, current, vd, 4e-9) == pytest.approx(-0.2e-12, rel=2e-3)
+
+
+@pytest.mark.parametrize("window", [0.0, 20e-9])
+def test_swing_charge_refuses_a_window_outside_the_run(window):
+    time = np.linspace(0, 15e-9, 101)
+    with pytest.raises(model_fit.FitError):
+        model_fit.swing_charge(time, np.zeros(101), np.ones(101), window)
+
+
+@pytest.mark.parametrize("fit", [model_fit.swing_charge, model_fit.ripple_charge])
+def test_held_charge_refuses_a_still_tank(fit):
+    time = np.linspace(0, 15e-9, 101)
+    with pytest.raises(model_fit.FitError):
+        fit(time, np.zeros(101), np.zeros(101), 5e-9)
+
+
+def test_swing_law_recovers_a_quadratic_about_the_centre():
+    u = np.linspace(0.55, 1.15, 7)
+    coefficient = 0.55e-12 + 0.4e-12 * (u - 0.85) - 3.4e-12 * (u - 0.85) ** 2
+    law = model_fit.swing_law(u, coefficient, 0.85)
+    assert law["k_swing_0"] == pytest.approx(0.55e-12)
+    assert law["k_swing_1"] == pytest.approx(0.4e-12)
+    assert law["k_swing_2"] == pytest.approx(-3.4e-12)
+
+
+def test_swing_law_needs_four_points():
+    with pytest.raises(model_fit.FitError):
+        model_fit.swing_law([0.6, 0.8, 1.0], [1e-13, 2e-13, 1e-13], 0.8)
+
+
 def test_tank_law_needs_three_points():
     with pytest.raises(model_fit.FitError):
         model_fit.tank_law([0.5, 0.6], [1e-12, 1.1e-12])

@@ -5,62 +5,69 @@
 + buffer_rout    = 78.2
 + c_common       = 2e-13
 + c_couple       = 4.40894e-13
-+ c_tank_0       = 1.4298911e-12
-+ c_tank_1       = 1.8809994e-12
-+ c_tank_2       = 2.2725625e-12
-+ c_tank_3       = -1.328757e-12
-+ c_tank_4       = -2.4407707e-12
-+ c_vvar_0       = 2.4418708e-11
-+ c_vvar_1       = -6.1662583e-12
-+ fine_0         = 7.0455581e-07
-+ fine_1         = -1.5476137e-05
-+ fine_2         = 7.2664529e-06
-+ fine_3         = 1.4758917e-05
-+ fine_v1        = -1.2416255e-05
-+ fine_v2        = -1.2628788e-06
-+ fine_v3        = 2.020057e-05
-+ i_base         = 2.2472277e-05
++ c_kick         = 5.73677e-13
++ c_tank_0       = 1.4307561e-12
++ c_tank_1       = 1.8834183e-12
++ c_tank_2       = 2.2620726e-12
++ c_tank_3       = -1.3575289e-12
++ c_tank_4       = -2.4070484e-12
++ c_vvar_0       = 2.4418494e-11
++ c_vvar_1       = -6.165575e-12
++ drive          = 1.2004487
++ fine_0         = 7.0460204e-07
++ fine_1         = -1.5472861e-05
++ fine_2         = 7.2591895e-06
++ fine_3         = 1.4756089e-05
++ fine_v1        = -1.2449235e-05
++ fine_v2        = -1.2290926e-06
++ fine_v3        = 2.026032e-05
++ i_base         = 2.2403335e-05
 + i_iref         = 1.7382453e-05
-+ i_other        = 0.0022122509
-+ i_unit1        = 8.7507224e-06
-+ i_unit10       = 5.6999202e-06
-+ i_unit11       = 5.7451729e-06
-+ i_unit12       = 5.8355533e-06
-+ i_unit13       = 5.9911062e-06
-+ i_unit14       = 6.1749341e-06
-+ i_unit15       = 6.4572678e-06
-+ i_unit2        = 1.0231024e-05
-+ i_unit3        = 1.0221896e-05
-+ i_unit4        = 6.2313019e-06
-+ i_unit5        = 6.0440943e-06
-+ i_unit6        = 5.8378274e-06
-+ i_unit7        = 5.7760268e-06
-+ i_unit8        = 5.6941591e-06
-+ i_unit9        = 5.6758177e-06
-+ r_base         = 4163.9774
++ i_other        = 0.0022121945
++ i_unit1        = 8.7263385e-06
++ i_unit10       = 5.6871284e-06
++ i_unit11       = 5.7329913e-06
++ i_unit12       = 5.8238544e-06
++ i_unit13       = 5.9801315e-06
++ i_unit14       = 6.1640228e-06
++ i_unit15       = 6.4449719e-06
++ i_unit2        = 1.0203567e-05
++ i_unit3        = 1.0194182e-05
++ i_unit4        = 6.2138957e-06
++ i_unit5        = 6.0308948e-06
++ i_unit6        = 5.8237918e-06
++ i_unit7        = 5.7616675e-06
++ i_unit8        = 5.6810981e-06
++ i_unit9        = 5.6629592e-06
++ k_ripple_0     = -1.7288332e-13
++ k_ripple_1     = -3.5708873e-13
++ k_swing_0      = 5.1482724e-13
++ k_swing_1      = 1.0023776e-12
++ k_swing_2      = -2.4452648e-12
++ r_base         = 4162.0364
 + r_iref         = 29654.445
-+ r_seg1         = 660.68317
-+ r_seg10        = 9.7926313
-+ r_seg11        = 9.9422196
-+ r_seg12        = 10.230389
-+ r_seg13        = 10.636782
-+ r_seg14        = 11.280839
-+ r_seg15        = 12.451638
-+ r_seg2         = 448.71888
-+ r_seg3         = 568.74588
-+ r_seg4         = 10.064771
-+ r_seg5         = 9.7991572
-+ r_seg6         = 9.6637372
-+ r_seg7         = 9.6200626
-+ r_seg8         = 9.5946441
-+ r_seg9         = 9.6765501
++ r_seg1         = 660.77007
++ r_seg10        = 9.8937205
++ r_seg11        = 10.059927
++ r_seg12        = 10.346721
++ r_seg13        = 10.769124
++ r_seg14        = 11.411211
++ r_seg15        = 12.57943
++ r_seg2         = 448.85353
++ r_seg3         = 568.75769
++ r_seg4         = 10.153262
++ r_seg5         = 9.9232899
++ r_seg6         = 9.7505305
++ r_seg7         = 9.7060601
++ r_seg8         = 9.7157468
++ r_seg9         = 9.7607345
 + tail_code0     = 0.0045177343
 + tail_step      = 0.00012751791
-+ trim_base      = 8.6767281
-+ trim_bit0      = 0.99479829
-+ trim_bit1      = 1.9936133
++ trim_base      = 8.720539
++ trim_bit0      = 0.99299805
++ trim_bit1      = 1.991386
 + trim_bit2      = 4
-+ u_centre       = 0.810863
++ u_centre       = 0.811828
 + v_limit_0      = 0.20255911
 + v_limit_15     = 0.16910607
 + v_logic        = 0.03
