@@ -107,9 +107,10 @@ figure at typical, slow and fast. The corners are typical (tt, 1.20 V, 27 C),
 slow (ss, 1.14 V, -40 C, passives wcs) and fast (ff, 1.26 V, 125 C, passives
 bcs). Unless marked otherwise, each figure comes from the transistors with
 the core simulated from its capacitance extraction (extracted), in the
-sign-off run of ``.ci/run`` on a clean clone of commit d8b65c1, which
-repeated the figures of the run on commit f1781ab. Rows after
-trim use the trim code that the procedure of section 10 chose at each corner.
+sign-off run of ``.ci/run`` on a clean clone of commit d848e51. Rows after
+trim use the trim code that the procedure of section 10 chose at 27 C and
+1.20 V on each corner's process, which was 5 at typical, 3 at slow and 6 at
+fast.
 
 .. list-table::
    :header-rows: 1
@@ -128,27 +129,32 @@ trim use the trim code that the procedure of section 10 chose at each corner.
      - at least 300 mV
      - 368 mV
      - 352 mV
-     - met
+     - 357 mV
    * - Lowest frequency reached, code 0
      - at most 5.2 GHz
      - 4.832 GHz
      - 5.021 GHz
-     - met
+     - 4.664 GHz
    * - Highest frequency reached, code 15
      - at least 6.0 GHz
      - 6.435 GHz
-     - met
+     - 6.462 GHz
      - 6.277 GHz
    * - Fine span of codes 0, 5, 10, 15
      - at least 1.5 steps
      - 1.96 steps
-     - met
+     - 1.93 steps
      - 1.91 steps
    * - Step deviation, codes 0, 5, 10, 15
      - at most 20 %
      - 5.8 %
      - 11.1 %
-     - met
+     - 5.6 %
+   * - Step deviation before trim, stretch
+     - reported
+     - 1.0 %
+     - 15.8 %
+     - 13.5 %
    * - Gain ratio, codes 0, 5, 10, 15
      - at most 1.5
      - 1.313
@@ -162,7 +168,7 @@ trim use the trim code that the procedure of section 10 chose at each corner.
    * - Start-up to 300 mV, slow at -40 and 125 C
      - at most 15 ns
      - not run
-     - 3.63 ns (125 C)
+     - 2.66 ns, 3.63 ns
      - not run
    * - Supply current
      - at most 10 mA
@@ -171,7 +177,7 @@ trim use the trim code that the procedure of section 10 chose at each corner.
      - not run
    * - Model frequency error, codes 0, 5, 10, 15 at 0.2, 0.6, 1.0 V (model)
      - at most 0.2 %
-     - 0.204 % (missed)
+     - 0.141 %
      - not run
      - not run
    * - Decoder outputs against the reference model (Icarus)
@@ -200,20 +206,90 @@ trim use the trim code that the procedure of section 10 chose at each corner.
      - not run
      - not run
 
-A "met" entry was judged by that run at that corner, and the table of
-README.md gives only the worst corner's figure. The decoder figures come from
-the same run, whose decoder flow reads the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
-with a 25 ns clock of a 40 MHz reference.
+The decoder flow reads the kit's slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty with a 25 ns clock of a 40 MHz reference.
+
+The project adds the rows below, from the same run. The source headroom row
+runs at fast process and 125 C with the supply at 1.14 V, and the model's
+trim row at typical alone (section 10).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+   * - Smallest source Vsd, code 15, trim 7, fine 0.2 V
+     - at least 0.25 V
+     - not run
+     - not run
+     - 0.352 V (1.14 V)
+   * - Largest single-ended swing
+     - at most 500 mV
+     - 360 mV
+     - 349 mV
+     - 345 mV
+   * - Highest tank voltage, oscillation runs
+     - at most 1.6 V
+     - 1.454 V
+     - 1.395 V
+     - 1.506 V
+   * - Highest tank voltage, tuning runs
+     - at most 1.6 V
+     - 1.505 V
+     - 1.527 V
+     - 1.551 V
+   * - Tail reference start after a supply ramp
+     - at most 10 us
+     - 0 us
+     - 0 us
+     - 0 us
+   * - Lowest fine-path pole, 16 codes (extracted blocks)
+     - at least 1 MHz
+     - 1.251 MHz
+     - 1.131 MHz
+     - 1.404 MHz
+   * - Model's pole error, 16 codes (model)
+     - at most 5 %
+     - 0.30 %
+     - 0.22 %
+     - 0.52 %
+   * - Smallest overlap of neighbouring codes, 16 codes (model)
+     - at least 0.5 steps
+     - 1.12 steps
+     - 1.65 steps
+     - 0.65 steps
+   * - Model's trim at an end code (model)
+     - 0
+     - 0
+     - not run
+     - not run
 
 5. Tuning curve
 ===============
 
 The curve below gives the frequency of codes 0, 5, 10 and 15 at fine input
 0.2, 0.6 and 1.0 V after trim, from the typical tuning run of the sign-off run
-on commit f1781ab (extracted). The curve of all 16 codes at three corners from
-the model, with the transistor points on it, is not drawn yet (section 13).
+on commit f1781ab (extracted).
 
 .. image:: tuning_curve.png
+
+The curves below give all 16 codes at three corners from the model, each at
+the trim that the model chose at that corner's own supply and temperature,
+with the transistor points of the tuning bench at its trim on them. Both come
+from the sign-off run of ``.ci/run`` on a clean clone of commit d848e51, and
+``make model-curve`` draws them from a sign-off run's folder.
+
+.. image:: model_curve.png
+
+At typical both trims are code 5, and the model lies within 0.35 % of the
+transistor points (code 10 at fine input 0.2 V). At slow the model trims to
+code 1 and the tuning bench to code 3, and at fast to code 7 and code 6, so
+there the curves and the points differ by the trim steps between them. The
+model's 16 codes show the larger steps of codes 0 to 3, where the ladder's
+three long segments sit.
 
 6. Tuning gain and fine path
 ============================
@@ -226,38 +302,87 @@ The incremental gain, taken over each half of the fine range, runs from about
 -184 to -366 MHz/V over the corners (design review, row F5).
 
 The fine input reaches VVAR through a pole set by R(code) against VVAR's
-capacitance, 21 to 23 pF. The table below gives the DC gain from vfine to
-VVAR and the pole at every code, from ``make fine-path`` on commit dcd9071
-(extracted, typical). A synthesizer loop must take this pole's phase into
-account, 30 degrees at 1 MHz at code 0.
+capacitance, 21 to 23 pF. A synthesizer loop must take this pole's phase
+into account, 30 degrees at 1 MHz at code 0. The table below gives the pole
+at every code and corner at trim 4, from an .ac run of the extracted blocks
+from vfine to VVAR and from the same run of the model, in the model bench of
+the sign-off run of commit d848e51. The fine_pole row holds the lowest pole
+at or above 1 MHz at every corner, and the model_pole row holds the model
+within 5 % of the blocks.
+
+Each entry gives the blocks' pole and then the model's.
 
 .. list-table::
    :header-rows: 1
 
    * - Code
-     - 0
-     - 3
-     - 5
-     - 8
-     - 10
-     - 12
-     - 15
-   * - Gain (mV/V)
-     - -118.0
-     - -89.2
-     - -91.2
-     - -93.9
-     - -95.4
-     - -96.8
-     - -98.3
-   * - Pole (MHz)
-     - 1.25
-     - 1.76
-     - 1.80
-     - 1.84
-     - 1.88
-     - 1.91
-     - 1.98
+     - Typical (MHz)
+     - Slow (MHz)
+     - Fast (MHz)
+   * - 0
+     - 1.251, 1.247
+     - 1.131, 1.132
+     - 1.404, 1.398
+   * - 1
+     - 1.412, 1.411
+     - 1.281, 1.284
+     - 1.573, 1.571
+   * - 2
+     - 1.553, 1.555
+     - 1.412, 1.415
+     - 1.724, 1.725
+   * - 3
+     - 1.767, 1.770
+     - 1.610, 1.611
+     - 1.956, 1.958
+   * - 4
+     - 1.782, 1.786
+     - 1.626, 1.627
+     - 1.970, 1.975
+   * - 5
+     - 1.799, 1.803
+     - 1.642, 1.642
+     - 1.985, 1.991
+   * - 6
+     - 1.815, 1.819
+     - 1.657, 1.656
+     - 2.001, 2.007
+   * - 7
+     - 1.832, 1.835
+     - 1.672, 1.671
+     - 2.018, 2.024
+   * - 8
+     - 1.849, 1.851
+     - 1.687, 1.685
+     - 2.037, 2.043
+   * - 9
+     - 1.867, 1.867
+     - 1.701, 1.700
+     - 2.057, 2.062
+   * - 10
+     - 1.884, 1.883
+     - 1.715, 1.715
+     - 2.080, 2.082
+   * - 11
+     - 1.903, 1.901
+     - 1.729, 1.731
+     - 2.104, 2.104
+   * - 12
+     - 1.922, 1.920
+     - 1.744, 1.746
+     - 2.129, 2.127
+   * - 13
+     - 1.942, 1.941
+     - 1.759, 1.763
+     - 2.157, 2.152
+   * - 14
+     - 1.965, 1.964
+     - 1.776, 1.780
+     - 2.185, 2.178
+   * - 15
+     - 1.992, 1.990
+     - 1.797, 1.798
+     - 2.218, 2.206
 
 7. Settling
 ===========
@@ -281,6 +406,8 @@ typical).
      - 251 ns
    * - Code 15 to 0
      - 397 ns
+
+The model settles after the enable edge at code 15 in 234 ns (section 12.3).
 
 8. Start-up
 ===========
@@ -338,13 +465,59 @@ range when the target lies beyond it. The table is a CSV file with the header
 code or a midpoint that does not rise with the trim code stops the tool with
 an error and no code.
 
-One trim step scales the array current by about 8 %. Between trim codes 3 and
-4 at typical, VVAR moves by 11.5 mV at code 0 and 41.6 mV at code 15 (model
-bench characterisation in the clean-clone run of commit d8b65c1), which with the varactor's
-slope of 2.3 to 3.1 GHz/V moves the midpoint by about 70 MHz. The residual
-error after trim is therefore at most about half of that, 35 MHz, as an
-estimate. The residual at each corner from the model is not computed yet
-(section 13).
+``python -m dahlo.trim --model CORNER`` runs the same search on the model at
+a corner of the specification, with the parameter set of model/params/, and
+prints the same report.
+
+One trim step scales the array current by about 8 % and moves the midpoint
+by about 75 MHz at typical. The table below gives the model's trim at each
+corner from the model bench of the sign-off run of commit d848e51. The model
+trims at each corner's own supply and temperature, since a parameter set
+holds its devices at its corner's temperature, so only the typical column is
+the production procedure. The residual is the midpoint's error from
+5.60 GHz at the chosen code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Trim code
+     - 5
+     - 1
+     - 7 (end)
+   * - Residual (MHz)
+     - +34.7
+     - -26.7
+     - -80.7
+   * - Lowest frequency, code 0 at 1.0 V (GHz)
+     - 4.833
+     - 4.963
+     - 4.681
+   * - Highest frequency, code 15 at 0.2 V (GHz)
+     - 6.435
+     - 6.211
+     - 6.311
+   * - Largest step error, 16 codes (%)
+     - 30.6
+     - 34.8
+     - 41.1
+   * - Smallest overlap of neighbours (steps)
+     - 1.12
+     - 1.65
+     - 0.65
+   * - Gain ratio, 16 codes
+     - 1.340
+     - 1.245
+     - 2.649
+
+At fast, 125 C and 1.26 V, the target lies above even trim code 7, whose
+midpoint is 81 MHz low. A part trimmed at 27 C and 1.20 V, as production
+does, meets the coverage rows at fast with the tuning bench's trim code 6
+(section 4). The smallest overlap of neighbouring codes at fast, 0.65 steps,
+is where the model's 16 codes come closest to a gap.
 
 11. Layout
 ==========
@@ -361,46 +534,66 @@ cell with the schematic's name. The picture below is drawn by
 12. Model
 =========
 
+12.1 Equations
+--------------
+
 model/dahlo_vco.va is a Verilog-A model for OpenVAF that replaces dahlo_core,
-dahlo_bias and dahlo_buffer between the same pins. model/dahlo_vco_model.sp
-wraps it, with the decoder and the tank network, as a subcircuit named
-dahlo_vco, so that a deck includes it in place of spice/dahlo_vco.sp and keeps
-its sources, coil and divider load. The model's equations are given below.
+dahlo_bias and dahlo_buffer between the same pins, with ddt as its only
+operator of time. model/dahlo_vco_model.sp wraps it, with the decoder and the
+tank network, as a subcircuit named dahlo_vco, so that a deck includes it in
+place of spice/dahlo_vco.sp and keeps its sources, coil and divider load. The
+model's equations are given below.
 
 * VVAR is a node with the array current s(trim) I(code), the fine current
   I(vfine), the ladder R(code) and a capacitance to vdd that depends on VVAR.
   The fine path therefore keeps its pole at R(code) C.
+* Each thermometer line that rises lifts a kick capacitor from vss to vdd on
+  VVAR, so VVAR starts each band near its final value, as in the circuit.
 * Each side of the tank holds a capacitance C(u), where u is the tank's
   common level less VVAR, so the supply's pull on the varactors is kept.
+* The swing moves varactor charge onto VVAR. A mean part, k_swing(u) times
+  vd\ :sup:`2` low-passed with 0.3 ns, lifts VVAR by 1 to 3 mV while the
+  ladder lets it relax, and an in-cycle part, k_ripple(u) times the rest of
+  vd\ :sup:`2`, gives VVAR's ripple at twice the oscillation frequency.
 * The pair is a tanh of the differential tank voltage on the code's tail
-  current, whose share from iref follows the iref pin.
+  current, whose share from iref follows the iref pin, scaled by a drive
+  factor that matches the transistors' swing.
 * The buffer is a follower gain, an output resistance and the coupling
   capacitor.
 
+12.2 Parameters and use
+-----------------------
+
 The parameters come from the model bench (``signoff sim signoff/dahlo.toml
-model``), which runs at every corner in CI. It simulates the extracted core
-with the schematic bias and buffer: the DC of both arrays at all 16 codes and
-8 trim codes, the fine V-I, VVAR's conductance and capacitance, the tail
-current and the pair's transconductance of every code, and the oscillation
-frequency with VVAR held at seven points. The tank capacitance at each held
-point is the one that resonates with the tank network at the measured
-frequency, corrected once by the model's own frequency at the same points.
-At typical the bench also runs the 12 transistor points of codes 0, 5, 10, 15
-at fine input 0.2, 0.6 and 1.0 V and prints the largest frequency error.
-``make model-params`` writes a parameter set for typical, slow and fast into
-model/params/, whose cards come from that command's runs on the tree after
-commit d8b65c1.
+model``), which runs at every corner in CI and is described in section 9 of
+the design notes. ``make model-params`` writes a parameter set for typical,
+slow and fast into model/params/. A deck that runs the model alone compiles
+it with ``make model``, loads build/model/dahlo_vco.osdi in its .spiceinit,
+and includes the kit's models at the corner, model/dahlo_vco_model.sp and one
+card of model/params/. ``python -m dahlo.trim --model CORNER`` is such a deck,
+written by dahlo/model_run.py. A 25 ns transient of the model takes about
+36 s against about 2.4 min for the extracted transistors, and a 1.6 us
+transient of VVAR with the tank held takes 8 to 9 s against 24 to 27 s.
+
+12.3 Accuracy
+-------------
 
 The model's largest frequency error against the transistors at the 12 points
-is 0.264 % at typical (0.204 % for its first fit in the sign-off run of
-d8b65c1), so it misses the 0.2 % of the specification and stays open. Its
-fine-path pole agrees with an .ac run of the transistors within 1 % at codes 0
-and 15 at every corner (design notes, section 9.2). The plot below, from
-``make model-step``, gives VVAR after a 0.1 V fine-input step at codes 0 and
-15 and after the enable edge at code 15, with the tank held at vdd. The model
-has no kick capacitors, so it settles after the enable edge in 488 ns against
-the transistors' 252 ns. Its 1.6 us transient took about 5 s against about
-15 s for the transistors.
+of the model_agreement row (codes 0, 5, 10, 15 at fine input 0.2, 0.6 and
+1.0 V, trim 4, typical) is 0.141 %, with errors from -0.135 to +0.141 %, in
+the sign-off run of commit d848e51. At trim 5 the model lies within 0.35 % of
+the tuning bench's points (section 5). Its fine-path pole lies within 0.30 %,
+0.22 % and 0.52 % of the extracted blocks' at typical, slow and fast over all
+16 codes (section 6). Its amplitude is matched to the transistors' with VVAR
+held, where the transistors' smallest swing is 486, 474 and 469 mV at
+typical, slow and fast.
+
+The plot below, from ``make model-step``, gives VVAR after a 0.1 V fine-input
+step at codes 0 and 15 and after the enable edge at code 15, with the tank
+held at vdd. The pole from the step is 1.222 MHz in the model against
+1.213 MHz in the transistors at code 0, and 1.936 against 1.868 MHz at code
+15. After the enable edge the model settles within 1 mV in 234 ns against
+the transistors' 252 ns.
 
 .. image:: model_step.png
 
@@ -411,15 +604,12 @@ The items below are open in this release, each with its reason. signoff/pending
 lists them, and CI prints that list.
 
 * The gain ratio misses its limit at slow (1.517 against 1.5) after three
-  recorded attempts. A ladder segment 2 near 420 ohm is expected to balance
-  slow and fast.
-* The model misses its agreement with the transistors (0.204 % against
-  0.2 %), and the model bench runs in CI at typical only.
-* The 16-code tuning curve at three corners from the model and the residual
-  after trim from the model are not built.
-* The trim tool reads a tester's table. Its source from the model is not built.
-* The planted circuit slip that a figure of the model bench catches is not
-  built.
-* The phase noise stretch row stays open at -85.1 dBc/Hz. The noise of the
-  unit sources and of the ladder on VVAR sets it (design notes, section 4.8).
+  recorded attempts. A ladder segment 2 near 420 ohm is the remaining lever
+  and was not tried in this release.
+* The phase noise stretch row stays open at -85.1 dBc/Hz, and the gain ratio
+  stretch row at 1.517 against 1.3. The noise of the unit sources and of the
+  ladder on VVAR sets the phase noise (design notes, section 4.8).
 * At ss, 125 C and 1.14 V the smallest source Vsd is 0.245 V against 0.25 V.
+* The model trims at each corner's own supply and temperature, so its
+  residual after trim at slow and fast is not that of a part trimmed at 27 C
+  and 1.20 V (section 10).

@@ -605,9 +605,30 @@ SIGNOFF PASS.
    * - Whole run
      - 55 min 9 s
 
-The tuning bench sets the length of the first configuration. Its 22 to 25
-transients a corner run on three workers each, and the trim search waits on
-its own answers.
+The third table gives the same steps on a clean clone of commit d848e51,
+where the model bench runs at every corner and its planted fault reruns it at
+typical. That run exited 0, with the same verdicts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Wall time
+   * - Environment, decoder netlist, 376 tests, layout, extraction and rules
+     - 2 min 10 s
+   * - ``signoff run signoff/dahlo.toml``, three corners, with its two planted faults
+     - 98 min 0 s
+   * - ``signoff run signoff/dahlo_core.toml``, with its two planted faults
+     - 13 min 6 s
+   * - Whole run
+     - 113 min 16 s
+
+In the first two runs the tuning bench set the length of the first
+configuration. Its 22 to 25 transients a corner run on three workers each,
+and the trim search waits on its own answers. In the third the model bench
+sets it, since its three corners share the machine with the other benches,
+and the faults took 28 min 37 s, nearly all of it the planted base-mirror
+fault's run of the model bench at typical.
 
 4.6 Supply pushing
 ------------------
@@ -1112,4 +1133,7 @@ tests/faults/base_mirror_length.patch types the bias mirror's base units as
 leaves the array about 40 % above the current that the target needs, and the
 model's trim search ends at code 0. The model_trim_range row must fail. A
 signoff sim run of the model bench at fast on a patched copy ran through and
-fitted 19.2 base units against 8.6, which confirmed the slip's size.
+fitted 19.2 base units against 8.6, which confirmed the slip's size. In the
+sign-off run of ``.ci/run`` on a clean clone of commit d848e51 the patched
+copy's model trimmed to code 0 at typical, 109.7 MHz above the target, and
+the row failed.

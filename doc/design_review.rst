@@ -258,6 +258,11 @@ lists them with the configuration that holds them.
    * - decoder_compare_off_by_one.patch
      - The decoder's compare written as code >= line in place of code > line
      - decoder_function, in signoff/dahlo.toml
+   * - base_mirror_length.patch
+     - The bias mirror's base units drawn 4 um long for 8 um, which doubles
+       their current
+     - model_trim_range, in signoff/dahlo.toml, through the model bench at
+       typical
 
 The items below remain open. Each stands in signoff/pending with its reason.
 
@@ -268,16 +273,17 @@ The items below remain open. Each stands in signoff/pending with its reason.
    * - Item
      - Reason
    * - gain_ratio at slow
-     - 1.517 against 1.5 after three recorded attempts on the extraction
-   * - model_agreement
-     - 0.204 % against 0.2 % in the clean-clone run of commit d8b65c1, after
-       two recorded attempts (design notes, section 9.2)
-   * - Model at slow and fast, trim from the model
-     - The model bench runs in CI at typical only, and the trim tool has no
-       model source yet
-   * - Fourth planted fault
-     - The circuit slip that a figure of the model bench catches is not built
+     - 1.517 against 1.5 after three recorded attempts on the extraction. A
+       ladder segment 2 near 420 ohm is the remaining lever and was not tried
+       in this release
    * - phase_noise stretch row
      - -85.1 dBc/Hz, set by the sources' and the ladder's noise on vvar
+   * - gain_ratio stretch row
+     - 1.517 at slow against 1.3, since the varactor's slope peaks mid-band
    * - Source headroom at ss, 125 C, 1.14 V
      - 0.245 V against 0.25 V, not mended
+
+The model's trim at the fast corner's own supply and temperature ends at
+trim code 7, 81 MHz below the target (section 9.1 of the design notes). This
+is not a row, since production trims at 27 C and 1.20 V, and the datasheet
+states it.

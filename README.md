@@ -10,10 +10,11 @@ transceiver. Its band is set by a voltage-equivalent capacitance array: one
 pair of sg13_lv MOS varactors biased by a switched PMOS current-source array
 into a switched rppd resistor array. The core (pair, tail, varactors and both
 arrays) is drawn with a klayout.db script, and every row is judged with its
-extraction in place, at the typical, slow and fast corners. This release adds
-a Verilog-A model of the core, bias and buffer with its characterisation
-bench, the production trim tool, and the decoder's self-checking bench and
-OpenROAD flow. doc/datasheet.rst is the macro's datasheet.
+extraction in place, at the typical, slow and fast corners. A Verilog-A
+model of the core, bias and buffer is characterised from the extraction at
+every corner, the production trim tool reads a tester's table or the model,
+and the decoder has a self-checking bench and an OpenROAD flow.
+doc/datasheet.rst is the macro's datasheet.
 
 ## 1. Block diagram
 
@@ -64,17 +65,17 @@ The table below gives every row of signoff/dahlo.limits.toml and
 signoff/dahlo_core.limits.toml and the rows that the project adds, each with
 its limit, its figure at typical, its worst figure over the corners that it
 runs at, and its status. All figures come from the sign-off runs of `.ci/run`
-on a clean clone of commit d8b65c1 (exit 0, 55 min 9 s), with the core
+on a clean clone of commit d848e51 (exit 0, 113 min 16 s), with the core
 simulated from its capacitance extraction (fingers off the tank joined by
 `make extract`) and the bias, buffer, coil and decoder as schematics. In that
-run signoff/dahlo.toml ended SIGNOFF OPEN, with gain_ratio at slow and
-model_agreement open in signoff/pending, and signoff/dahlo_core.toml ended
-SIGNOFF PASS, with DRC, LVS, extraction and core_oscillation at every corner.
-All three planted faults failed the check that they aim at: the varactor's
-tie gap failed DRC, the coupling capacitor failed core_oscillation, and the
-decoder's off-by-one compare failed decoder_function. The model figure is
-that of the model's first fit, before the changes of section 9.2 of the
-design notes. Rows marked stretch gate nothing.
+run signoff/dahlo.toml ended SIGNOFF OPEN, with gain_ratio at slow open in
+signoff/pending, and signoff/dahlo_core.toml ended SIGNOFF PASS, with DRC,
+LVS, extraction and core_oscillation at every corner. All four planted faults
+failed the check that they aim at: the varactor's tie gap failed DRC, the
+coupling capacitor failed core_oscillation, the decoder's off-by-one compare
+failed decoder_function, and the bias mirror's base length failed
+model_trim_range. Rows marked stretch gate nothing, and rows marked model are
+judged on the Verilog-A model.
 
 | Row | Limit | Typical | Worst, where | Status |
 |---|---|---|---|---|
@@ -84,13 +85,13 @@ design notes. Rows marked stretch gate nothing.
 | coverage_high | at least 6.0 GHz | 6.435 GHz | 6.277 GHz, fast | met |
 | band_span | at least 1.5 steps | 1.96 steps | 1.91 steps, fast | met |
 | step_uniformity | at most 20 % | 5.8 % | 11.1 %, slow | met |
-| step_uniformity_untrimmed (stretch) | reported | 1.0 % | 15.8 % | reported |
+| step_uniformity_untrimmed (stretch) | reported | 1.0 % | 15.8 %, slow | reported |
 | gain_ratio | at most 1.5 | 1.313 | 1.517, slow | missed at slow, pending |
 | gain_ratio_stretch (stretch) | at most 1.3 | 1.313 | 1.517, slow | missed |
 | vbias_mismatch | at most 15 % | 3.57 %, worst of 10 samples | typical only | met |
 | startup | at most 15 ns | not run there | 3.63 ns, slow at 125 C | met |
 | supply_current | at most 10 mA | 8.01 mA | typical only | met |
-| model_agreement (model) | at most 0.2 % | 0.204 % | typical only | missed, pending |
+| model_agreement (model) | at most 0.2 % | 0.141 % | typical only | met |
 | decoder_function, decoder_reset (Icarus) | 0 | 0 and 0 | no corner | met |
 | decoder_routing (OpenROAD flow) | 0 | 0 | no corner | met |
 | decoder_slack_slow, decoder_slack_fast | at least 0 ns | 0.802 ns, 0.327 ns | no corner | met |
@@ -101,6 +102,10 @@ design notes. Rows marked stretch gate nothing.
 | tank_peak_oscillation (project) | at most 1.6 V | 1.454 V | 1.506 V, fast | met |
 | tank_peak_tuning (project) | at most 1.6 V | 1.505 V | 1.551 V, fast | met |
 | bias_startup (project) | at most 10 us | 0 us | 0 us | met |
+| fine_pole (project, extracted blocks) | at least 1 MHz | 1.251 MHz | 1.131 MHz, slow | met |
+| model_pole (project, model) | at most 5 % | 0.30 % | 0.52 %, fast | met |
+| model_overlap (project, model) | at least 0.5 steps | 1.12 steps | 0.65 steps, fast | met |
+| model_trim_range (project, model) | 0 | 0 | typical only | met |
 
 The drawn core is clean in the kit's DRC and matches its schematic in LVS
 (183 devices, 39 ports), and the project's own rule script finds no LU.b or
@@ -112,6 +117,9 @@ on commit f1781ab, at trim code 5, whose figures the run on d8b65c1 repeated.
 copies that run's picture here.
 
 ![Tuning curve at typical](doc/tuning_curve.png)
+
+The model's curves of all 16 codes at three corners, with the transistor
+points on them, are in section 5 of the datasheet.
 
 Every row not met, and every part of the specification not built yet, stands
 in signoff/pending with its reason.
@@ -129,7 +137,7 @@ The project's files are laid out as the table below gives.
 | sweeps/ | The plan measurements and crossings run outside sign-off, as make targets |
 | model/ | The Verilog-A model, its wrapper as dahlo_vco, and its parameter sets |
 | flow/ | The decoder's OpenROAD flow script, its configuration and constraints |
-| dahlo/ | Measurement, trim search and tool, model fit, Leeson's formula and the tuning plot |
+| dahlo/ | Measurement, trim search and tool, model runs and fit, Leeson's formula and the tuning plots |
 | signoff/ | The locked limits, the configuration and the open items |
-| doc/ | Datasheet, design notes, the design review, the tuning curve and the layout |
+| doc/ | Datasheet, design notes, the design review, and the plots of the tuning curves, the model's step response and the layout |
 | tests/ | pytest, with the project's own inputs in tests/cases/ and the planted faults in tests/faults/ |
