@@ -9,8 +9,6 @@ from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -101,14 +99,6 @@ write tuning.raw {saved}
 """
 
 
-def window_mean(time, signal, window=WINDOW_S) -> float:
-    start = time[-1] - window
-    inside = time > start
-    times = np.concatenate(([start], time[inside]))
-    values = np.concatenate(([np.interp(start, time, signal)], signal[inside]))
-    return float(np.trapezoid(values, times) / window)
-
-
 class Simulator:
     """Runs each point once, on a pool of ngspice workers, one thread a run."""
 
@@ -146,7 +136,7 @@ class Simulator:
         frequency = measure.frequency(time, outp - outn, WINDOW_S)
         # The base source and units 1 to the band code are on
         switched_on = drains[:point.band + 1]
-        smallest_vsd = min(point.conditions.vdd - window_mean(time, drain) for drain in switched_on)
+        smallest_vsd = min(point.conditions.vdd - measure.window_mean(time, drain, WINDOW_S) for drain in switched_on)
         return Result(frequency, smallest_vsd, float(max(tankp.max(), tankn.max())))
 
 

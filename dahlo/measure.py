@@ -281,6 +281,18 @@ def _windowed_record(time, signal, window) -> tuple[np.ndarray, np.ndarray]:
     return time, signal
 
 
+def window_mean(time, signal, window) -> float:
+    """Time-weighted mean over the last window, trapezoidal from its interpolated start."""
+    time, signal = _record(time, signal)
+    if not (math.isfinite(window) and 0 < window <= time[-1] - time[0]):
+        raise MeasureError(f"window {window:g} s does not fit the record")
+    start = time[-1] - window
+    inside = time > start
+    times = np.concatenate(([start], time[inside]))
+    values = np.concatenate(([np.interp(start, time, signal)], signal[inside]))
+    return float(np.trapezoid(values, times) / window)
+
+
 # ------------------------------------------------------------------------------
 # Zero crossings
 # ------------------------------------------------------------------------------

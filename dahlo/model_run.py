@@ -9,8 +9,6 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from dahlo import deck, measure
 
 ROOT = deck.ROOT
@@ -156,18 +154,6 @@ class Oscillation:
     raw:       Path
 
 
-def window_mean(time, signal, window: float) -> float:
-    """Time-weighted mean over the last window, trapezoidal on the record's points."""
-    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
-    if not (np.isfinite(window) and 0 < window <= time[-1] - time[0]):
-        raise measure.MeasureError(f"window {window:g} s does not fit the record")
-    start = time[-1] - window
-    inside = time > start
-    edges = np.concatenate(([start], time[inside]))
-    values = np.concatenate(([np.interp(start, time, signal)], signal[inside]))
-    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(edges)) / window)
-
-
 def oscillation(folder, title, header, netlist, band, trim, fine, *, top, card=None, hold=None,
                 kick_ua, stop_s, window_s) -> Oscillation:
     """One transient of the macro in folder, and its steady frequency, amplitude and vvar.
@@ -192,7 +178,7 @@ def oscillation(folder, title, header, netlist, band, trim, fine, *, top, card=N
         raise deck.SimulationError(f"transient in {folder} ends at {time[-1]:g} s, not {stop_s:g} s")
     return Oscillation(frequency=measure.frequency(time, outp - outn, window_s),
                        amplitude=measure.amplitude(time, tankp - tankn, window_s),
-                       vvar=window_mean(time, vvar, window_s),
+                       vvar=measure.window_mean(time, vvar, window_s),
                        raw=raw)
 
 

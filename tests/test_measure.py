@@ -13,7 +13,7 @@ import pytest
 
 from dahlo.measure import (MeasureError, RawFileError, amplitude, figure,
                            frequency, largest_swing, read_raw, rising_crossings,
-                           startup_time, vectors, worst)
+                           startup_time, vectors, window_mean, worst)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -367,3 +367,17 @@ def test_damaged_raw_file_raises(raw_files, tmp_path, kind, damage):
         read_raw(path)
     with pytest.raises(RawFileError):
         vectors(path, ["time", "v(outp)"], plot="Transient")
+
+
+# ------------------------------------------------------------------------------
+# Window mean
+# ------------------------------------------------------------------------------
+
+def test_window_mean_is_trapezoidal_from_the_window_start():
+    time = np.array([0.0, 1.0, 3.0, 4.0])
+    signal = np.array([10.0, 0.0, 2.0, 2.0])
+    # From t = 0.5 (signal 5) to 4: areas 1.25, 2 and 2 over 3.5
+    assert window_mean(time, signal, 3.5) == pytest.approx(5.25 / 3.5, rel=1e-12)
+    assert window_mean(time, signal, 1.0) == pytest.approx(2.0, rel=1e-12)
+    with pytest.raises(ValueError, match="does not fit"):
+        window_mean(time, signal, 5.0)

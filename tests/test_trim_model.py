@@ -8,10 +8,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from dahlo import model_run, trim
+from test_trim import expected_report
 
 ROOT = Path(__file__).resolve().parents[1]
 CARD = ROOT / "model/params/dahlo_vco_typical.sp"
@@ -231,16 +231,7 @@ def test_cli_chooses_from_the_model(fake, capsys, name):
     assert fake.made == [("typical", card, ROOT / "build/trim/typical")]
     assert captured.out.splitlines() == [
         f"Trim of the model card {card} at corner typical at fine input 0.6 V, target 5.600000 GHz",
-        "",
-        "Codes asked for, frequency in GHz",
-        "trim      band 0     band 15    midpoint",
-        *rows(bands, asked),
-        f"Not asked for   {unused}",
-        "",
-        f"Chosen code     {code}",
-        f"Frequency       {frequency} GHz",
-        f"Error           {error}",
-        f"End code        {end}"]
+        *expected_report(rows(bands, asked), unused, code, frequency, error, end)]
 
 
 def test_cli_passes_card_and_folder(fake, capsys, tmp_path):
@@ -273,20 +264,6 @@ def test_cli_swapped_model_bands_choose_nothing(fake, capsys):
     assert (status, captured.out) == (1, "")
     assert captured.err == ("dahlo.trim: model at typical: trim code 0: band code 15 at 4820000000 Hz "
                             "is not above band code 0 at 6000000000 Hz\n")
-
-
-# ------------------------------------------------------------------------------
-# Window mean
-# ------------------------------------------------------------------------------
-
-def test_window_mean_is_trapezoidal_from_the_window_start():
-    time = np.array([0.0, 1.0, 3.0, 4.0])
-    signal = np.array([10.0, 0.0, 2.0, 2.0])
-    # From t = 0.5 (signal 5) to 4: areas 1.25, 2 and 2 over 3.5
-    assert model_run.window_mean(time, signal, 3.5) == pytest.approx(5.25 / 3.5, rel=1e-12)
-    assert model_run.window_mean(time, signal, 1.0) == pytest.approx(2.0, rel=1e-12)
-    with pytest.raises(ValueError, match="does not fit"):
-        model_run.window_mean(time, signal, 5.0)
 
 
 # ------------------------------------------------------------------------------
