@@ -107,7 +107,7 @@ figure at typical, slow and fast. The corners are typical (tt, 1.20 V, 27 C),
 slow (ss, 1.14 V, -40 C, passives wcs) and fast (ff, 1.26 V, 125 C, passives
 bcs). Unless marked otherwise, each figure comes from the transistors with
 the core simulated from its capacitance extraction (extracted), in the
-sign-off run of ``.ci/run`` on a clean clone of commit d848e51. Rows after
+sign-off run of ``.ci/run`` on a clean clone of commit 38b44f4. Rows after
 trim use the trim code that the procedure of section 10 chose at 27 C and
 1.20 V on each corner's process, which was 5 at typical, 3 at slow and 6 at
 fast.
@@ -279,7 +279,7 @@ on commit f1781ab (extracted).
 The curves below give all 16 codes at three corners from the model, each at
 the trim that the model chose at that corner's own supply and temperature,
 with the transistor points of the tuning bench at its trim on them. Both come
-from the sign-off run of ``.ci/run`` on a clean clone of commit d848e51, and
+from the sign-off run of ``.ci/run`` on a clean clone of commit 38b44f4, and
 ``make model-curve`` draws them from a sign-off run's folder.
 
 .. image:: model_curve.png
@@ -306,7 +306,7 @@ capacitance, 21 to 23 pF. A synthesizer loop must take this pole's phase
 into account, 30 degrees at 1 MHz at code 0. The table below gives the pole
 at every code and corner at trim 4, from an .ac run of the extracted blocks
 from vfine to VVAR and from the same run of the model, in the model bench of
-the sign-off run of commit d848e51. The fine_pole row holds the lowest pole
+the sign-off run of commit 38b44f4. The fine_pole row holds the lowest pole
 at or above 1 MHz at every corner, and the model_pole row holds the model
 within 5 % of the blocks.
 
@@ -471,7 +471,7 @@ prints the same report.
 
 One trim step scales the array current by about 8 % and moves the midpoint
 by about 75 MHz at typical. The table below gives the model's trim at each
-corner from the model bench of the sign-off run of commit d848e51. The model
+corner from the model bench of the sign-off run of commit 38b44f4. The model
 trims at each corner's own supply and temperature, since a parameter set
 holds its devices at its corner's temperature, so only the typical column is
 the production procedure. The residual is the midpoint's error from
@@ -581,7 +581,7 @@ transient of VVAR with the tank held takes 8 to 9 s against 24 to 27 s.
 The model's largest frequency error against the transistors at the 12 points
 of the model_agreement row (codes 0, 5, 10, 15 at fine input 0.2, 0.6 and
 1.0 V, trim 4, typical) is 0.141 %, with errors from -0.135 to +0.141 %, in
-the sign-off run of commit d848e51. At trim 5 the model lies within 0.35 % of
+the sign-off run of commit 38b44f4. At trim 5 the model lies within 0.35 % of
 the tuning bench's points (section 5). Its fine-path pole lies within 0.30 %,
 0.22 % and 0.52 % of the extracted blocks' at typical, slow and fast over all
 16 codes (section 6). Its amplitude is matched to the transistors' with VVAR

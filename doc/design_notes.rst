@@ -623,12 +623,32 @@ typical. That run exited 0, with the same verdicts.
    * - Whole run
      - 113 min 16 s
 
+The fourth table gives the same steps on a clean clone of commit 38b44f4,
+which changed only how the tuning bench and the model runs take a window's
+mean. That run exited 0 with the same verdicts, and it gave the same figure
+in every row, the same model figures at every corner and the same
+doc/model_curve.png, byte for byte.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Wall time
+   * - Environment, decoder netlist, 376 tests, layout, extraction and rules
+     - 2 min 3 s
+   * - ``signoff run signoff/dahlo.toml``, three corners, with its two planted faults
+     - 115 min 24 s
+   * - ``signoff run signoff/dahlo_core.toml``, with its two planted faults
+     - 14 min 33 s
+   * - Whole run
+     - 132 min 0 s
+
 In the first two runs the tuning bench set the length of the first
 configuration. Its 22 to 25 transients a corner run on three workers each,
-and the trim search waits on its own answers. In the third the model bench
-sets it, since its three corners share the machine with the other benches,
-and the faults took 28 min 37 s, nearly all of it the planted base-mirror
-fault's run of the model bench at typical.
+and the trim search waits on its own answers. In the third and fourth the model
+bench sets it, since its three corners share the machine with the other
+benches, and the faults took 28 min 37 s and 33 min 23 s, nearly all of it
+the planted base-mirror fault's run of the model bench at typical.
 
 4.6 Supply pushing
 ------------------
@@ -1134,6 +1154,6 @@ leaves the array about 40 % above the current that the target needs, and the
 model's trim search ends at code 0. The model_trim_range row must fail. A
 signoff sim run of the model bench at fast on a patched copy ran through and
 fitted 19.2 base units against 8.6, which confirmed the slip's size. In the
-sign-off run of ``.ci/run`` on a clean clone of commit d848e51 the patched
-copy's model trimmed to code 0 at typical, 109.7 MHz above the target, and
-the row failed.
+sign-off runs of ``.ci/run`` on clean clones of commits d848e51 and 38b44f4
+the patched copy's model trimmed to code 0 at typical, 109.7 MHz above the
+target, and the row failed.

@@ -65,7 +65,7 @@ The table below gives every row of signoff/dahlo.limits.toml and
 signoff/dahlo_core.limits.toml and the rows that the project adds, each with
 its limit, its figure at typical, its worst figure over the corners that it
 runs at, and its status. All figures come from the sign-off runs of `.ci/run`
-on a clean clone of commit d848e51 (exit 0, 113 min 16 s), with the core
+on a clean clone of commit 38b44f4 (exit 0, 132 min 0 s), with the core
 simulated from its capacitance extraction (fingers off the tank joined by
 `make extract`) and the bias, buffer, coil and decoder as schematics. In that
 run signoff/dahlo.toml ended SIGNOFF OPEN, with gain_ratio at slow open in
