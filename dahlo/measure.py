@@ -283,9 +283,7 @@ def _windowed_record(time, signal, window) -> tuple[np.ndarray, np.ndarray]:
 
 def window_mean(time, signal, window) -> float:
     """Time-weighted mean over the last window, trapezoidal from its interpolated start."""
-    time, signal = _record(time, signal)
-    if not (math.isfinite(window) and 0 < window <= time[-1] - time[0]):
-        raise MeasureError(f"window {window:g} s does not fit the record")
+    time, signal = _windowed_record(time, signal, window)
     start = time[-1] - window
     inside = time > start
     times = np.concatenate(([start], time[inside]))

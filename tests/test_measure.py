@@ -379,5 +379,5 @@ def test_window_mean_is_trapezoidal_from_the_window_start():
     # From t = 0.5 (signal 5) to 4: areas 1.25, 2 and 2 over 3.5
     assert window_mean(time, signal, 3.5) == pytest.approx(5.25 / 3.5, rel=1e-12)
     assert window_mean(time, signal, 1.0) == pytest.approx(2.0, rel=1e-12)
-    with pytest.raises(ValueError, match="does not fit"):
+    with pytest.raises(ValueError, match="longer than the record"):
         window_mean(time, signal, 5.0)
