@@ -14,7 +14,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from dahlo import measure
 
 RAMP_S    = 1e-6
+RELEASE_S = 1e-6
 TOLERANCE = 0.05
+
+
+def settling_time(path: Path, final: float, start: float) -> float:
+    """Time from start until the tail unit stays within 5 % of its DC current."""
+    # The unit sinks its current, so the source's current is negative
+    time, source = measure.vectors(path, ["time", "i(vvbn_unit)"])
+    unit = -source
+    outside = np.flatnonzero(np.abs(unit - final) > TOLERANCE * final)
+    if outside.size and outside[-1] + 1 >= time.size:
+        raise measure.MeasureError(f"{path.name}: the tail unit ends at {unit[-1] * 1e6:.3g} uA, "
+                                   f"not within {TOLERANCE:.0%} of its {final * 1e6:.3g} uA")
+    settled = time[outside[-1] + 1] if outside.size else time[0]
+    return max(settled - start, 0.0)
 
 
 def main() -> None:
@@ -27,16 +41,8 @@ def main() -> None:
     if not final > 0:
         raise measure.MeasureError(f"the operating point has no tail current ({final:g} A)")
 
-    # Time from the end of the ramp until the unit stays within 5 % of the DC value
-    # The unit sinks its current, so the source's current is negative
-    time, source = measure.vectors(folder / "bias_startup.raw", ["time", "i(vvbn_unit)"])
-    unit = -source
-    outside = np.flatnonzero(np.abs(unit - final) > TOLERANCE * final)
-    if outside.size and outside[-1] + 1 >= time.size:
-        raise measure.MeasureError(f"the tail unit ends at {unit[-1] * 1e6:.3g} uA, "
-                                   f"not within {TOLERANCE:.0%} of its {final * 1e6:.3g} uA")
-    settled = time[outside[-1] + 1] if outside.size else time[0]
-    measure.figure("start_time_us", max(settled - RAMP_S, 0.0) * 1e6)
+    measure.figure("start_time_us", settling_time(folder / "bias_startup.raw", final, RAMP_S) * 1e6)
+    measure.figure("restart_time_us", settling_time(folder / "bias_restart.raw", final, RELEASE_S) * 1e6)
     measure.figure("unit_ua", final * 1e6)
 
 

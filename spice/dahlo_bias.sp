@@ -82,12 +82,14 @@ Xtail_pm    sense_d  tail_pd  vdd      vdd      sg13_lv_pmos w=20u  l=2u ng=4   
 Xvbn_src    vbn      tail_pd  vdd      vdd      sg13_lv_pmos w=50u  l=2u ng=10  $ 25 uA into the vbn diodes
 Xvbn_iref   vbn      pturn    vdd      vdd      sg13_lv_pmos w=24u  l=4u ng=3   $ 3 turnaround units, 15 uA from iref
 
-* Start-up. While sense_d, the copy's gate, sits low the inverter holds
-* start high and its switch pours the PMOS diode's current into the rppd.
-* sense_d runs near 0.8 V at every corner, well above the inverter's NMOS
-* threshold, so the switch lets go once the loop carries current.
+* Start-up. While the rppd carries no current the inverter holds start
+* high and its switch pours the PMOS diode's current into the rppd. The
+* inverter senses the rppd's own voltage, the sense device's Vgs, which its
+* NMOS copies at the same current density, so the switch lets go once the
+* loop carries current. Sensing sense_d instead left a second stable state,
+* in which sense_d sat near 67 mV and the switch stayed on.
 Xstart_p    start    vss      vdd      vdd      sg13_lv_pmos w=0.15u l=20u ng=1 $ weak pull-up, about 0.2 uA
-Xstart_n    start    sense_d  vss      vss      sg13_lv_nmos w=1u   l=0.5u ng=1
+Xstart_n    start    sense_g  vss      vss      sg13_lv_nmos w=1u   l=0.5u ng=1 $ the sense device's W/L, 10 uA against the pull-up's 0.2 uA
 Xstart      tail_pd  start    sense_g  vss      sg13_lv_nmos w=0.5u l=1u ng=1
 
 Xvbn        vbn      vbn      vss      vss      sg13_lv_nmos w=4u   l=0.5u ng=2 $ 2 contract units, halves the impedance under the tail's gates
