@@ -101,15 +101,15 @@ $(BENCHES): venv extract model
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 model-bench: venv extract model
-	signoff sim $(CONFIG) model --corner $(CORNER)
+	signoff sim $(CONFIG) model model_curve --corner $(CORNER)
 
-# Parameter sets for users who run the model alone, each from the model
-# bench's characterisation at its corner. The cards are committed.
+# Parameter sets for users who run the model alone, each from the
+# model_curve bench's characterisation at its corner. The cards are committed.
 model-params: venv extract model
 	mkdir -p model/params
 	for corner in typical slow fast; do \
-	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out $(SWEEP_OUT)/model_$$corner || exit 1; \
-	  cp $(SWEEP_OUT)/model_$$corner/spec/model/$$corner/dahlo_vco_$$corner.sp model/params/ || exit 1; \
+	  signoff sim $(CONFIG) model_curve --corner $$corner -j 1 --out $(SWEEP_OUT)/model_$$corner || exit 1; \
+	  cp $(SWEEP_OUT)/model_$$corner/spec/model_curve/$$corner/dahlo_vco_$$corner.sp model/params/ || exit 1; \
 	done
 
 # Fine-input steps and an enable edge with the model and the transistors
@@ -140,9 +140,9 @@ signoff: venv extract model
 SWEEPS    := sweeps/sweeps.toml
 SWEEP_OUT := build/sweeps
 
-.PHONY: pushing fine-path noise-budget crossings
+.PHONY: pushing fine-path noise-budget crossings static-lines
 
-sweeps: dc-table varactor drift settling buffer-slew kick pushing fine-path noise-budget crossings
+sweeps: dc-table varactor drift settling buffer-slew kick pushing fine-path noise-budget crossings static-lines
 
 dc-table: venv
 	signoff sim $(SWEEPS) dc_table --corner typical
@@ -165,6 +165,12 @@ settling: venv extract
 pushing: venv extract
 	signoff sim $(SWEEPS) pushing --corner typical -j 1 --out $(SWEEP_OUT)/pushing
 	cat $(SWEEP_OUT)/pushing/spec/pushing/typical/post.log
+
+# The sign-off benches' static-line top against the macro's own top at three
+# corners, frequency within 0.01 % and amplitude within 1 %
+static-lines: venv extract model
+	signoff sim $(SWEEPS) static_lines --corner typical,slow,fast -j 3 --out $(SWEEP_OUT)/static_lines
+	cat $(SWEEP_OUT)/static_lines/spec/static_lines/*/command.log
 
 fine-path: venv extract
 	signoff sim $(SWEEPS) fine_path --corner typical -j 1 --out $(SWEEP_OUT)/fine_path

@@ -15,7 +15,7 @@ core_oscillation: dahlo_vco with the extracted core at band codes 0 and 15, trim
 * come in here as schematics.
 .include $ROOT/benches/vco_bench.sp
 .include $ROOT/benches/divider_load.sp
-.include $ROOT/spice/dahlo_vco.sp
+.include $ROOT/benches/dahlo_vco_static.sp
 .include $ROOT/spice/dahlo_bias.sp
 .include $ROOT/spice/dahlo_buffer.sp
 

@@ -15,7 +15,7 @@ headroom: current-source Vsd at band code 15, trim 7, fine input 0.2 V
 
 .include $ROOT/benches/vco_bench.sp
 .include $ROOT/benches/divider_load.sp
-.include $ROOT/spice/dahlo_vco.sp
+.include $ROOT/benches/dahlo_vco_static.sp
 
 .control
 op

@@ -22,8 +22,9 @@ FINE_V         = (0.2, 0.6, 1.0)
 TRIM           = 4
 WORKERS        = 4
 STOP_S         = 25e-9
-HELD_STOP_S    = 15e-9
+HELD_STOP_S    = 12e-9
 WINDOW_S       = 8e-9
+HELD_WINDOW_S  = 6e-9
 SWING_WINDOW_S = 4e-9
 CORRECTIONS    = 2
 HELD_KICK_UA   = 20
@@ -34,12 +35,12 @@ MODEL_TOP      = ROOT / "model/dahlo_vco_model.sp"
 # Block decks
 # ------------------------------------------------------------------------------
 
-# The core, bias, decoder and buffer as the macro holds them, with the tank
-# held at vdd by sources whose currents give the tail. delta splits the tank
-# for the pair's transconductance, and vbp_off turns the array sources off,
-# which leaves the fine current alone on vvar. vbp stays loaded by the core,
-# since the array's gate leakage through the bias filter's 8 Mohm lowers the
-# sources' current by about 0.3 %.
+# The core, bias and buffer as the macro holds them, with static thermometer
+# lines, and the tank held at vdd by sources whose currents give the tail.
+# delta splits the tank for the pair's transconductance, and vbp_off turns
+# the array sources off, which leaves the fine current alone on vvar. vbp
+# stays loaded by the core, since the array's gate leakage through the bias
+# filter's 8 Mohm lowers the sources' current by about 0.3 %.
 BLOCKS = """model: DC and small-signal characterisation of the blocks
 .include "{header}"
 .include "{netlist}"
@@ -68,9 +69,8 @@ Iinject     0          vvar       0 ac 0
 Vtank_p     tankp      vdd        {{delta / 2}}
 Vtank_n     tankn      vdd        {{-delta / 2}}
 
-Xdecoder    code0 code1 code2 code3 en
-+           t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+           b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vdd_drive 0 dahlo_decoder
+Xlines      t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
++           b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vdd_drive 0 static_lines
 Xbias       iref trim0 trim1 trim2 vbp_bias vbn vbs vdd 0 dahlo_bias
 Rvbp        vbp_bias   vbp        {{vbp_off > 0.5 ? 1e12 : 1m}}
 Bvbp_off    vdd        vbp        I = {{vbp_off}} * (v(vdd) - v(vbp))
@@ -81,7 +81,7 @@ Xbuffer     tankp tankn outp outn vbs en vdd 0 dahlo_buffer
 Xdivider    outp outn vdd_div 0 divider_load
 Itest       0          xbuffer.followp 0
 
-.include "{root}/spice/dahlo_decoder.sp"
+.include "{root}/benches/static_lines.sp"
 .include "{root}/benches/divider_load.sp"
 
 .control
@@ -258,9 +258,10 @@ class Runs:
         title = f"model: dahlo_vco ({view}) at trim {trim}, band code {band}, fine input {fine:g} V"
         held = hold is not None
         return model_run.oscillation(self.folder / "runs" / label, title, self.header, self.netlist,
-                                     band, trim, fine, top=MODEL_TOP if model else ROOT / "spice/dahlo_vco.sp",
+                                     band, trim, fine, top=MODEL_TOP if model else deck.STATIC_TOP,
                                      card=model, hold=hold, kick_ua=HELD_KICK_UA if held else deck.KICK_UA,
-                                     stop_s=HELD_STOP_S if held else STOP_S, window_s=WINDOW_S)
+                                     stop_s=HELD_STOP_S if held else STOP_S,
+                                     window_s=HELD_WINDOW_S if held else WINDOW_S)
 
     def trim_source(self, card):
         def frequencies(trim):
@@ -351,15 +352,12 @@ def fit_blocks(table, vdd, iref) -> dict[str, float]:
     return parameters
 
 
-def main() -> None:
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
-    iref = 20e-6 * (1 + deck.IREF_TC_PER_K * (temp - 27))
+# ------------------------------------------------------------------------------
+# Characterisation and fit
+# ------------------------------------------------------------------------------
 
+def characterise(folder, header, netlist, vdd, iref) -> tuple[dict, dict, np.ndarray, list[int]]:
+    """The block table, the parameters fitted from it, and the held runs' vvar and band codes."""
     # Blocks
     blocks = folder / "blocks"
     blocks.mkdir(parents=True, exist_ok=True)
@@ -381,72 +379,90 @@ def main() -> None:
     levels = np.linspace(min(fine_low, fine_high) - 0.02, max(fine_low, fine_high) + 0.02, HELD_POINTS)
     vvar_codes = np.array([model_fit.one(table, f"code{band}", "vvar") for band in CODES])
     held_bands = [int(np.argmin(np.abs(vvar_codes - level))) for level in levels]
+    return table, parameters, levels, held_bands
 
-    runs = Runs(folder, header, netlist)
-    try:
-        # Transistor references first, since they take longest
-        held = [runs.oscillation(f"held{index}", band, 0.6, hold=level)
-                for index, (band, level) in enumerate(zip(held_bands, levels))]
-        reference = {}
-        if corner == "typical":
-            reference = {(band, fine): runs.oscillation(f"transistors_code{band}_fine{fine:g}", band, fine)
-                         for band in BANDS for fine in FINE_V}
-        held = [run.result() for run in held]
-        frequency = np.array([run.frequency for run in held])
-        amplitude = np.array([run.amplitude for run in held])
-        swing, ripple = np.array([swing_coefficients(run) for run in held]).T
 
-        # Tank capacitance that resonates with the network at each held point
-        points = "".join(NETWORK_POINT.format(index=index, vvar=level, frequency=value)
-                         for index, (level, value) in enumerate(zip(levels, frequency)))
-        network = model_fit.read_characterisation(deck.run(blocks, "network", NETWORK.format(header=header, root=ROOT,
-                                                                                   points=points)))
-        susceptance = np.array([model_fit.one(network, f"point{index}", "susceptance") for index in range(HELD_POINTS)])
-        capacitance = model_fit.side_capacitance(frequency, susceptance)
-        u = vdd - levels
+def start_held(runs, levels, held_bands) -> list:
+    return [runs.oscillation(f"held{index}", band, 0.6, hold=level)
+            for index, (band, level) in enumerate(zip(held_bands, levels))]
+
+
+def fit_tank(folder, header, corner, vdd, runs, parameters, levels, held_bands, held) -> tuple[Path, dict]:
+    """The model card of the corner from the held runs, and their amplitude and the fitted drive."""
+    blocks = folder / "blocks"
+    held = [run.result() for run in held]
+    frequency = np.array([run.frequency for run in held])
+    amplitude = np.array([run.amplitude for run in held])
+    swing, ripple = np.array([swing_coefficients(run) for run in held]).T
+
+    # Tank capacitance that resonates with the network at each held point
+    points = "".join(NETWORK_POINT.format(index=index, vvar=level, frequency=value)
+                     for index, (level, value) in enumerate(zip(levels, frequency)))
+    network = model_fit.read_characterisation(deck.run(blocks, "network", NETWORK.format(header=header, root=ROOT,
+                                                                               points=points)))
+    susceptance = np.array([model_fit.one(network, f"point{index}", "susceptance") for index in range(HELD_POINTS)])
+    capacitance = model_fit.side_capacitance(frequency, susceptance)
+    u = vdd - levels
+    parameters |= model_fit.tank_law(u, capacitance)
+    parameters |= model_fit.swing_law(u, swing, parameters["u_centre"])
+    parameters |= model_fit.line_law(u - parameters["u_centre"], ripple, ("k_ripple_0", "k_ripple_1"))
+    parameters["drive"] = 1.0
+
+    # Corrections from the model's own frequency and swing at the held points
+    for step in range(CORRECTIONS):
+        card = folder / f"dahlo_vco_{corner or 'corner'}_step{step}.sp"
+        card.write_text(model_fit.model_card(parameters, f"fit at {corner} before correction {step + 1}"))
+        check = [runs.oscillation(f"model_held{step}_{index}", band, 0.6, model=card, hold=level)
+                 for index, (band, level) in enumerate(zip(held_bands, levels))]
+        check = [run.result() for run in check]
+        capacitance = capacitance * (np.array([run.frequency for run in check]) / frequency) ** 2
         parameters |= model_fit.tank_law(u, capacitance)
-        parameters |= model_fit.swing_law(u, swing, parameters["u_centre"])
-        parameters |= model_fit.line_law(u - parameters["u_centre"], ripple, ("k_ripple_0", "k_ripple_1"))
-        parameters["drive"] = 1.0
+        parameters["drive"] *= float(np.mean(amplitude / np.array([run.amplitude for run in check])))
+    card = folder / f"dahlo_vco_{corner or 'corner'}.sp"
+    card.write_text(model_fit.model_card(parameters, f"DAHLO model parameters at {corner}, "
+                                         f"written by benches/model.py"))
+    return card, {"amplitude": amplitude, "drive": parameters["drive"]}
 
-        # Corrections from the model's own frequency and swing at the held points
-        for step in range(CORRECTIONS):
-            card = folder / f"dahlo_vco_{corner or 'corner'}_step{step}.sp"
-            card.write_text(model_fit.model_card(parameters, f"fit at {corner} before correction {step + 1}"))
-            check = [runs.oscillation(f"model_held{step}_{index}", band, 0.6, model=card, hold=level)
-                     for index, (band, level) in enumerate(zip(held_bands, levels))]
-            check = [run.result() for run in check]
-            capacitance = capacitance * (np.array([run.frequency for run in check]) / frequency) ** 2
-            parameters |= model_fit.tank_law(u, capacitance)
-            parameters["drive"] *= float(np.mean(amplitude / np.array([run.amplitude for run in check])))
-        card = folder / f"dahlo_vco_{corner or 'corner'}.sp"
-        card.write_text(model_fit.model_card(parameters, f"DAHLO model parameters at {corner}, "
-                                             f"written by benches/model.py"))
 
-        # Trim from the model, then every code and fine input at that trim
-        trimmed, asked = trim_tool.choose(runs.trim_source(card))
-        grid = {(band, fine): runs.oscillation(f"model_code{band}_fine{fine:g}", band, fine, model=card,
-                                               trim=trimmed.code)
-                for band in CODES for fine in FINE_V}
-        untrimmed = {}
-        if reference and trimmed.code != TRIM:
-            untrimmed = {key: runs.oscillation(f"model_trim{TRIM}_code{key[0]}_fine{key[1]:g}", *key, model=card)
-                         for key in reference}
-        poles = runs.pool.submit(runs.model_poles, card, TRIM)
-        grid = {key: run.result().frequency for key, run in grid.items()}
-        untrimmed = {key: run.result().frequency for key, run in untrimmed.items()}
-        poles = poles.result()
-        reference = {key: run.result().frequency for key, run in reference.items()}
-    finally:
-        runs.close()
+# ------------------------------------------------------------------------------
+# Agreement with the transistors
+# ------------------------------------------------------------------------------
 
-    # The model's curve after trim
-    with open(folder / "curve.csv", "w") as curve:
-        curve.write("band_code,fine_v,trim,frequency_hz\n")
+def start_references(runs) -> dict:
+    return {(band, fine): runs.oscillation(f"transistors_code{band}_fine{fine:g}", band, fine)
+            for band in BANDS for fine in FINE_V}
+
+
+def agreement(runs, card, reference) -> None:
+    model = {(band, fine): runs.oscillation(f"model_code{band}_fine{fine:g}", band, fine, model=card)
+             for band in BANDS for fine in FINE_V}
+    errors = {key: (model[key].result().frequency - run.result().frequency) / run.result().frequency * 100
+              for key, run in reference.items()}
+    measure.figure("freq_error_pct", max(abs(error) for error in errors.values()))
+    for (band, fine), error in errors.items():
+        measure.figure(f"error_code{band}_fine{round(fine * 10):02d}_pct", error)
+
+
+# ------------------------------------------------------------------------------
+# The model's 16-code curve after trim
+# ------------------------------------------------------------------------------
+
+def curve(folder, runs, card, table, held) -> None:
+    # Trim from the model as production sets it, then every code and fine input at that trim
+    trimmed, asked = trim_tool.choose(runs.trim_source(card))
+    grid = {(band, fine): runs.oscillation(f"model_code{band}_fine{fine:g}", band, fine, model=card,
+                                           trim=trimmed.code)
+            for band in CODES for fine in FINE_V}
+    poles = runs.pool.submit(runs.model_poles, card, TRIM)
+    grid = {key: run.result().frequency for key, run in grid.items()}
+    poles = poles.result()
+
+    with open(folder / "curve.csv", "w") as curve_file:
+        curve_file.write("band_code,fine_v,trim,frequency_hz\n")
         for (band, fine), value in sorted(grid.items()):
-            curve.write(f"{band},{fine:.1f},{trimmed.code},{value:.9g}\n")
+            curve_file.write(f"{band},{fine:.1f},{trimmed.code},{value:.9g}\n")
 
-    # Figures of the model over all 16 codes, after trim
+    # Figures over all 16 codes, after trim
     centre = np.array([grid[band, 0.6] for band in CODES])
     steps = np.diff(centre)
     mean_step = (centre[-1] - centre[0]) / 15
@@ -473,16 +489,38 @@ def main() -> None:
     for band in CODES:
         measure.figure(f"pole_code{band}_mhz", poles[band] / 1e6)
         measure.figure(f"transistor_pole_code{band}_mhz", transistor_poles[band] / 1e6)
-    measure.figure("held_amplitude_mv", float(np.min(amplitude)) * 1e3)
-    measure.figure("drive", parameters["drive"])
+    measure.figure("held_amplitude_mv", float(np.min(held["amplitude"])) * 1e3)
+    measure.figure("drive", held["drive"])
 
-    # Agreement with the transistors at trim 4
-    if reference:
-        model = untrimmed or {key: grid[key] for key in reference}
-        errors = {key: (model[key] - value) / value * 100 for key, value in reference.items()}
-        measure.figure("freq_error_pct", max(abs(error) for error in errors.values()))
-        for (band, fine), error in errors.items():
-            measure.figure(f"error_code{band}_fine{round(fine * 10):02d}_pct", error)
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main() -> None:
+    if len(sys.argv) != 2 or sys.argv[1] not in ("agreement", "curve"):
+        sys.exit("usage: model.py agreement|curve")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    iref = 20e-6 * (1 + deck.IREF_TC_PER_K * (temp - 27))
+
+    runs = Runs(folder, header, netlist)
+    try:
+        # The held runs come first, since the fit waits on them
+        table, parameters, levels, held_bands = characterise(folder, header, netlist, vdd, iref)
+        held = start_held(runs, levels, held_bands)
+        reference = start_references(runs) if sys.argv[1] == "agreement" else None
+        card, held = fit_tank(folder, header, corner, vdd, runs, parameters, levels, held_bands, held)
+        if reference:
+            agreement(runs, card, reference)
+        else:
+            curve(folder, runs, card, table, held)
+    finally:
+        runs.close()
 
 
 if __name__ == "__main__":

@@ -54,9 +54,9 @@ def pair_device(netlist: str) -> str:
 # Decks
 # ------------------------------------------------------------------------------
 
-def deck_head(title: str, fine: float) -> str:
+def deck_head(title: str, fine: float, top=deck.MACRO_TOP) -> str:
     return deck.vco_head(title, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                         BAND_CODE, TRIM_CODE, fine)
+                         BAND_CODE, TRIM_CODE, fine, top=top)
 
 
 def fine_name(fine: float) -> str:
@@ -65,7 +65,8 @@ def fine_name(fine: float) -> str:
 
 def transient_deck(fine: float) -> str:
     name = fine_name(fine)
-    return deck_head(f"{name}: dahlo_vco at band code {BAND_CODE}, fine input {fine:g} V", fine) + f"""
+    return deck_head(f"{name}: dahlo_vco at band code {BAND_CODE}, fine input {fine:g} V", fine,
+                     top=deck.STATIC_TOP) + f"""
 .control
 save {TRANSIENT_SAVES}
 tran 2p {STOP_S:g}
@@ -76,6 +77,8 @@ write {name}.raw {TRANSIENT_SAVES}
 
 
 # The noise input source only serves .noise's syntax: no output depends on it.
+# The deck keeps the macro's own top, since .noise fails with the static
+# top's KLU solver.
 # Each probe draws 1 A of AC in its own sweep. The second coil, on nodes of
 # its own, gives the coil's impedance at f0.
 NOISE_DECK_TAIL = """

@@ -13,7 +13,7 @@ supply: dahlo_vco supply current while oscillating, band codes 0 and 15, fine in
 
 .include $ROOT/benches/vco_bench.sp
 .include $ROOT/benches/divider_load.sp
-.include $ROOT/spice/dahlo_vco.sp
+.include $ROOT/benches/dahlo_vco_static.sp
 
 * ------------------------------------------------------------------------------
 * Runs

@@ -126,7 +126,7 @@ class Simulator:
         raw.unlink(missing_ok=True)
         title = f"tuning: dahlo_vco at trim {point.trim}, band code {point.band}, fine input {point.fine:g} V"
         head = deck.vco_head(title, self.headers[point.conditions], self.netlist,
-                             point.band, point.trim, point.fine)
+                             point.band, point.trim, point.fine, top=deck.STATIC_TOP)
         deck.run(folder, "tuning", head + CONTROL.format(saved=" ".join(SAVED), stop_ns=STOP_S * 1e9))
 
         # Frequency and source headroom
@@ -150,13 +150,11 @@ def trim_frequency(simulator, conditions, code) -> float:
 
 
 def search_trim(simulator, conditions, corner) -> trim.TrimResult:
-    # Start what the search asks first (both ends and the first midpoint) and
-    # the untrimmed runs the grid needs whatever trim is chosen, so that all
-    # workers are busy while the search waits on its answers.
-    first_middle = (trim.FIRST_CODE + trim.LAST_CODE) // 2
-    for code in (trim.FIRST_CODE, trim.LAST_CODE, first_middle):
-        for band in TRIM_BANDS:
-            simulator.start(Point(conditions, code, band, CENTRE_V))
+    # Start trim 4, where production starts, and the untrimmed runs that the
+    # grid needs whatever trim is chosen, so that all workers are busy while
+    # the search waits on its answers.
+    for band in TRIM_BANDS:
+        simulator.start(Point(conditions, trim.START_CODE, band, CENTRE_V))
     for band in BANDS:
         simulator.start(Point(corner, UNTRIMMED, band, CENTRE_V))
     return trim.search(lambda code: trim_frequency(simulator, conditions, code))
@@ -239,6 +237,8 @@ def print_figures(result, grid, untrimmed, smallest_vsd, tank_peak) -> None:
     # Reported figures
     measure.figure("trim_code", result.code)
     measure.figure("trim_at_end", int(result.at_end))
+    for code, midpoint in result.measured.items():
+        measure.figure(f"trim{code}_midpoint_ghz", midpoint / 1e9)
     measure.figure("low_margin_mhz", (LOW_EDGE_HZ - low) / 1e6)
     measure.figure("high_margin_mhz", (high - HIGH_EDGE_HZ) / 1e6)
     for band in BANDS:

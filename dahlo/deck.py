@@ -11,10 +11,12 @@ ROOT = Path(__file__).resolve().parents[1]
 
 IREF_TC_PER_K = 2000e-6
 KICK_UA       = 0.5
+MACRO_TOP     = ROOT / "spice/dahlo_vco.sp"
+STATIC_TOP    = ROOT / "benches/dahlo_vco_static.sp"
 
 
 def vco_head(title: str, header, netlist, band: int, trim: int, fine: float,
-             kick_ua: float = KICK_UA, top=ROOT / "spice/dahlo_vco.sp") -> str:
+             kick_ua: float = KICK_UA, top=MACRO_TOP) -> str:
     """Title, corner, cells and the bench around the macro, as the plain decks have them."""
     return f"""{title}
 .include "{header}"

@@ -205,7 +205,7 @@ def read_run(run: Path) -> dict[str, tuple[Curve, Curve]]:
         raise CurveError(run, "the run folder is missing")
     curves = {}
     for corner in CORNERS:
-        model = read_model(_corner_file(run, "model", corner, "curve.csv"))
+        model = read_model(_corner_file(run, "model_curve", corner, "curve.csv"))
         transistors = read_log(_corner_file(run, "tuning", corner, "command.log"))
         curves[corner] = (model, transistors)
     return curves
@@ -270,7 +270,7 @@ def plot(curves: dict[str, tuple[Curve, Curve]], path: Path) -> None:
 # ------------------------------------------------------------------------------
 
 DESCRIPTION = """\
-Draws DAHLO's 16-code tuning curve from the model bench at the typical, slow
+Draws DAHLO's 16-code tuning curve from the model_curve bench at the typical, slow
 and fast corners, with the tuning bench's transistor points over it, and
 prints the two side by side."""
 

@@ -15,7 +15,9 @@ from dahlo import model_run
 
 FIRST_CODE        = 0
 LAST_CODE         = 7
+START_CODE        = 4
 TARGET_HZ         = 5.60e9
+STEP_HZ           = 75e6
 MEASUREMENT_LIMIT = 8
 
 BANDS             = (0, 15)
@@ -74,26 +76,28 @@ class _Measurements:
 # Search
 # ------------------------------------------------------------------------------
 
-def search(measure: Callable[[int], float], target: float = TARGET_HZ) -> TrimResult:
+def search(measure: Callable[[int], float], target: float = TARGET_HZ, step_hz: float = STEP_HZ) -> TrimResult:
+    """Trim 4, the code that the trim law predicts from it, then the neighbour that brackets the target."""
     frequency_of = _Measurements(measure)
 
-    # Ends of the trim range
-    # Measure both ends even when the first already lies above the target, so
-    # that a trim wired the wrong way round raises instead of giving code 0.
-    lowest, highest = frequency_of(FIRST_CODE), frequency_of(LAST_CODE)
-    if target <= lowest:
-        return _result(FIRST_CODE, target, frequency_of)
-    if target >= highest:
-        return _result(LAST_CODE, target, frequency_of)
+    # Law: each trim code moves the midpoint by about step_hz
+    code = START_CODE
+    predicted = round(code + (target - frequency_of(code)) / step_hz)
+    code = min(max(predicted, FIRST_CODE), LAST_CODE)
 
-    # Bracketing interval
-    low, high = FIRST_CODE, LAST_CODE
-    while high - low > 1:
-        middle = (low + high) // 2
-        if frequency_of(middle) <= target:
-            low = middle
-        else:
-            high = middle
+    # Walk to the codes that bracket the target
+    if frequency_of(code) <= target:
+        while code < LAST_CODE and frequency_of(code + 1) <= target:
+            code += 1
+        if code == LAST_CODE:
+            return _result(code, target, frequency_of)
+        low, high = code, code + 1
+    else:
+        while code > FIRST_CODE and frequency_of(code - 1) > target:
+            code -= 1
+        if code == FIRST_CODE:
+            return _result(code, target, frequency_of)
+        low, high = code - 1, code
 
     # Nearer neighbour, a tie going to the lower code
     if target - frequency_of(low) <= frequency_of(high) - target:

@@ -457,10 +457,13 @@ level, or the loop must suppress it.
 The trim is set once per part at 27 C and 1.20 V. The tester measures the
 frequency of band codes 0 and 15 at fine input 0.6 V for the trim codes that
 the procedure asks for, and ``python -m dahlo.trim TABLE.csv`` chooses the
-trim code whose midpoint of the two frequencies is nearest 5.60 GHz. It
-measures both ends of the range first, then halves the interval and compares
-both neighbours of the final interval. It reports a code at either end of the
-range when the target lies beyond it. The table is a CSV file with the header
+trim code whose midpoint of the two frequencies is nearest 5.60 GHz. The
+procedure starts at trim code 4. Each trim code moves the midpoint by about
+75 MHz, so the midpoint at code 4 predicts the code nearest the target, and
+the procedure then asks for that code and for its neighbour on the target's
+side. Where the prediction falls short it walks on one code at a time. Two
+or three trim codes usually settle the choice. It reports a code at either
+end of the range when the target lies beyond it. The table is a CSV file with the header
 ``trim,band_code,fine_v,frequency_hz``, and a malformed file, a missing trim
 code or a midpoint that does not rise with the trim code stops the tool with
 an error and no code.

@@ -450,6 +450,43 @@ and its schematic in step cannot be typed into one number there, so the
 planted circuit slip that the model bench catches sits in the schematic bias
 (section 9.5).
 
+3.20 Second stable state of the tail reference
+----------------------------------------------
+
+With the sign-off benches moved onto the static-line top (section 10.2), the
+tuning bench at fast chose trim code 7 where release 3 had chosen 6. The
+operating point of the run at trim 6, code 15 (ff, 27 C, 1.20 V) had landed
+in a second state of the tail reference: the start-up inverter sensed
+sense_d, the copy's gate, which sat at 67 mV with start at 1.19 V, so that
+the start-up switch kept pouring the PMOS diode's current into the rppd. vbn
+sat at 0.425 V against 0.400 V, the supply drew 6.88 mA against 6.10 mA, and
+code 15 ran 0.93 % low at 6.210 GHz against 6.268 GHz. ngspice's own solver
+had found the first state and KLU the second, so both are solutions, and a
+part could power up in either. With a 1 kohm pull holding start high and
+sense_d low for 1 us, the reference stayed in that state at typical (tail
+unit 14.9 uA against 13.1 uA) and left it at slow and fast.
+
+The inverter now senses sense_g, the rppd's own voltage. That is the sense
+device's Vgs, and the inverter's NMOS has the sense device's W/L, so it
+carries about 10 uA against the pull-up's 0.2 uA whenever the loop carries
+current, in either state. An operating point begun from the second state with
+.nodeset now lands in the first, at the same vbn within 0.1 uV, and start sits
+at 6 mV against 1.4 mV before. The bias_startup bench gained the 1 us hold
+and its release, and the project row bias_restart holds the reference to
+return within 10 us at every corner. The old inverter fails that row at
+typical (``signoff sim signoff/dahlo.toml bias_startup`` with the inverter of
+commit 6019e18), and the new one returns within 0.03 us at every corner.
+
+3.21 Sign-off run over its time
+-------------------------------
+
+The clean-clone run of release 3 took 132 min on 8 cores against the 120 min
+after which a run does not land. Each extracted transient took about 2.5 CPU
+minutes, of which the decoder's cells took more than a third, and the tuning
+bench's trim search, the carrier model's 36 s runs and the planted bias
+fault's rerun of the whole model bench used most of the run. Section 10 gives
+the cost of one transient, the cuts and the run that now measures them.
+
 4. Measurements for the plan
 ============================
 

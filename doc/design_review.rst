@@ -235,7 +235,54 @@ design notes, sections 5 and 6, each with the run that made it.
        vss, as the netlist's comment says.
      - LVS of the drawn core, which matches both halves of every gate.
 
-5. Planted faults and open items
+5. Review of release 3
+======================
+
+Release 3 (commit 6019e18) was read against its netlists, benches and the raw
+files of a clean-clone run, and the plan for the next releases was then
+reviewed again. The two findings on the time of the sign-off run are listed
+below. F9 to F13, F15 and F16 and the plan's A1, A2, A4 and A5 are the work of
+the next releases, the band-select rows among them stand in signoff/pending,
+and they get their rows here when their fixes land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Cover
+   * - F14
+     - The clean-clone run took 132 min on 8 cores, over the 120 min after
+       which a run does not land, and about 850 CPU-minutes when run beside
+       two other simulations, so a 2-core machine could not finish it. One
+       extracted transient took about 2.5 CPU-minutes, the tuning bench's
+       trim search ran its own transients, the carrier model's deck held the
+       decoder's transistors, and the planted bias fault reran the whole
+       model bench at typical.
+     - medium
+     - Static thermometer lines and KLU in every run whose band code never
+       changes, the tank's fingers joined by m, the trim from code 4 by its
+       law, a model deck that decodes the code pins itself, shorter held
+       runs, the model's 16-code curve in a bench of its own that the bias
+       fault reruns without the transistor grid, the code 8 run at typical
+       only, and both configurations at once (design notes, section 10).
+     - The clean-clone run's CPU and wall time by bench, against the budget
+       of each, in the design notes, section 10.5.
+   * - A3
+     - The first budget of 45 min could not be met with the listed means.
+       About 113 extracted transients and 216 carrier-model runs needed
+       49 min on 8 perfectly loaded cores, and the two configurations ran
+       one after the other.
+     - high
+     - A budget in CPU-minutes for each bench, both configurations at once,
+       a carrier-model deck without the decoder's transistors, and the trim
+       from code 4 and the few codes that its law asks for.
+     - The same table of the clean-clone run, design notes, section 10.5.
+
+6. Planted faults and open items
 ================================
 
 Each planted fault is a patch in tests/faults/ that CI applies to a copy of
@@ -261,8 +308,8 @@ lists them with the configuration that holds them.
    * - base_mirror_length.patch
      - The bias mirror's base units drawn 4 um long for 8 um, which doubles
        their current
-     - model_trim_range, in signoff/dahlo.toml, through the model bench at
-       typical
+     - model_trim_range, in signoff/dahlo.toml, through the model_curve bench
+       at typical, which runs no free-running transistor transient
 
 The items below remain open. Each stands in signoff/pending with its reason.
 

@@ -51,13 +51,19 @@ def merge(text: str) -> tuple[str, int, int]:
         raise NetlistError("continuation lines are not expected in Magic's output")
 
     groups = defaultdict(list)
+    copies = defaultdict(list)
     kept = []
     for line in lines[header[0] + 1:footer[0]]:
         words = line.split()
-        # The kit's cards scale fringe capacitance with ng, so fingers drawn
-        # apart must stay apart where that capacitance sets the frequency.
-        on_tank = len(words) >= 6 and AS_DRAWN.intersection(words[1:5])
-        if len(words) >= 6 and words[0].upper().startswith("X") and words[5] in MOS_MODELS and not on_tank:
+        is_mos = len(words) >= 6 and words[0].upper().startswith("X") and words[5] in MOS_MODELS
+        # The kit's cards scale fringe capacitance with ng, so fingers on the
+        # tank keep ng=1. Identical ones are joined by m, which the kit's
+        # subcircuit hands to the model as mult, an exact parallel copy. The
+        # copies share one mismatch draw, which only vbias samples, and the
+        # tank does not set its figure.
+        if is_mos and AS_DRAWN.intersection(words[1:5]):
+            copies[tuple(words[1:])].append(words[0])
+        elif is_mos:
             name, drain, gate, source, body, model = words[:6]
             values = parameters(words[6:])
             if "w" not in values or "l" not in values:
@@ -89,7 +95,14 @@ def merge(text: str) -> tuple[str, int, int]:
         fields += [f"{key}={value}" for key, value in others]
         merged.append(" ".join(fields))
 
-    before = sum(len(fingers) for fingers in groups.values())
+    # Fingers on the tank
+    for words, names in copies.items():
+        values = parameters(list(words[5:]))
+        count = len(names) * int(values.pop("m", "1"))
+        fields = [names[0], *words[:5], *(f"{key}={value}" for key, value in values.items()), f"m={count}"]
+        merged.append(" ".join(fields))
+
+    before = sum(len(fingers) for fingers in groups.values()) + sum(len(names) for names in copies.values())
     out = lines[:header[0] + 1] + merged + kept + lines[footer[0]:]
     return "\n".join(out) + "\n", before, len(merged)
 

@@ -5,17 +5,13 @@
 `include "disciplines.vams"
 
 module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
-                       therm0, therm1, therm2,  therm3,  therm4,  therm5,  therm6,  therm7,
-                       therm8, therm9, therm10, therm11, therm12, therm13, therm14,
-                       outp, outn, vdd, vss);
+                       code0, code1, code2, code3, outp, outn, vdd, vss);
 
     inout tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2;
-    inout therm0, therm1, therm2,  therm3,  therm4,  therm5,  therm6,  therm7;
-    inout therm8, therm9, therm10, therm11, therm12, therm13, therm14;
+    inout code0, code1, code2, code3;
     inout outp, outn, vdd, vss;
     electrical tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2;
-    electrical therm0, therm1, therm2,  therm3,  therm4,  therm5,  therm6,  therm7;
-    electrical therm8, therm9, therm10, therm11, therm12, therm13, therm14;
+    electrical code0, code1, code2, code3;
     electrical outp, outn, vdd, vss;
     electrical followp, follown, swing;
 
@@ -25,6 +21,7 @@ module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
 
     // Logic inputs
     parameter real v_logic      = 0.03     from (0:inf);   // width of a pin's switching law (V)
+    parameter real code_width   = 0.05     from (0:inf);   // width of a unit's switching law in the decoded code
 
     // Reference pin
     parameter real r_iref       = 30e3     from (0:inf);   // input resistance of iref (ohm)
@@ -127,7 +124,7 @@ module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
     // ------------------------------------------------------------------------------
 
     real half, w1, w2, w3, w4, w5, w6, w7, w8, w9, w10, w11, w12, w13, w14, w15;
-    real code, enable, scale, iref_ratio;
+    real band, code, enable, scale, iref_ratio;
     real i_array, i_dump, r_ladder, x_fine, i_fine;
     real u, du, c_side, k_swing, k_ripple, vd, tail, v_limit;
 
@@ -143,23 +140,27 @@ module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
         // Logic levels
         // ------------------------------------------------------------------------------
 
+        // The decoder's thermometer lines, each gated by en. Unit k turns on
+        // from band code k on.
         half   = 0.5 * V(vdd, vss);
         enable = level(V(en, vss), half, v_logic);
-        w1  = level(V(therm0,  vss), half, v_logic);
-        w2  = level(V(therm1,  vss), half, v_logic);
-        w3  = level(V(therm2,  vss), half, v_logic);
-        w4  = level(V(therm3,  vss), half, v_logic);
-        w5  = level(V(therm4,  vss), half, v_logic);
-        w6  = level(V(therm5,  vss), half, v_logic);
-        w7  = level(V(therm6,  vss), half, v_logic);
-        w8  = level(V(therm7,  vss), half, v_logic);
-        w9  = level(V(therm8,  vss), half, v_logic);
-        w10 = level(V(therm9,  vss), half, v_logic);
-        w11 = level(V(therm10, vss), half, v_logic);
-        w12 = level(V(therm11, vss), half, v_logic);
-        w13 = level(V(therm12, vss), half, v_logic);
-        w14 = level(V(therm13, vss), half, v_logic);
-        w15 = level(V(therm14, vss), half, v_logic);
+        band   = level(V(code0, vss), half, v_logic) + 2 * level(V(code1, vss), half, v_logic)
+               + 4 * level(V(code2, vss), half, v_logic) + 8 * level(V(code3, vss), half, v_logic);
+        w1  = enable * level(band, 0.5, code_width);
+        w2  = enable * level(band, 1.5, code_width);
+        w3  = enable * level(band, 2.5, code_width);
+        w4  = enable * level(band, 3.5, code_width);
+        w5  = enable * level(band, 4.5, code_width);
+        w6  = enable * level(band, 5.5, code_width);
+        w7  = enable * level(band, 6.5, code_width);
+        w8  = enable * level(band, 7.5, code_width);
+        w9  = enable * level(band, 8.5, code_width);
+        w10 = enable * level(band, 9.5, code_width);
+        w11 = enable * level(band, 10.5, code_width);
+        w12 = enable * level(band, 11.5, code_width);
+        w13 = enable * level(band, 12.5, code_width);
+        w14 = enable * level(band, 13.5, code_width);
+        w15 = enable * level(band, 14.5, code_width);
         code = w1 + w2 + w3 + w4 + w5 + w6 + w7 + w8 + w9 + w10 + w11 + w12 + w13 + w14 + w15;
 
         // ------------------------------------------------------------------------------

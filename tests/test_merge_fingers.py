@@ -61,17 +61,34 @@ def test_other_gates_lengths_and_models_stay_apart():
     assert (before, after) == (4, 4)
 
 
-def test_devices_on_the_tank_stay_as_drawn_and_the_rest_is_kept():
+def test_identical_fingers_on_the_tank_join_by_m_and_the_rest_is_kept():
     body = ("X1 vdd tankp vdd vdd sg13_lv_pmos w=5u l=1u",
             "X2 vdd tankp vdd vdd sg13_lv_pmos w=5u l=1u",
             "X3 a b cap_cmim l=5u w=5u",
             "Cw0 a b 1.5e-15",
             "X4 a b vss rppd l=2u w=1u b=0")
     text, before, after = merge_fingers.merge(netlist(*body))
-    assert (before, after) == (0, 0)
-    for line in body:
+    assert (before, after) == (2, 1)
+    assert "X1 vdd tankp vdd vdd sg13_lv_pmos w=5u l=1u m=2" in text.splitlines()
+    assert not any(line.startswith("X2 ") for line in text.splitlines())
+    for line in body[2:]:
         assert line in text.splitlines()
     assert text.splitlines()[1] == HEADER and text.splitlines()[-1] == FOOTER
+
+
+def test_tank_fingers_that_differ_in_any_value_or_net_stay_apart_with_ng_kept():
+    text, before, after = merge_fingers.merge(netlist(
+        "X1 vdd tankp vdd vdd sg13_lv_pmos w=5u l=1u as=0 ad=1p",
+        "X2 vdd tankp vdd vdd sg13_lv_pmos w=5u l=1u as=2p ad=1p",
+        "X3 vdd tankn vdd vdd sg13_lv_pmos w=5u l=1u as=0 ad=1p",
+        "X4 tankp tankn s vss sg13_lv_nmos w=3u l=0.13u m=3",
+        "X5 tankp tankn s vss sg13_lv_nmos w=3u l=0.13u m=3"))
+    assert (before, after) == (5, 4)
+    lines = text.splitlines()
+    assert "X1 vdd tankp vdd vdd sg13_lv_pmos w=5u l=1u as=0 ad=1p m=1" in lines
+    assert "X2 vdd tankp vdd vdd sg13_lv_pmos w=5u l=1u as=2p ad=1p m=1" in lines
+    assert "X4 tankp tankn s vss sg13_lv_nmos w=3u l=0.13u m=6" in lines
+    assert not any("ng=" in line for line in lines)
 
 
 # ------------------------------------------------------------------------------

@@ -74,7 +74,52 @@ def test_result_fields():
     assert isinstance(result, TrimResult)
     assert result == TrimResult(code=3, frequency=5.52e9, error_hz=5.52e9 - 5.50e9,
                                 at_end=False, measured=result.measured)
-    assert list(result.measured) == [0, 1, 2, 3, 7]
+    assert list(result.measured) == [2, 3, 4]
+
+
+# ------------------------------------------------------------------------------
+# Codes asked for by the trim law
+# ------------------------------------------------------------------------------
+
+def asked(target, step_hz=trim.STEP_HZ):
+    table = Table(RISING_TABLE)
+    result = search(table, target, step_hz)
+    return result, table.calls
+
+
+def test_trim_4_the_predicted_code_and_one_neighbour():
+    # Code 4 at 5.66 GHz, so the law predicts 2 for 5.50 GHz, and code 3 brackets it
+    result, calls = asked(5.50e9)
+    assert calls == [4, 2, 3]
+    assert result.code == 3
+
+
+def test_only_a_neighbour_when_trim_4_is_nearest():
+    result, calls = asked(5.64e9)
+    assert calls == [4, 3]
+    assert result.code == 4
+
+
+def test_the_search_walks_on_when_the_law_falls_short():
+    result, calls = asked(5.97e9, step_hz=300e6)
+    assert calls == [4, 5, 6, 7]
+    assert result.code == 7
+
+
+def test_the_search_walks_back_when_the_law_overshoots():
+    result, calls = asked(5.45e9, step_hz=40e6)
+    assert calls == [4, 0, 1, 2, 3]
+    assert result.code == 2
+
+
+def test_nearest_code_whatever_the_law_step():
+    for step_hz in (40e6, 75e6, 150e6):
+        for step in range(201):
+            target = 5.0e9 + step * 6.0e6
+            result, calls = asked(target, step_hz)
+            nearest = min(range(8), key=lambda code: (abs(RISING_TABLE[code] - target), code))
+            assert result.code == nearest, (step_hz, target)
+            assert calls[0] == 4 and len(calls) >= 2
 
 
 # ------------------------------------------------------------------------------
@@ -99,10 +144,10 @@ def test_target_at_an_end_code_is_not_beyond(code):
     assert (result.code, result.at_end) == (code, False)
 
 
-def test_end_codes_are_measured_before_choosing_one():
+def test_an_end_code_is_chosen_from_trim_4_and_the_end():
     table = Table(RISING_TABLE)
     search(table, 5.00e9)
-    assert sorted(table.calls) == [0, 7]
+    assert table.calls == [4, 0]
 
 
 # ------------------------------------------------------------------------------
@@ -112,7 +157,11 @@ def test_end_codes_are_measured_before_choosing_one():
 @pytest.mark.parametrize("frequencies", [
     list(reversed(RISING_TABLE)),
     [5.20e9, 5.31e9, 5.43e9, 6.10e9, 5.66e9, 5.77e9, 5.85e9, 5.98e9],
-    [5.20e9, 5.31e9, 5.43e9, 5.52e9, 5.77e9, 5.77e9, 5.85e9, 5.98e9],
+    # Listed miss (signoff/pending): the search measures codes 4, 2 and 3 for
+    # this target and never sees the flat pair at codes 4 and 5. A tester's
+    # table is checked whole when it is read.
+    pytest.param([5.20e9, 5.31e9, 5.43e9, 5.52e9, 5.77e9, 5.77e9, 5.85e9, 5.98e9],
+                 marks=pytest.mark.xfail(strict=True, reason="the flat pair lies outside the codes searched")),
     [5.20e9] * 8,
 ])
 def test_frequency_not_rising_raises(frequencies):
@@ -136,7 +185,7 @@ def test_measurement_count_over_many_targets():
         assert len(set(table.calls)) == len(table.calls)
         counts.append(len(table.calls))
     assert max(counts) <= MEASUREMENT_LIMIT == 8
-    assert max(counts) == 5
+    assert max(counts) == 4
 
 
 # ------------------------------------------------------------------------------
@@ -163,41 +212,35 @@ def expected_report(rows, unused, code, frequency, error, end):
             f"End code        {end}"]
 
 
-ORDINARY_ROWS = ["   0    4.810000    6.010000    5.410000",
-                 "   3    4.950000    6.214000    5.582000",
-                 "   4    4.998000    6.226000    5.612000",
-                 "   5    5.041000    6.297000    5.669000",
-                 "   7    5.126000    6.414000    5.770000"]
+ORDINARY_ROWS = ["   3    4.950000    6.214000    5.582000",
+                 "   4    4.998000    6.226000    5.612000"]
 
 GOOD_CASES = {
     "trim_ordinary.csv": expected_report(
-        ORDINARY_ROWS, "1, 2, 6", 4, "5.612000", "+12.000 MHz, +0.2143 %", "no"),
+        ORDINARY_ROWS, "0, 1, 2, 5, 6, 7", 4, "5.612000", "+12.000 MHz, +0.2143 %", "no"),
     "trim_asked_only.csv": expected_report(
         ORDINARY_ROWS, "none", 4, "5.612000", "+12.000 MHz, +0.2143 %", "no"),
     # Target midway between codes 2 and 3, the tie going to code 2
     "trim_boundary.csv": expected_report(
-        ["   0    4.820000    6.000000    5.410000",
-         "   1    4.886000    6.094000    5.490000",
-         "   2    4.952000    6.218000    5.585000",
+        ["   2    4.952000    6.218000    5.585000",
          "   3    4.994000    6.236000    5.615000",
-         "   7    5.172000    6.478000    5.825000"],
-        "4, 5, 6", 2, "5.585000", "-15.000 MHz, -0.2679 %", "no"),
+         "   4    5.040000    6.300000    5.670000"],
+        "0, 1, 5, 6, 7", 2, "5.585000", "-15.000 MHz, -0.2679 %", "no"),
     "trim_at_code.csv": expected_report(
-        ["   0    4.700000    5.900000    5.300000",
-         "   3    4.880000    6.140000    5.510000",
+        ["   4    4.930000    6.190000    5.560000",
          "   5    4.980000    6.220000    5.600000",
-         "   6    5.030000    6.270000    5.650000",
-         "   7    5.080000    6.320000    5.700000"],
-        "1, 2, 4", 5, "5.600000", "+0.000 MHz, +0.0000 %", "no"),
+         "   6    5.030000    6.270000    5.650000"],
+        "0, 1, 2, 3, 7", 5, "5.600000", "+0.000 MHz, +0.0000 %", "no"),
     "trim_below_range.csv": expected_report(
         ["   0    5.020000    6.240000    5.630000",
-         "   7    5.300000    6.660000    5.980000"],
-        "1, 2, 3, 4, 5, 6", 0, "5.630000", "+30.000 MHz, +0.5357 %",
+         "   1    5.060000    6.300000    5.680000",
+         "   4    5.180000    6.480000    5.830000"],
+        "2, 3, 5, 6, 7", 0, "5.630000", "+30.000 MHz, +0.5357 %",
         "yes, target below the trim range"),
     "trim_above_range.csv": expected_report(
-        ["   0    4.600000    5.800000    5.200000",
+        ["   4    4.760000    6.040000    5.400000",
          "   7    4.880000    6.220000    5.550000"],
-        "1, 2, 3, 4, 5, 6", 7, "5.550000", "-50.000 MHz, -0.8929 %",
+        "0, 1, 2, 3, 5, 6", 7, "5.550000", "-50.000 MHz, -0.8929 %",
         "yes, target above the trim range"),
 }
 
@@ -323,12 +366,12 @@ def test_choose_asks_the_source_for_searched_codes_only():
     assert (result.code, result.at_end) == (4, False)
     assert result.frequency == (bands[4][0] + bands[4][1]) / 2
     assert result.error_hz == pytest.approx(-20e6, abs=1e-3)
-    assert asked == [0, 7, 3, 5, 4]
-    assert frequencies == {code: bands[code] for code in (0, 3, 4, 5, 7)}
+    assert asked == [4, 5]
+    assert frequencies == {code: bands[code] for code in (4, 5)}
 
 
 def test_choose_rejects_bands_out_of_order():
-    with pytest.raises(ValueError, match="trim code 0: band code 15 at 4800000000 Hz is not above"):
+    with pytest.raises(ValueError, match="trim code 4: band code 15 at 4800000000 Hz is not above"):
         trim.choose(lambda code: (6.0e9, 4.8e9))
 
 

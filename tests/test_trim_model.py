@@ -211,10 +211,10 @@ BELOW = {code: (5.02e9 + code * 40e6, 6.24e9 + code * 60e6) for code in range(8)
 ABOVE = {code: (4.60e9 + code * 40e6, 5.80e9 + code * 60e6) for code in range(8)}
 
 FAKE_CASES = {
-    "boundary": (BOUNDARY, [0, 1, 2, 3, 7], "4, 5, 6", 2, "5.585000", "-15.000 MHz, -0.2679 %", "no"),
-    "below": (BELOW, [0, 7], "1, 2, 3, 4, 5, 6", 0, "5.630000", "+30.000 MHz, +0.5357 %",
+    "boundary": (BOUNDARY, [2, 3, 4], "0, 1, 5, 6, 7", 2, "5.585000", "-15.000 MHz, -0.2679 %", "no"),
+    "below": (BELOW, [0, 1, 4], "2, 3, 5, 6, 7", 0, "5.630000", "+30.000 MHz, +0.5357 %",
               "yes, target below the trim range"),
-    "above": (ABOVE, [0, 7], "1, 2, 3, 4, 5, 6", 7, "5.550000", "-50.000 MHz, -0.8929 %",
+    "above": (ABOVE, [4, 7], "0, 1, 2, 3, 5, 6", 7, "5.550000", "-50.000 MHz, -0.8929 %",
               "yes, target above the trim range"),
 }
 
@@ -262,8 +262,8 @@ def test_cli_swapped_model_bands_choose_nothing(fake, capsys):
     status = trim.main(["--model", "typical"])
     captured = capsys.readouterr()
     assert (status, captured.out) == (1, "")
-    assert captured.err == ("dahlo.trim: model at typical: trim code 0: band code 15 at 4820000000 Hz "
-                            "is not above band code 0 at 6000000000 Hz\n")
+    assert captured.err == ("dahlo.trim: model at typical: trim code 4: band code 15 at 5030000000 Hz "
+                            "is not above band code 0 at 6300000000 Hz\n")
 
 
 # ------------------------------------------------------------------------------
