@@ -107,7 +107,7 @@ figure at typical, slow and fast. The corners are typical (tt, 1.20 V, 27 C),
 slow (ss, 1.14 V, -40 C, passives wcs) and fast (ff, 1.26 V, 125 C, passives
 bcs). Unless marked otherwise, each figure comes from the transistors with
 the core simulated from its capacitance extraction (extracted), in the
-sign-off run of ``.ci/run`` on a clean clone of commit 38b44f4. Rows after
+sign-off run of ``.ci/run`` on a clean clone of commit 1d025c8. Rows after
 trim use the trim code that the procedure of section 10 chose at 27 C and
 1.20 V on each corner's process, which was 5 at typical, 3 at slow and 6 at
 fast.
@@ -139,7 +139,7 @@ fast.
      - at least 6.0 GHz
      - 6.435 GHz
      - 6.462 GHz
-     - 6.277 GHz
+     - 6.278 GHz
    * - Fine span of codes 0, 5, 10, 15
      - at least 1.5 steps
      - 1.96 steps
@@ -158,11 +158,11 @@ fast.
    * - Gain ratio, codes 0, 5, 10, 15
      - at most 1.5
      - 1.313
-     - 1.517 (missed)
+     - 1.518 (missed)
      - 1.254
    * - Varactor-bias step deviation, 10 mismatch samples (schematic DC)
      - at most 15 %
-     - 3.57 %
+     - 2.84 %
      - not run
      - not run
    * - Start-up to 300 mV, slow at -40 and 125 C
@@ -177,7 +177,7 @@ fast.
      - not run
    * - Model frequency error, codes 0, 5, 10, 15 at 0.2, 0.6, 1.0 V (model)
      - at most 0.2 %
-     - 0.141 %
+     - 0.150 %
      - not run
      - not run
    * - Decoder outputs against the reference model (Icarus)
@@ -226,26 +226,31 @@ trim row at typical alone (section 10).
      - not run
      - not run
      - 0.352 V (1.14 V)
-   * - Largest single-ended swing
+   * - Largest single-ended swing, codes 0 and 15, and code 8 at typical
      - at most 500 mV
      - 360 mV
-     - 349 mV
-     - 345 mV
-   * - Highest tank voltage, oscillation runs
+     - 337 mV
+     - 344 mV
+   * - Highest tank voltage, oscillation runs, the same codes
      - at most 1.6 V
      - 1.454 V
      - 1.395 V
      - 1.506 V
    * - Highest tank voltage, tuning runs
      - at most 1.6 V
-     - 1.505 V
-     - 1.527 V
-     - 1.551 V
+     - 1.489 V
+     - 1.473 V
+     - 1.550 V
    * - Tail reference start after a supply ramp
      - at most 10 us
      - 0 us
      - 0 us
      - 0 us
+   * - Tail reference return from start high and sense_d low
+     - at most 10 us
+     - 0.017 us
+     - 0.026 us
+     - 0.016 us
    * - Lowest fine-path pole, 16 codes (extracted blocks)
      - at least 1 MHz
      - 1.251 MHz
@@ -254,13 +259,13 @@ trim row at typical alone (section 10).
    * - Model's pole error, 16 codes (model)
      - at most 5 %
      - 0.30 %
-     - 0.22 %
+     - 0.21 %
      - 0.52 %
    * - Smallest overlap of neighbouring codes, 16 codes (model)
      - at least 0.5 steps
      - 1.12 steps
      - 1.65 steps
-     - 0.65 steps
+     - 0.63 steps
    * - Model's trim at an end code (model)
      - 0
      - 0
@@ -279,7 +284,7 @@ on commit f1781ab (extracted).
 The curves below give all 16 codes at three corners from the model, each at
 the trim that the model chose at that corner's own supply and temperature,
 with the transistor points of the tuning bench at its trim on them. Both come
-from the sign-off run of ``.ci/run`` on a clean clone of commit 38b44f4, and
+from the sign-off run of ``.ci/run`` on a clean clone of commit 1d025c8, and
 ``make model-curve`` draws them from a sign-off run's folder.
 
 .. image:: model_curve.png
@@ -305,8 +310,8 @@ The fine input reaches VVAR through a pole set by R(code) against VVAR's
 capacitance, 21 to 23 pF. A synthesizer loop must take this pole's phase
 into account, 30 degrees at 1 MHz at code 0. The table below gives the pole
 at every code and corner at trim 4, from an .ac run of the extracted blocks
-from vfine to VVAR and from the same run of the model, in the model bench of
-the sign-off run of commit 38b44f4. The fine_pole row holds the lowest pole
+from vfine to VVAR and from the same run of the model, in the model_curve
+bench of the sign-off run of commit 1d025c8. The fine_pole row holds the lowest pole
 at or above 1 MHz at every corner, and the model_pole row holds the model
 within 5 % of the blocks.
 
@@ -417,7 +422,9 @@ the enable edge, and the tail's reference is a Vgs/R loop with its own
 start-up. The slow corner's start-up to 300 mV at the divider input is
 2.66 ns at -40 C and 3.63 ns at 125 C (extracted, with the tank loss
 estimate), and the tail reference starts within 10 us of a 1 us supply ramp
-at every corner.
+at every corner. Its start-up senses the reference's own current, so the
+reference has one operating point. Held for 1 us with its start-up engaged
+and then released, it returns to that point within 0.03 us at every corner.
 
 9. Supply pushing
 =================
@@ -474,7 +481,7 @@ prints the same report.
 
 One trim step scales the array current by about 8 % and moves the midpoint
 by about 75 MHz at typical. The table below gives the model's trim at each
-corner from the model bench of the sign-off run of commit 38b44f4. The model
+corner from the model_curve bench of the sign-off run of commit 1d025c8. The model
 trims at each corner's own supply and temperature, since a parameter set
 holds its devices at its corner's temperature, so only the typical column is
 the production procedure. The residual is the midpoint's error from
@@ -493,33 +500,33 @@ the production procedure. The residual is the midpoint's error from
      - 7 (end)
    * - Residual (MHz)
      - +34.7
-     - -26.7
-     - -80.7
+     - -26.8
+     - -82.4
    * - Lowest frequency, code 0 at 1.0 V (GHz)
-     - 4.833
+     - 4.834
      - 4.963
-     - 4.681
+     - 4.680
    * - Highest frequency, code 15 at 0.2 V (GHz)
-     - 6.435
-     - 6.211
-     - 6.311
+     - 6.434
+     - 6.210
+     - 6.305
    * - Largest step error, 16 codes (%)
      - 30.6
      - 34.8
-     - 41.1
+     - 42.8
    * - Smallest overlap of neighbours (steps)
      - 1.12
      - 1.65
-     - 0.65
+     - 0.63
    * - Gain ratio, 16 codes
-     - 1.340
+     - 1.342
      - 1.245
-     - 2.649
+     - 2.803
 
 At fast, 125 C and 1.26 V, the target lies above even trim code 7, whose
-midpoint is 81 MHz low. A part trimmed at 27 C and 1.20 V, as production
+midpoint is 82 MHz low. A part trimmed at 27 C and 1.20 V, as production
 does, meets the coverage rows at fast with the tuning bench's trim code 6
-(section 4). The smallest overlap of neighbouring codes at fast, 0.65 steps,
+(section 4). The smallest overlap of neighbouring codes at fast, 0.63 steps,
 is where the model's 16 codes come closest to a gap.
 
 11. Layout
@@ -541,17 +548,20 @@ cell with the schematic's name. The picture below is drawn by
 --------------
 
 model/dahlo_vco.va is a Verilog-A model for OpenVAF that replaces dahlo_core,
-dahlo_bias and dahlo_buffer between the same pins, with ddt as its only
-operator of time. model/dahlo_vco_model.sp wraps it, with the decoder and the
-tank network, as a subcircuit named dahlo_vco, so that a deck includes it in
-place of spice/dahlo_vco.sp and keeps its sources, coil and divider load. The
+dahlo_bias, dahlo_buffer and the decoder's function between the same pins,
+with ddt as its only operator of time. It reads the code pins and en itself
+and turns on unit k from band code k with en high, as the decoder's
+thermometer lines do, so the model's deck holds none of the decoder's
+transistors. model/dahlo_vco_model.sp wraps it, with the tank network, as a
+subcircuit named dahlo_vco, so that a deck includes it in place of
+spice/dahlo_vco.sp and keeps its sources, coil and divider load. The
 model's equations are given below.
 
 * VVAR is a node with the array current s(trim) I(code), the fine current
   I(vfine), the ladder R(code) and a capacitance to vdd that depends on VVAR.
   The fine path therefore keeps its pole at R(code) C.
-* Each thermometer line that rises lifts a kick capacitor from vss to vdd on
-  VVAR, so VVAR starts each band near its final value, as in the circuit.
+* Each unit that turns on lifts a kick capacitor from vss to vdd on VVAR, so
+  VVAR starts each band near its final value, as in the circuit.
 * Each side of the tank holds a capacitance C(u), where u is the tank's
   common level less VVAR, so the supply's pull on the varactors is kept.
 * The swing moves varactor charge onto VVAR. A mean part, k_swing(u) times
@@ -567,28 +577,30 @@ model's equations are given below.
 12.2 Parameters and use
 -----------------------
 
-The parameters come from the model bench (``signoff sim signoff/dahlo.toml
-model``), which runs at every corner in CI and is described in section 9 of
-the design notes. ``make model-params`` writes a parameter set for typical,
+The parameters come from the model_curve bench (``signoff sim
+signoff/dahlo.toml model_curve``), which runs at every corner in CI and is
+described in section 9 of the design notes. ``make model-params`` writes a parameter set for typical,
 slow and fast into model/params/. A deck that runs the model alone compiles
 it with ``make model``, loads build/model/dahlo_vco.osdi in its .spiceinit,
 and includes the kit's models at the corner, model/dahlo_vco_model.sp and one
 card of model/params/. ``python -m dahlo.trim --model CORNER`` is such a deck,
 written by dahlo/model_run.py. A 25 ns transient of the model takes about
-36 s against about 2.4 min for the extracted transistors, and a 1.6 us
-transient of VVAR with the tank held takes 8 to 9 s against 24 to 27 s.
+2.5 s of CPU against about 53 s for the extracted transistors on the static
+lines of the sign-off benches (design notes, section 10). Before the model
+decoded the code pins itself, a 1.6 us transient of VVAR with the tank held
+took 8 to 9 s against 24 to 27 s.
 
 12.3 Accuracy
 -------------
 
 The model's largest frequency error against the transistors at the 12 points
 of the model_agreement row (codes 0, 5, 10, 15 at fine input 0.2, 0.6 and
-1.0 V, trim 4, typical) is 0.141 %, with errors from -0.135 to +0.141 %, in
-the sign-off run of commit 38b44f4. At trim 5 the model lies within 0.35 % of
+1.0 V, trim 4, typical) is 0.150 %, with errors from -0.137 to +0.150 %, in
+the sign-off run of commit 1d025c8. At trim 5 the model lies within 0.35 % of
 the tuning bench's points (section 5). Its fine-path pole lies within 0.30 %,
-0.22 % and 0.52 % of the extracted blocks' at typical, slow and fast over all
+0.21 % and 0.52 % of the extracted blocks' at typical, slow and fast over all
 16 codes (section 6). Its amplitude is matched to the transistors' with VVAR
-held, where the transistors' smallest swing is 486, 474 and 469 mV at
+held, where the transistors' smallest swing is 488, 476 and 459 mV at
 typical, slow and fast.
 
 The plot below, from ``make model-step``, gives VVAR after a 0.1 V fine-input
@@ -606,13 +618,14 @@ the transistors' 252 ns.
 The items below are open in this release, each with its reason. signoff/pending
 lists them, and CI prints that list.
 
-* The gain ratio misses its limit at slow (1.517 against 1.5) after three
-  recorded attempts. A ladder segment 2 near 420 ohm is the remaining lever
-  and was not tried in this release.
+* The gain ratio misses its limit at slow (1.518 against 1.5, 1.517 in
+  release 3) after three recorded attempts. A ladder segment 2 near 420 ohm
+  is the remaining lever and was not tried in this release.
 * The phase noise stretch row stays open at -85.1 dBc/Hz, and the gain ratio
-  stretch row at 1.517 against 1.3. The noise of the unit sources and of the
+  stretch row at 1.518 against 1.3. The noise of the unit sources and of the
   ladder on VVAR sets the phase noise (design notes, section 4.8).
 * At ss, 125 C and 1.14 V the smallest source Vsd is 0.245 V against 0.25 V.
 * The model trims at each corner's own supply and temperature, so its
   residual after trim at slow and fast is not that of a part trimmed at 27 C
   and 1.20 V (section 10).
+* The band-select state machine and its five rows are not built yet.

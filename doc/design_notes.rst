@@ -687,6 +687,9 @@ bench sets it, since its three corners share the machine with the other
 benches, and the faults took 28 min 37 s and 33 min 23 s, nearly all of it
 the planted base-mirror fault's run of the model bench at typical.
 
+Section 10 gives the cuts that brought the run of commit 1d025c8 to
+20 min 37 s and 136 CPU-minutes, with the time of each bench.
+
 4.6 Supply pushing
 ------------------
 
@@ -1099,15 +1102,19 @@ not hold.
 9.1 Characterisation and fit
 ----------------------------
 
-benches/model.py characterises the extracted core with the schematic bias,
-buffer and decoder at its corner, fits the parameters of model/dahlo_vco.va
-(dahlo/model_fit.py) and writes the model card dahlo_vco_CORNER.sp into its
-run folder. The VVAR law comes from an operating point and .ac runs at 1 kHz
+benches/model.py characterises the extracted core with the schematic bias and
+buffer at its corner, with the thermometer lines driven from static levels,
+fits the parameters of model/dahlo_vco.va (dahlo/model_fit.py) and writes the
+model card dahlo_vco_CORNER.sp into its run folder. It serves two benches,
+each of which fits the model at its corner, since benches share no results.
+The model bench compares the fit with the transistors (section 9.2), and the
+model_curve bench runs the 16-code curve below. The VVAR law comes from an operating point and .ac runs at 1 kHz
 and 1 MHz at every code, the fine law from a vfine sweep at codes 0 and 15,
 the fine current alone from a run with the array sources off, and the trim
 law from all 8 trim codes at codes 0 and 15. The coupling and kick capacitors
 come from .ac runs of one kit MIM capacitor of each size. The tank
-capacitance comes from 7 oscillating transients with VVAR held by a source,
+capacitance comes from 7 oscillating transients of 12 ns with VVAR held by a
+source, measured over their last 6 ns,
 as the capacitance a side that resonates with the tank network
 (spice/dahlo_tank.sp, by .ac) at each measured frequency. The same held runs
 give the charge that the swing moves onto VVAR, from the held source's
@@ -1116,7 +1123,7 @@ amplitude at the held points. The first scales the capacitance by the square
 of the frequency ratio, and the second scales the pair's drive by the
 amplitude ratio.
 
-The bench then chooses the trim from the model with the search of
+The model_curve bench then chooses the trim from the model with the search of
 dahlo/trim.py, runs all 16 codes at fine input 0.2, 0.6 and 1.0 V at that trim
 and writes them to curve.csv. The model trims at its corner's own supply and
 temperature, since a card holds its devices at that temperature, while
@@ -1154,6 +1161,10 @@ are recorded.
    to +0.141 % (``signoff sim signoff/dahlo.toml model --corner typical -j 1
    --out build/sweeps/model_typical`` on the tree of this release).
 
+With the held runs cut from 15 ns to 12 ns for the run's CPU budget (section
+10.2), the largest error is 0.150 %, with errors from -0.137 to +0.150 %, in
+the clean-clone run of commit 1d025c8.
+
 The in-cycle charge alone moved the errors by about 0.04 %. A model that
 injected the mean charge within the cycle, with the wrong phase of ripple,
 gave up to 0.38 %, and the amplitude match costs about 0.03 %, which the
@@ -1177,10 +1188,13 @@ release. doc/model_step.png is that run's plot.
 9.4 Parameter sets
 ------------------
 
-``make model-params`` runs the model bench at typical, slow and fast and
-copies each run's card into model/params/. The cards of this release come
-from the three runs of that bench named in section 9.2, with the command of
-the make target run at each corner by hand in parallel.
+``make model-params`` runs the model_curve bench at typical, slow and fast
+and copies each run's card into model/params/. The cards now committed were
+copied from the model_curve bench of the clean-clone run of commit 1d025c8,
+the first with the 12 ns held runs. The step response of section 9.3 and
+doc/model_step.png came from the cards of release 3 and the model that read
+the thermometer lines, and ``make model-step`` was not run again with these
+cards.
 
 9.5 Planted circuit slip
 ------------------------
@@ -1193,4 +1207,360 @@ signoff sim run of the model bench at fast on a patched copy ran through and
 fitted 19.2 base units against 8.6, which confirmed the slip's size. In the
 sign-off runs of ``.ci/run`` on clean clones of commits d848e51 and 38b44f4
 the patched copy's model trimmed to code 0 at typical, 109.7 MHz above the
-target, and the row failed.
+target, and the row failed. Since commit 1d025c8 the fault reruns the
+model_curve bench at typical, which holds no free-running transistor
+transient, and in that commit's clean-clone run it trimmed to code 0,
+109.6 MHz above the target.
+
+10. CPU budget of the sign-off run
+==================================
+
+10.1 Cost of one transient
+--------------------------
+
+One extracted transient of the tuning deck (code 8, trim 4, fine input 0.6 V,
+typical, 25 ns) takes 12,531 time points, since the 2 ps step caps the
+timestep, so its cost is the evaluation of the deck's devices at each point.
+The table below gives the CPU time of that deck with one part changed in a
+scratch copy at a time. The first seven decks ran at once on this 8-core
+machine, the divider's pair ran at once beside other runs, and the last two
+rows each ran alone. Each time is the user and system time of
+``/usr/bin/time ngspice -b run.sp``, and each frequency comes from
+dahlo/measure.py over the last 8 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU (s)
+     - Against the deck of release 3
+     - Frequency change
+   * - As release 3 ran it (macro top, tank fingers as drawn, ngspice's own solver)
+     - 153.4
+     -
+     -
+   * - Decoder's 39 cells replaced by static lines
+     - 93.7
+     - -39 %
+     - -0.0041 %
+   * - Tank fingers joined by m
+     - 118.3
+     - -23 %
+     - 0.0000 %
+   * - Extraction's 1,553 capacitors left out (share only)
+     - 127.0
+     - -17 %
+     - +3.43 %
+   * - reltol 1e-3 in place of 1e-4
+     - 153.2
+     - 0 %
+     - -0.0006 %
+   * - KLU in place of ngspice's own solver
+     - stopped after 393 s
+     -
+     -
+   * - Static lines, fingers joined and KLU
+     - 56.7
+     - -63 %
+     - -0.0041 %
+   * - Divider load replaced by its input capacitance and bias resistors (share only)
+     - 161.9 against 167.7
+     - -3 %
+     -
+   * - As release 3 ran it, alone
+     - 148.6
+     -
+     -
+   * - Static lines, fingers joined and KLU, alone
+     - 53.5
+     - -64 %
+     -
+
+The decoder's cells cost more than a third of the transient and the tank's
+130 separate fingers nearly a quarter. The extraction's capacitors cost a
+sixth, but leaving them out moves the frequency by 3.4 %, so they stay. The
+timestep control costs nothing measurable: reltol 1e-3 ran the same 12,531
+points in the same time. KLU ran more than twice as slow as ngspice's own
+solver with the decoder's cells in the deck and was stopped, but it takes a
+sixth off the deck without them.
+
+10.2 Cuts
+---------
+
+The cuts below bring the run within its budget. None changes the timestep,
+the tolerances or a row's corners.
+
+1. Every run whose band code never changes and whose en is high from its
+   operating point on uses benches/dahlo_vco_static.sp, where kit inverters
+   from static levels drive the thermometer lines (benches/static_lines.sp)
+   and KLU solves the deck. These are the tuning, oscillation, supply, noise
+   (transients), headroom, model, model_curve and core_oscillation benches.
+   The startup bench, with its enable edge, keeps the decoder, and so do the
+   vbias bench, whose operating points cost little, and the noise bench's
+   .noise deck, which fails with KLU. tests/test_static_top.py holds
+   the static top equal to the macro's top but for its line drivers.
+2. ``make extract`` joins identical fingers on the tank by m, which the kit's
+   subcircuit hands to the model as mult. That is exact: the deck of section
+   10.1 gave the same frequency to 0.0000 % and the same amplitude.
+3. The tuning bench trims from code 4 by the trim law (section 10.3), as
+   production does, and measures two or three trim codes where the bisection
+   of release 3 measured four or five.
+4. The carrier model decodes the code pins itself, so its deck holds no
+   decoder. One 25 ns run of it takes 2.5 s against 36 s.
+5. The model's held transistor runs last 12 ns in place of 15 ns, and the
+   block deck uses the static lines, which takes it from 137 s to 87 s of CPU
+   with the same table to five digits.
+6. The model's 16-code curve, its trim, its poles and their rows run in a
+   bench of their own, model_curve, at every corner, and the model bench
+   compares the model with the transistors at typical only. The planted bias
+   fault reruns model_curve at typical, which runs no free-running
+   transistor transient.
+7. The oscillation bench runs code 8 at typical only, where its row
+   oscillates_typical holds, and codes 0 and 15 at every corner.
+8. ``.ci/run`` runs both configurations at once.
+
+Fewer held runs were tried as well. Six held runs of 12 ns gave
+model_agreement 0.194 %, seven of 12 ns gave 0.150 % and seven of 15 ns, as
+in release 3, gave 0.141 % (``signoff sim signoff/dahlo.toml model --corner
+typical`` on the tree of this release). The model keeps seven runs of 12 ns.
+
+10.3 Trim law
+-------------
+
+Trim scales the array current by (9 + code) / 13, and the midpoint of codes 0
+and 15 moves by about 75 MHz a code (datasheet, section 10). The procedure
+measures code 4, predicts the nearest code as 4 + (5.60 GHz - f(4)) / 75 MHz,
+rounded, measures that code and then its neighbour on the target's side, and
+walks on where the target is not yet bracketed. The table below gives the
+midpoints that the tuning bench measured at 27 C and 1.20 V on each corner's
+process in the timing run of section 10.5, with the law's residual, the
+measured midpoint less f(4) + 75 MHz times the codes from 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - f(4) (GHz)
+     - Predicted code
+     - Codes measured, midpoint (GHz)
+     - Residual (MHz)
+     - Chosen
+   * - typical
+     - 5.5623
+     - 5
+     - 5: 5.6341
+     - -3.2
+     - 5
+   * - slow
+     - 5.6809
+     - 3
+     - 3: 5.6030, 2: 5.5176
+     - -2.9, -13.3
+     - 3
+   * - fast
+     - 5.4325
+     - 6
+     - 6: 5.5708, 7: 5.6319
+     - -11.7, -25.6
+     - 6
+
+The step of one code runs from 61 MHz (fast, codes 6 to 7) to 85 MHz (slow,
+codes 2 to 3), so the law errs by up to 26 MHz three codes from code 4. The
+neighbour's measurement decides between the two codes that bracket the
+target, so the choice is the nearest code, as the bisection's was, and all
+three corners chose the codes of release 3.
+
+10.4 Figures against release 3
+------------------------------
+
+``make static-lines`` runs codes 0, 8 and 15 at trim 4 and fine input 0.6 V
+with the macro's own top and with the static top, both on the merged
+extraction, at every corner. It ran on the same tree as the timing run of
+section 10.5 and took 24.7 CPU-minutes. The table below gives the change that the
+static top makes. The largest frequency change is 0.0084 % and the largest
+amplitude change 0.077 %, inside the 0.01 % and 1 % that the cuts were held
+to.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 8
+     - Code 15
+     - Largest amplitude change
+   * - typical
+     - -0.0037 %
+     - -0.0041 %
+     - -0.0031 %
+     - -0.059 %
+   * - slow
+     - -0.0048 %
+     - -0.0064 %
+     - -0.0084 %
+     - -0.077 %
+   * - fast
+     - -0.0023 %
+     - -0.0010 %
+     - +0.0017 %
+     - -0.025 %
+
+Every row of the clean-clone run of section 10.5 gives release 3's verdict,
+and the trims are release 3's codes 5, 3 and 6. Most figures are the same to
+the README's digits. The figures that moved are listed below with the cause
+of each.
+
+1. model_agreement is 0.150 % against 0.141 %. The held runs last 12 ns in
+   place of 15 ns (section 10.2), so the tank law is fitted over a window
+   that starts earlier in the swing's rise. The largest error is still at
+   code 5, fine input 1.0 V.
+2. The model_curve figures at fast moved with the same fit: the overlap is
+   0.63 against 0.65 steps, the largest 16-code step error 42.8 % against
+   41.1 % and the 16-code gain ratio 2.80 against 2.65. Those at typical and
+   slow moved by less than 0.01 in their last digit.
+3. vbias_mismatch is 2.84 % against 3.57 %. The tank's 130 fingers are now 9
+   instances joined by m, so every later device of the deck draws other
+   numbers from the seeded stream, and the ten samples are ten other ones.
+4. tank_peak_tuning at typical is 1.489 V against 1.505 V, and at slow
+   1.473 V against 1.527 V. The bisection ran trim code 7 at 27 C and
+   1.20 V, which production never chooses at these processes, and the law
+   does not run it. At fast the peak is 1.550 V against 1.551 V, at the
+   chosen trim 6, code 15 and fine input 0.2 V, as before.
+5. swing_stress at slow is 337 mV against 349 mV, since code 8 no longer
+   runs there. The row's worst, 360 mV at typical, is unchanged.
+6. gain_ratio at slow reads 1.518 against 1.517, and coverage_high at fast
+   6.278 GHz against 6.277 GHz. The static lines move the frequencies by
+   less than 0.01 %, and the gain ratio, a ratio of frequency differences,
+   magnifies that by about ten.
+
+10.5 Clean-clone run
+--------------------
+
+``.ci/run`` ran once on a clean clone of commit 1d025c8 with an empty HOME, as
+``/usr/bin/time -f "%U %S %e" bash .ci/run`` on this 8-core machine, with
+nothing else running. It exited 0. signoff/dahlo.toml ended SIGNOFF OPEN with
+gain_ratio at slow and the five band-select rows open in signoff/pending,
+and signoff/dahlo_core.toml ended SIGNOFF PASS. All four planted faults were
+caught, the base-mirror fault with the model trimmed to code 0, 109.6 MHz
+above the target. The table below gives its steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Wall time
+     - CPU time (user and system)
+   * - Environment, decoder netlist, 384 tests, layout, extraction and rules
+     - 68 s
+     - 1.2 min
+   * - ``signoff run signoff/dahlo.toml``, with its two planted faults
+     - 19 min 29 s
+     - 122.2 min
+   * - ``signoff run signoff/dahlo_core.toml``, at the same time, with its
+       two planted faults
+     - 9 min 38 s
+     - 12.7 min
+   * - Whole run
+     - 20 min 37 s
+     - 136.1 min
+
+signoff reports no CPU time by bench, so each bench was also run alone
+through ``signoff sim`` at its rows' corners, all fourteen at once on this
+machine, each as ``/usr/bin/time -f "%U %S %e" signoff sim CONFIG BENCH``, on
+the tree that became commit 1d025c8, before its documents and minutes values
+were written. With every bench at once the
+machine was busier than in the clean-clone run, and the CPU times of the
+benches of signoff/dahlo.toml, with its model fault estimated as below, add
+up to 14 % more than that configuration's in the clean-clone run. The table
+below gives them against the plan's budgets. The faults' times are those of the
+runs that they repeat: model_curve at typical, which is about a third of
+that bench, and core_oscillation at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU (min)
+     - Wall (min)
+     - Budget (CPU-min)
+   * - tuning
+     - 3 corners, 16 to 19 transients each
+     - 60.2
+     - 17.6
+     - 80
+   * - model
+     - typical, 7 held and 12 free-running transients
+     - 17.2
+     - 14.7
+     - 45, with the next two rows
+   * - model_curve
+     - 3 corners, 7 held transients each
+     - 21.2
+     - 10.8
+     -
+   * - model_curve at typical, planted fault
+     - typical
+     - about 7
+     - 2.6 for both faults of the configuration, clean-clone run
+     -
+   * - oscillation
+     - codes 0, 8, 15 at typical, 0 and 15 elsewhere
+     - 7.7
+     - 4.8
+     - 35, with the next six rows
+   * - startup
+     - slow at -40 and 125 C, 4 transients each, with the decoder
+     - 15.5
+     - 18.0
+     -
+   * - supply
+     - typical, 2 transients
+     - 2.4
+     - 8.5
+     -
+   * - noise
+     - typical, 3 transients and the .noise deck
+     - 3.6
+     - 8.2
+     -
+   * - vbias
+     - typical, 10 samples and their nominals, DC
+     - 3.2
+     - 2.9
+     -
+   * - headroom, bias_startup
+     - DC and the bias block's transients
+     - 0.4
+     - 0.4
+     -
+   * - core_oscillation and its planted fault
+     - 3 corners, 2 transients each, twice
+     - 13.2
+     - 8.3 each
+     - 20
+   * - decoder_bench, decoder_flow
+     - no corner
+     - 1.0
+     - 2.9
+     - 20, with the build
+   * - Benches and faults
+     -
+     - about 153
+     -
+     -
+
+The model benches and their fault come to about 45.5 CPU-minutes in this
+loaded run against their budget of 45, and would come to about 40 at the
+clean-clone run's 14 % lower cost. The held transistor runs are the part
+that can still go, since six of them gave 0.194 % of model_agreement
+(section 10.2). The startup bench is now the longest on the wall, since its
+enable edge keeps the decoder's cells and its four transients run in series
+at each temperature. A 2-core machine that stays busy would take the
+clean-clone run's 136 CPU-minutes in about 70 min of wall time, within the
+120 that CI allows.
+
+``make curve``, the README's main job, took 5 min 28 s of wall time and
+13.3 CPU-minutes on a fresh clone of commit 1d025c8 with an empty HOME,
+with its Python environment, layout, extraction and the tuning bench at
+typical.

@@ -320,9 +320,16 @@ The items below remain open. Each stands in signoff/pending with its reason.
    * - Item
      - Reason
    * - gain_ratio at slow
-     - 1.517 against 1.5 after three recorded attempts on the extraction. A
-       ladder segment 2 near 420 ohm is the remaining lever and was not tried
-       in this release
+     - 1.517 against 1.5 after three recorded attempts on the extraction, and
+       1.518 in the clean-clone run of commit 1d025c8. A ladder segment 2 near
+       420 ohm is the remaining lever and was not tried in this release
+   * - The five band-select rows
+     - Not built yet. The band-select state machine, its benches and its flow
+       come in a later release
+   * - A failing trim test case
+     - With a flat pair of trim codes outside the codes that the search from
+       code 4 measures, the search cannot raise. The case stays in as a strict
+       expected failure, and a tester's table is checked whole when it is read
    * - phase_noise stretch row
      - -85.1 dBc/Hz, set by the sources' and the ladder's noise on vvar
    * - gain_ratio stretch row

@@ -6,50 +6,50 @@
 + c_common       = 2e-13
 + c_couple       = 4.40894e-13
 + c_kick         = 5.73677e-13
-+ c_tank_0       = 1.4307561e-12
-+ c_tank_1       = 1.8834183e-12
-+ c_tank_2       = 2.2620726e-12
-+ c_tank_3       = -1.3575289e-12
-+ c_tank_4       = -2.4070484e-12
++ c_tank_0       = 1.4309818e-12
++ c_tank_1       = 1.8820298e-12
++ c_tank_2       = 2.2540491e-12
++ c_tank_3       = -1.3592526e-12
++ c_tank_4       = -2.3501605e-12
 + c_vvar_0       = 2.4418494e-11
-+ c_vvar_1       = -6.165575e-12
-+ drive          = 1.2004487
++ c_vvar_1       = -6.165649e-12
++ drive          = 1.2028007
 + fine_0         = 7.0460204e-07
-+ fine_1         = -1.5472861e-05
-+ fine_2         = 7.2591895e-06
-+ fine_3         = 1.4756089e-05
-+ fine_v1        = -1.2449235e-05
-+ fine_v2        = -1.2290926e-06
-+ fine_v3        = 2.026032e-05
-+ i_base         = 2.2403335e-05
++ fine_1         = -1.5472771e-05
++ fine_2         = 7.2650616e-06
++ fine_3         = 1.4755438e-05
++ fine_v1        = -1.245036e-05
++ fine_v2        = -1.2674891e-06
++ fine_v3        = 2.0253884e-05
++ i_base         = 2.2403167e-05
 + i_iref         = 1.7382453e-05
-+ i_other        = 0.0022121945
-+ i_unit1        = 8.7263385e-06
-+ i_unit10       = 5.6871284e-06
-+ i_unit11       = 5.7329913e-06
-+ i_unit12       = 5.8238544e-06
-+ i_unit13       = 5.9801315e-06
-+ i_unit14       = 6.1640228e-06
-+ i_unit15       = 6.4449719e-06
-+ i_unit2        = 1.0203567e-05
-+ i_unit3        = 1.0194182e-05
-+ i_unit4        = 6.2138957e-06
-+ i_unit5        = 6.0308948e-06
-+ i_unit6        = 5.8237918e-06
-+ i_unit7        = 5.7616675e-06
-+ i_unit8        = 5.6810981e-06
-+ i_unit9        = 5.6629592e-06
-+ k_ripple_0     = -1.7288332e-13
-+ k_ripple_1     = -3.5708873e-13
-+ k_swing_0      = 5.1482724e-13
-+ k_swing_1      = 1.0023776e-12
-+ k_swing_2      = -2.4452648e-12
++ i_other        = 0.0022121925
++ i_unit1        = 8.7265061e-06
++ i_unit10       = 5.6852342e-06
++ i_unit11       = 5.7355446e-06
++ i_unit12       = 5.8234421e-06
++ i_unit13       = 5.9789407e-06
++ i_unit14       = 6.1604303e-06
++ i_unit15       = 6.4497671e-06
++ i_unit2        = 1.0202537e-05
++ i_unit3        = 1.0194978e-05
++ i_unit4        = 6.2152984e-06
++ i_unit5        = 6.0294911e-06
++ i_unit6        = 5.8235563e-06
++ i_unit7        = 5.761902e-06
++ i_unit8        = 5.6813336e-06
++ i_unit9        = 5.6641421e-06
++ k_ripple_0     = -1.7198138e-13
++ k_ripple_1     = -3.5555539e-13
++ k_swing_0      = 5.127873e-13
++ k_swing_1      = 9.9752563e-13
++ k_swing_2      = -2.4103057e-12
 + r_base         = 4162.0364
 + r_iref         = 29654.445
 + r_seg1         = 660.77007
 + r_seg10        = 9.8937205
-+ r_seg11        = 10.059927
-+ r_seg12        = 10.346721
++ r_seg11        = 10.077627
++ r_seg12        = 10.329021
 + r_seg13        = 10.769124
 + r_seg14        = 11.411211
 + r_seg15        = 12.57943
@@ -61,11 +61,11 @@
 + r_seg7         = 9.7060601
 + r_seg8         = 9.7157468
 + r_seg9         = 9.7607345
-+ tail_code0     = 0.0045177343
-+ tail_step      = 0.00012751791
-+ trim_base      = 8.720539
-+ trim_bit0      = 0.99299805
-+ trim_bit1      = 1.991386
++ tail_code0     = 0.0045177349
++ tail_step      = 0.0001275179
++ trim_base      = 8.7205742
++ trim_bit0      = 0.99299585
++ trim_bit1      = 1.9913247
 + trim_bit2      = 4
 + u_centre       = 0.811828
 + v_limit_0      = 0.20255911
