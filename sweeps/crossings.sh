@@ -39,8 +39,9 @@ run_crossing() {
       -j 1 --out "$OUT/$name/$bench" >"$log" 2>&1
     status=$?
 
-    # Figures as the deck and its post script printed them
+    # Figures as the deck and its post script, or the command, printed them
     cat "$OUT/$name/$bench"/spec/"$bench"/*/run.log "$OUT/$name/$bench"/spec/"$bench"/*/post.log \
+      "$OUT/$name/$bench"/spec/"$bench"/*/command.log \
       2>/dev/null | grep -E "$FIGURE" | sed -E 's/^[[:space:]]+//' >"$figures"
     if grep -Eq "$FAILURE" "$log" || [ ! -s "$figures" ]; then
       echo "FAILED, see $log" >>"$figures"
