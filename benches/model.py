@@ -447,7 +447,7 @@ def agreement(runs, card, reference) -> None:
 # The model's 16-code curve after trim
 # ------------------------------------------------------------------------------
 
-def curve(folder, runs, card, table, held) -> None:
+def curve(folder, runs, card, table, fitted) -> None:
     # Trim from the model as production sets it, then every code and fine input at that trim
     trimmed, asked = trim_tool.choose(runs.trim_source(card))
     grid = {(band, fine): runs.oscillation(f"model_code{band}_fine{fine:g}", band, fine, model=card,
@@ -489,8 +489,8 @@ def curve(folder, runs, card, table, held) -> None:
     for band in CODES:
         measure.figure(f"pole_code{band}_mhz", poles[band] / 1e6)
         measure.figure(f"transistor_pole_code{band}_mhz", transistor_poles[band] / 1e6)
-    measure.figure("held_amplitude_mv", float(np.min(held["amplitude"])) * 1e3)
-    measure.figure("drive", held["drive"])
+    measure.figure("held_amplitude_mv", float(np.min(fitted["amplitude"])) * 1e3)
+    measure.figure("drive", fitted["drive"])
 
 
 # ------------------------------------------------------------------------------
@@ -514,11 +514,11 @@ def main() -> None:
         table, parameters, levels, held_bands = characterise(folder, header, netlist, vdd, iref)
         held = start_held(runs, levels, held_bands)
         reference = start_references(runs) if sys.argv[1] == "agreement" else None
-        card, held = fit_tank(folder, header, corner, vdd, runs, parameters, levels, held_bands, held)
+        card, fitted = fit_tank(folder, header, corner, vdd, runs, parameters, levels, held_bands, held)
         if reference:
             agreement(runs, card, reference)
         else:
-            curve(folder, runs, card, table, held)
+            curve(folder, runs, card, table, fitted)
     finally:
         runs.close()
 
