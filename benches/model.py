@@ -244,11 +244,11 @@ def capacitor_size(source, device) -> tuple[str, str]:
 # ------------------------------------------------------------------------------
 
 class Runs:
-    def __init__(self, folder, header, netlist):
+    def __init__(self, folder, header, netlist, pool=None):
         self.folder = folder
         self.header = header
         self.netlist = netlist
-        self.pool = ThreadPoolExecutor(max_workers=WORKERS)
+        self.pool = pool or ThreadPoolExecutor(max_workers=WORKERS)
 
     def oscillation(self, label, band, fine, *, model=None, hold=None, trim=TRIM):
         return self.pool.submit(self._oscillation, label, band, fine, model, hold, trim)
@@ -447,9 +447,11 @@ def agreement(runs, card, reference) -> None:
 # The model's 16-code curve after trim
 # ------------------------------------------------------------------------------
 
-def curve(folder, runs, card, table, fitted) -> None:
-    # Trim from the model as production sets it, then every code and fine input at that trim
-    trimmed, asked = trim_tool.choose(runs.trim_source(card))
+def curve(folder, runs, card, table, fitted, production) -> None:
+    # Trim from the model of the corner's process at 27 C and 1.20 V, as
+    # production sets it, then every code and fine input at that trim
+    trim_runs, trim_card = production
+    trimmed, asked = trim_tool.choose(trim_runs.trim_source(trim_card))
     grid = {(band, fine): runs.oscillation(f"model_code{band}_fine{fine:g}", band, fine, model=card,
                                            trim=trimmed.code)
             for band in CODES for fine in FINE_V}
@@ -479,7 +481,12 @@ def curve(folder, runs, card, table, fitted) -> None:
     measure.figure("high_edge_ghz", high[-1] / 1e9)
     measure.figure("step_error_pct", float(np.max(np.abs(steps - mean_step)) / mean_step * 100))
     measure.figure("overlap_steps", float(np.min(high[:-1] - low[1:]) / mean_step))
+    measure.figure("span_steps", float(np.min(high - low) / mean_step))
     measure.figure("gain_ratio", float(gains.max() / gains.min()))
+    for band in CODES[1:]:
+        measure.figure(f"step_code{band}_mhz", steps[band - 1] / 1e6)
+    for band in CODES:
+        measure.figure(f"gain_code{band}_mhz_per_v", (grid[band, 1.0] - grid[band, 0.2]) / 0.8 / 1e6)
 
     # Fine path's pole at trim 4, model against the extracted blocks
     transistor_poles = np.array([model_fit.one(table, f"code{band}", "pole") for band in CODES])
@@ -513,12 +520,32 @@ def main() -> None:
         # The held runs come first, since the fit waits on them
         table, parameters, levels, held_bands = characterise(folder, header, netlist, vdd, iref)
         held = start_held(runs, levels, held_bands)
-        reference = start_references(runs) if sys.argv[1] == "agreement" else None
-        card, fitted = fit_tank(folder, header, corner, vdd, runs, parameters, levels, held_bands, held)
-        if reference:
+        if sys.argv[1] == "agreement":
+            reference = start_references(runs)
+            card, _ = fit_tank(folder, header, corner, vdd, runs, parameters, levels, held_bands, held)
             agreement(runs, card, reference)
-        else:
-            curve(folder, runs, card, table, fitted)
+            return
+
+        # A second fit at 27 C and 1.20 V gives production's trim at corners
+        # that lie elsewhere. Its held runs share the pool with the corner's.
+        text = header.read_text()
+        elsewhere = deck.header_conditions(text) != deck.PRODUCTION
+        if elsewhere:
+            trim_folder = folder / "production"
+            trim_folder.mkdir(parents=True, exist_ok=True)
+            trim_header = trim_folder / "header.spice"
+            trim_header.write_text(deck.header_at(text, deck.PRODUCTION))
+            trim_runs = Runs(trim_folder, trim_header, netlist, pool=runs.pool)
+            _, trim_parameters, trim_levels, trim_bands = characterise(trim_folder, trim_header, netlist,
+                                                                       deck.PRODUCTION.vdd, 20e-6)
+            trim_held = start_held(trim_runs, trim_levels, trim_bands)
+        card, fitted = fit_tank(folder, header, corner, vdd, runs, parameters, levels, held_bands, held)
+        production = (runs, card)
+        if elsewhere:
+            trim_card, _ = fit_tank(trim_folder, trim_header, f"{corner}_production", deck.PRODUCTION.vdd,
+                                    trim_runs, trim_parameters, trim_levels, trim_bands, trim_held)
+            production = (trim_runs, trim_card)
+        curve(folder, runs, card, table, fitted, production)
     finally:
         runs.close()
 

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import os
-import re
 import sys
 from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass
@@ -19,8 +18,6 @@ FINE_V         = (0.2, 0.6, 1.0)
 CENTRE_V       = 0.6
 TRIM_BANDS     = (0, 15)
 UNTRIMMED      = 4
-TRIM_VDD       = 1.2
-TRIM_TEMP      = 27.0
 LOW_EDGE_HZ    = 5.2e9
 HIGH_EDGE_HZ   = 6.0e9
 STOP_S         = 25e-9
@@ -34,14 +31,8 @@ TANK           = ("v(xvco.tankp)", "v(xvco.tankn)")
 SAVED          = ("v(outp)", "v(outn)", *TANK, "i(vsupply)", *DRAINS)
 
 @dataclass(frozen=True)
-class Conditions:
-    vdd:  float
-    temp: float
-
-
-@dataclass(frozen=True)
 class Point:
-    conditions: Conditions
+    conditions: deck.Conditions
     trim:       int
     band:       int
     fine:       float
@@ -57,32 +48,6 @@ class Result:
     frequency:    float
     smallest_vsd: float
     tank_peak:    float
-
-
-# ------------------------------------------------------------------------------
-# Corner header
-# ------------------------------------------------------------------------------
-
-TEMP_LINE = re.compile(r"(?im)^\.temp\s+(\S+)\s*$")
-VDD_LINE  = re.compile(r"(?im)^\.param\s+vdd\s*=\s*(\S+)\s*$")
-
-
-def _one_value(pattern, text, what) -> float:
-    found = pattern.findall(text)
-    if len(found) != 1:
-        raise ValueError(f"the header holds {len(found)} {what} lines, 1 expected")
-    return float(found[0])
-
-
-def header_conditions(text) -> Conditions:
-    return Conditions(vdd=_one_value(VDD_LINE, text, ".param vdd"),
-                      temp=_one_value(TEMP_LINE, text, ".temp"))
-
-
-def header_at(text, conditions) -> str:
-    header_conditions(text)
-    text = TEMP_LINE.sub(f".temp {conditions.temp:g}", text)
-    return VDD_LINE.sub(f".param vdd={conditions.vdd:g}", text)
 
 
 # ------------------------------------------------------------------------------
@@ -102,7 +67,7 @@ write tuning.raw {saved}
 class Simulator:
     """Runs each point once, on a pool of ngspice workers, one thread a run."""
 
-    def __init__(self, folder: Path, netlist: Path, headers: dict[Conditions, Path]):
+    def __init__(self, folder: Path, netlist: Path, headers: dict[deck.Conditions, Path]):
         self.folder = folder
         self.netlist = netlist
         self.headers = headers
@@ -262,12 +227,12 @@ def main() -> None:
 
     # Headers for the corner and for the trim search
     text = header.read_text()
-    corner = header_conditions(text)
-    search_conditions = Conditions(vdd=TRIM_VDD, temp=TRIM_TEMP)
+    corner = deck.header_conditions(text)
+    search_conditions = deck.PRODUCTION
     headers = {corner: header}
     if search_conditions != corner:
         headers[search_conditions] = folder / "header_trim.spice"
-        headers[search_conditions].write_text(header_at(text, search_conditions))
+        headers[search_conditions].write_text(deck.header_at(text, search_conditions))
 
     simulator = Simulator(folder, netlist, headers)
     try:

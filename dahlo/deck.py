@@ -5,6 +5,7 @@
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,6 +38,41 @@ def vco_head(title: str, header, netlist, band: int, trim: int, fine: float,
 
 
 # ------------------------------------------------------------------------------
+# Corner header
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Conditions:
+    vdd:  float
+    temp: float
+
+
+# Production trims at these conditions on the part's own process
+PRODUCTION = Conditions(vdd=1.2, temp=27.0)
+
+TEMP_LINE = re.compile(r"(?im)^\.temp\s+(\S+)\s*$")
+VDD_LINE  = re.compile(r"(?im)^\.param\s+vdd\s*=\s*(\S+)\s*$")
+
+
+def _one_value(pattern, text, what) -> float:
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"the header holds {len(found)} {what} lines, 1 expected")
+    return float(found[0])
+
+
+def header_conditions(text) -> Conditions:
+    return Conditions(vdd=_one_value(VDD_LINE, text, ".param vdd"),
+                      temp=_one_value(TEMP_LINE, text, ".temp"))
+
+
+def header_at(text, conditions) -> str:
+    header_conditions(text)
+    text = TEMP_LINE.sub(f".temp {conditions.temp:g}", text)
+    return VDD_LINE.sub(f".param vdd={conditions.vdd:g}", text)
+
+
+# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
@@ -61,16 +97,19 @@ def run(folder: Path, name: str, text: str) -> str:
     """Writes NAME.sp in folder, runs ngspice on it there and returns NAME.log."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
+    errors = folder / f"{name}.err"
     deck.write_text(text)
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                              stdout=output, stderr=subprocess.STDOUT)
+    # ngspice buffers its output but not its notes, so a note written to the
+    # same file can split a long echoed line. They go to files of their own.
+    with open(log, "w") as output, open(errors, "w") as notes:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=notes)
     text = log.read_text(errors="replace")
-    found = FAILURE.search(text)
+    both = text + "\n" + errors.read_text(errors="replace")
+    found = FAILURE.search(both)
     if done.returncode != 0 or found:
-        cause = _line_at(text, found.start()) if found else f"exit code {done.returncode}"
-        raise SimulationError(f"ngspice failed on {deck}: {cause}; see {log}")
-    if re.search(r"transient op", text, re.IGNORECASE):
+        cause = _line_at(both, found.start()) if found else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed on {deck}: {cause}; see {log} and {errors}")
+    if re.search(r"transient op", both, re.IGNORECASE):
         print(f"note: {name} reached its operating point through ngspice's transient fallback",
               file=sys.stderr)
     return text

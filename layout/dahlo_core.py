@@ -21,19 +21,23 @@ CENTRE      = dict(w=5.8,    l=5.8)
 DECAP       = dict(w=1000.0, l=1.0,  ng=200)
 
 # Resistor array: rppd (w, l), base first
-LADDER_BASE = (1.0, 14.9)
-SEGMENTS    = [(1.0, 2.21), (1.0, 1.41), (1.0, 1.86)] + [(20.0, 0.50)] * 12
+LADDER_BASE = (1.0, 14.975)
+SEGMENTS    = ([(2.0, 0.64), (2.0, 0.62), (2.0, 0.61), (1.0, 1.87), (1.0, 1.66), (1.0, 1.47)] + [(5.0, 0.50)] * 3
+               + [(2.0, 0.68), (2.0, 0.71), (2.0, 0.74), (2.0, 1.13), (2.0, 1.19), (2.0, 1.25)])
+OPENING     = range(9, 15)             # segments whose gates take the complementary lines
 GATE_N      = dict(w=240.0,  l=0.13, ng=24)
 GATE_P      = dict(w=4.0,    l=0.13, ng=1)
 
 # Current array
 UNIT_L      = 1.0
-BASE_UNIT   = dict(w=10.79,  ng=3)
-UNIT_WIDTHS = [4.07, 4.80, 4.80, 2.84, 2.75, 2.65, 2.62, 2.58, 2.57, 2.58, 2.60, 2.64, 2.71, 2.79, 2.91]
-STEER       = dict(w=2.0,    l=0.13, ng=1)
+BASE_UNIT   = dict(w=12.21,  ng=3)
+UNIT_WIDTHS = [2.39, 2.37, 2.35, 4.23, 4.84, 5.54, 2.75, 2.76, 2.79, 1.08, 1.02, 0.99, 0.54, 0.60, 0.73]
+UNIT_FINGER = 4.8                      # the row's height; a wider unit takes two fingers
+STEER       = dict(w=4.0,    l=0.13, ng=1)
+DUMP        = dict(w=2.0,    l=0.13, ng=1)
 KICK_P      = dict(w=4.0,    l=0.13, ng=2)
 KICK_N      = dict(w=2.0,    l=0.13, ng=1)
-KICK_CAP    = dict(w=18.6,   l=18.6)
+KICK_CAP    = dict(w=17.76,  l=17.76)
 FINE_RES    = (0.5, 120.0)
 FINE_P      = dict(w=4.0,    l=0.5,  ng=1)
 FINE_N      = dict(w=4.0,    l=0.5,  ng=1)
@@ -695,7 +699,7 @@ def line(slice_x, name, y1, y2):
 
 for k, piece in enumerate(slices):
     x = piece["x"]
-    dump   = Mos("p", STEER["w"], STEER["l"], 1, x + 0.6, PMOS_Y)
+    dump   = Mos("p", DUMP["w"], DUMP["l"], 1, x + 0.6, PMOS_Y)
     steer  = Mos("p", STEER["w"], STEER["l"], 1, x + 1.8, PMOS_Y)
     kick_p = Mos("p", KICK_P["w"], KICK_P["l"], KICK_P["ng"], x + 5.0, PMOS_Y)
     gate_p = Mos("p", GATE_P["w"], GATE_P["l"], 1, x + 7.3, PMOS_Y)
@@ -703,10 +707,13 @@ for k, piece in enumerate(slices):
     bars = {name: strap(mos, "bottom") for name, mos in
             (("dump", dump), ("steer", steer), ("kick_p", kick_p), ("gate_p", gate_p), ("kick_n", kick_n))}
 
-    # therm_b_k to the steer, kick and PMOS gates
+    # therm_b_k to the steer, kick and PMOS gates. A rising segment's gate
+    # swaps lines: therm_k on its PMOS, therm_b_k on its NMOS.
+    opening = k in OPENING
     y = PMOS_Y - 0.37
-    box("Metal2", bars["steer"][0], y - 0.15, bars["gate_p"][2], y + 0.15)
-    for name in ("steer", "kick_p", "gate_p"):
+    on_therm_b = ("steer", "kick_p") if opening else ("steer", "kick_p", "gate_p")
+    box("Metal2", bars["steer"][0], y - 0.15, bars[on_therm_b[-1]][2], y + 0.15)
+    for name in on_therm_b:
         cut("Via1", (bars[name][0] + bars[name][2]) / 2, y)
     cut("Via2", x + TRACK["THERM_B"], y)
     drop(x + TRACK["THERM_B"], (bars["kick_n"][1] + bars["kick_n"][3]) / 2)
@@ -718,8 +725,13 @@ for k, piece in enumerate(slices):
     cut("Via1", centre, PMOS_Y - 1.2)
     box("Metal2", centre - 0.145, PMOS_Y - 1.35, x + TRACK["THERM"] + 0.15, PMOS_Y - 1.05)
     cut("Via2", x + TRACK["THERM"], PMOS_Y - 1.2)
-    drop(x + TRACK["THERM"], (piece["gate_bar"][1] + piece["gate_bar"][3]) / 2)
+    drop(x + TRACK["THERM_B" if opening else "THERM"], (piece["gate_bar"][1] + piece["gate_bar"][3]) / 2)
     line(x, "THERM", BOTTOM_Y, PMOS_Y - 1.05)
+    if opening:
+        centre = (bars["gate_p"][0] + bars["gate_p"][2]) / 2
+        box("Metal1", centre - 0.13, PMOS_Y - 1.345, centre + 0.13, bars["gate_p"][3])
+        cut("Via1", centre, PMOS_Y - 1.2)
+        box("Metal2", x + TRACK["THERM"] - 0.15, PMOS_Y - 1.35, centre + 0.145, PMOS_Y - 1.05)
 
     # Dump drain to vss, shared source to its unit, steer drain to vvar
     y = PMOS_Y + 1.0
@@ -771,7 +783,7 @@ tie("ptap1", ARRAY_LEFT, NMOS_RAIL, ARRAY_RIGHT, NMOS_RAIL + 0.6)
 # Two rows of eight, top plates out to islands
 CAPS_X      = 47.0
 CAPS_Y      = -57.3
-CAP_PLATE   = KICK_CAP["w"] + 1.2
+CAP_PLATE   = 19.8                     # Metal5 plate of release 3's 18.6 um MIM, kept so the slices' vias land
 CAP_PITCH   = (CAP_PLATE + 2.0, CAP_PLATE + 0.6)
 CAP_COLUMNS = 8
 CAPS_TOP    = CAPS_Y + CAP_PITCH[1] + CAP_PLATE
@@ -781,6 +793,7 @@ for k, piece in enumerate(slices):
     x = CAPS_X + column * CAP_PITCH[0]
     y = CAPS_Y + row * CAP_PITCH[1]
     place(pcell("cmim", w=um(KICK_CAP["w"]), l=um(KICK_CAP["l"])), x + 0.6, y + 0.6)
+    box("Metal5", x, y, x + CAP_PLATE, y + CAP_PLATE)
     island_x, island_y = x + CAP_PLATE + 0.55, y + CAP_PLATE / 2
     square("Metal5", island_x, island_y, 0.31)
     cut("Via4", island_x, island_y)
@@ -819,7 +832,7 @@ via(x - 0.24, LADDER_Y - 0.24, x + 0.24, LADDER_Y + 0.24, "Metal2", "Metal5")
 UNITS_X   = 48.0
 UNITS_Y   = -5.5
 UNIT_GAP  = 0.4
-UNIT_TALL = max(UNIT_WIDTHS)
+UNIT_TALL = UNIT_FINGER
 UNITS_TIE = UNITS_Y + UNIT_TALL + TIE_TO_PMOS
 FAN_Y     = -16.3
 FAN_PITCH = 0.6
@@ -828,7 +841,7 @@ VVAR_DROP = CAPS_TOP - 0.8             # onto the upper plates from above
 x = UNITS_X
 sources = []
 for index, width in enumerate([3.0, None] + UNIT_WIDTHS + [3.0]):
-    w, ng = (BASE_UNIT["w"], BASE_UNIT["ng"]) if width is None else (width, 1)
+    w, ng = (BASE_UNIT["w"], BASE_UNIT["ng"]) if width is None else (width, 1 if width <= UNIT_FINGER else 2)
     mos = Mos("p", w, UNIT_L, ng, x, UNITS_Y)
     sources_up(mos, range(0, ng + 1, 2), UNITS_TIE)
     if index in (0, len(UNIT_WIDTHS) + 2):
@@ -855,9 +868,11 @@ box("Metal3", base.strip(1) - 0.15, VVAR_DROP, base.strip(1) + 0.15, y + 0.19)
 via(base.strip(1) - 0.24, VVAR_DROP, base.strip(1) + 0.24, VVAR_DROP + 0.48, "Metal3", "Metal5")
 
 # Fan-out to the slices
+# A unit narrower than 2 um takes its drain contact at its middle
 for k, (mos, piece) in enumerate(zip(sources[1:], slices)):
     drain = mos.strip(1)
     fan = FAN_Y + k * FAN_PITCH
+    y = UNITS_Y + min(1.0, mos.finger / 2)
     pad(drain, y)
     cut("Via2", drain, y)
     box("Metal3", drain - 0.15, fan - 0.15, drain + 0.15, y + 0.19)

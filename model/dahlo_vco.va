@@ -51,7 +51,7 @@ module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
     parameter real i_unit14     = 7e-6;
     parameter real i_unit15     = 7e-6;
 
-    // Ladder at code 15 and segment k, shorted from code k on (ohm)
+    // Ladder at code 15 and R(k-1) - R(k), negative for a segment that opens at code k (ohm)
     parameter real r_base       = 4e3      from (0:inf);
     parameter real r_seg1       = 300;
     parameter real r_seg2       = 300;
