@@ -9,7 +9,7 @@ CONFIG        := signoff/dahlo.toml
 CORNER        ?= typical
 BENCHES       := oscillation tuning vbias startup supply noise headroom bias_dc bias_startup
 
-.PHONY: all venv decoder model model-bench model-params model-step model-curve decoder-bench decoder-flow layout extract layout-png test curve curve-png signoff $(BENCHES) sweeps dc-table varactor drift settling buffer-slew kick clean
+.PHONY: all venv decoder model model-bench model-params model-step model-curve decoder-bench decoder-flow layout extract layout-png test curve curve-png signoff $(BENCHES) sweeps dc-table varactor drift settling buffer-slew kick clean run-figures datasheet-check datasheet-fill
 
 all: decoder test
 
@@ -132,6 +132,27 @@ decoder-flow: venv
 signoff: venv extract model
 	signoff run $(CONFIG)
 	signoff run signoff/dahlo_core.toml
+
+# ------------------------------------------------------------------------------
+# Datasheet figures
+# ------------------------------------------------------------------------------
+
+# RUN holds the finished sign-off run of every configuration, such as
+# build/signoff of a clean clone after .ci/run. Its commit is that tree's HEAD
+# unless COMMIT is given.
+RUN         ?= build/signoff
+RUN_COMMAND ?= .ci/run
+FIGURES     := doc/run/figures.csv
+
+run-figures: venv
+	$(PYTHON) -m dahlo.run_figures $(RUN) --command "$(RUN_COMMAND)" $(if $(COMMIT),--commit $(COMMIT)) --out $(FIGURES)
+
+datasheet-check: venv
+	$(PYTHON) -m dahlo.datasheet_check doc/datasheet.rst
+
+# Writes the run's values into the datasheet's marked numbers and nothing else
+datasheet-fill: venv
+	$(PYTHON) -m dahlo.datasheet_check doc/datasheet.rst --fill
 
 # ------------------------------------------------------------------------------
 # Sweeps for the plan

@@ -2,6 +2,8 @@
 .. datasheet.rst    DAHLO LC VCO macro datasheet
 .. ==============================================================================
 
+.. run figures: run/figures.csv of commit 1d025c8
+
 =================================================
 DAHLO 5.2 to 6.0 GHz LC VCO with production trim
 =================================================
@@ -43,6 +45,8 @@ dahlo_core holds the oscillator and both arrays.
 
 The macro's pins are listed below.
 
+.. figures: none, the pins' functions and the specification's ranges
+
 .. list-table::
    :header-rows: 1
 
@@ -75,6 +79,8 @@ The macro's pins are listed below.
 =======================
 
 The macro is specified over the conditions below.
+
+.. figures: none, the specification's conditions and the design's reference
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +116,30 @@ the core simulated from its capacitance extraction (extracted), in the
 sign-off run of ``.ci/run`` on a clean clone of commit 1d025c8. Rows after
 trim use the trim code that the procedure of section 10 chose at 27 C and
 1.20 V on each corner's process, which was 5 at typical, 3 at slow and 6 at
-fast.
+fast. The tables of sections 4, 6 and 10 name the run's figure of each of
+their numbers, and ``make datasheet-check`` compares them with that run's
+figures file. That file waits for the next sign-off run, since the logs of
+the run of commit 1d025c8 are not kept.
+
+.. figures: run
+   columns label, specification, typical, slow, fast
+   row Frequency, code 8 = oscillation.freq_ghz
+   row Amplitude at the divider input = oscillation.amplitude_mv
+   row Lowest frequency reached = tuning.low_edge_ghz
+   row Highest frequency reached = tuning.high_edge_ghz
+   row Fine span = tuning.span_steps
+   row Step deviation, codes = tuning.step_error_pct
+   row Step deviation before trim = tuning.untrimmed_step_error_pct
+   row Gain ratio = tuning.gain_ratio
+   row Varactor-bias step deviation = max(vbias.step_error_pct@typical_sample_*) | - | -
+   row Start-up to 300 mV = - | startup.time_ns@slow_temp_-40, startup.time_ns@slow_temp_125 | -
+   row Supply current = supply.current_ma
+   row Model frequency error = model.freq_error_pct
+   row Decoder outputs = decoder_bench.failures | - | -
+   row Unknown decoder outputs = decoder_bench.unknown_outputs | - | -
+   row Routing violations = decoder_flow.violations | - | -
+   row Decoder slack = - | decoder_flow.slack_slow_ns@typical | decoder_flow.slack_fast_ns@typical
+   row Phase noise = noise.phase_noise_dbc
 
 .. list-table::
    :header-rows: 1
@@ -213,6 +242,19 @@ The project adds the rows below, from the same run. The source headroom row
 runs at fast process and 125 C with the supply at 1.14 V, and the model's
 trim row at typical alone (section 10).
 
+.. figures: run
+   columns label, specification, typical, slow, fast
+   row Smallest source Vsd = - | - | headroom.smallest_vsd_v@fast_vdd_1.14, 1.14
+   row Largest single-ended swing = oscillation.largest_swing_mv
+   row Highest tank voltage, oscillation runs = oscillation.tank_peak_v
+   row Highest tank voltage, tuning runs = tuning.tank_peak_v
+   row Tail reference start = bias_startup.start_time_us
+   row Tail reference return = bias_startup.restart_time_us
+   row Lowest fine-path pole = model_curve.transistor_pole_lowest_mhz
+   row Model's pole error = model_curve.pole_error_pct
+   row Smallest overlap = model_curve.overlap_steps
+   row Model's trim at an end code = model_curve.trim_at_end | - | -
+
 .. list-table::
    :header-rows: 1
 
@@ -300,11 +342,52 @@ three long segments sit.
 ============================
 
 The tuning gain is negative. A rising fine input takes current out of the
-ladder, so VVAR falls and the varactors' capacitance rises. Over 0.2 to 1.0 V
-the gain is about -180 MHz/V at every code, and the ratio of the largest to
-the smallest gain over codes 0, 5, 10 and 15 is the gain ratio of section 4.
-The incremental gain, taken over each half of the fine range, runs from about
--184 to -366 MHz/V over the corners (design review, row F5).
+ladder, so VVAR falls and the varactors' capacitance rises. The gain changes
+with the band code and over the fine range, so a synthesizer loop must be
+sized from the table below and not from one value. The ratio of the largest
+to the smallest gain over 0.2 to 1.0 V, over codes 0, 5, 10 and 15, is the
+gain ratio of section 4.
+
+The table below gives the gain of every code that the tuning bench measures,
+at every corner after trim, from the sign-off run that section 4 names. Each
+entry gives the gain over 0.2 to 1.0 V, which follows from the frequencies at
+the two ends of the range, and then the gains over 0.2 to 0.6 V and over 0.6
+to 1.0 V that the bench prints. The logs of the run of commit 1d025c8 are not
+kept with this release, so the entries wait for the next sign-off run, whose
+figures ``make run-figures`` and ``make datasheet-fill`` write into them. In
+the run of commit 1d025c8 the tuning bench measured -302 MHz/V at code 0 and
+-230 MHz/V at code 15 over 0.2 to 1.0 V at typical, and -218 to -358 MHz/V
+over each half of the range (design review, row F16).
+
+.. figures: run
+   columns label, typical, slow, fast
+   decimals 0
+   row * = tuning.gain_code{label}_mhz_per_v, tuning.gain_code{label}_low_mhz_per_v, tuning.gain_code{label}_high_mhz_per_v
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Typical (MHz/V)
+     - Slow (MHz/V)
+     - Fast (MHz/V)
+   * - 0
+     - next run
+     - next run
+     - next run
+   * - 5
+     - next run
+     - next run
+     - next run
+   * - 10
+     - next run
+     - next run
+     - next run
+   * - 15
+     - next run
+     - next run
+     - next run
+
 
 The fine input reaches VVAR through a pole set by R(code) against VVAR's
 capacitance, 21 to 23 pF. A synthesizer loop must take this pole's phase
@@ -316,6 +399,10 @@ at or above 1 MHz at every corner, and the model_pole row holds the model
 within 5 % of the blocks.
 
 Each entry gives the blocks' pole and then the model's.
+
+.. figures: run
+   columns label, typical, slow, fast
+   row * = model_curve.transistor_pole_code{label}_mhz, model_curve.pole_code{label}_mhz
 
 .. list-table::
    :header-rows: 1
@@ -398,6 +485,8 @@ the line switches. The table below gives the time for VVAR to stay within
 1 mV of its final value, from ``make settling`` on commit dcd9071 (extracted,
 typical).
 
+.. figures: outside the run, make settling on commit dcd9071
+
 .. list-table::
    :header-rows: 1
 
@@ -434,6 +523,8 @@ vss, so a supply movement appears almost whole across the varactors. The
 table below gives the pushing from ``make pushing`` on commit fa93b76
 (extracted, typical), before the last change of the ladder and of the tail's
 reference.
+
+.. figures: outside the run, make pushing on commit fa93b76
 
 .. list-table::
    :header-rows: 1
@@ -486,6 +577,16 @@ trims at each corner's own supply and temperature, since a parameter set
 holds its devices at its corner's temperature, so only the typical column is
 the production procedure. The residual is the midpoint's error from
 5.60 GHz at the chosen code.
+
+.. figures: run
+   columns label, typical, slow, fast
+   row Trim code = model_curve.trim_code
+   row Residual = model_curve.trim_error_mhz
+   row Lowest frequency = model_curve.low_edge_ghz
+   row Highest frequency = model_curve.high_edge_ghz
+   row Largest step error = model_curve.step_error_pct
+   row Smallest overlap = model_curve.overlap_steps
+   row Gain ratio = model_curve.gain_ratio
 
 .. list-table::
    :header-rows: 1

@@ -1564,3 +1564,151 @@ clean-clone run's 136 CPU-minutes in about 70 min of wall time, within the
 13.3 CPU-minutes on a fresh clone of commit 1d025c8 with an empty HOME,
 with its Python environment, layout, extraction and the tuning bench at
 typical.
+
+11. Datasheet figures and their run
+===================================
+
+The datasheet's measured tables are taken from one sign-off run and checked
+against it by a script, so that a figure can no longer drift from the run
+that the text names. Release 3's datasheet gave a tuning gain of about
+-180 MHz/V at every code, the plan's target, while the tuning bench of the
+run that it named measured -302 and -230 MHz/V at codes 0 and 15 at typical.
+
+11.1 Figures file
+-----------------
+
+``make run-figures RUN=build/signoff`` runs dahlo/run_figures.py on the
+folders that ``signoff run`` left for each configuration of signoff/, and
+writes doc/run/figures.csv. Each row holds the configuration, the bench, the
+corner as the run names its folder (``slow_temp_-40``, ``fast_vdd_1.14``,
+``typical_sample_3``), the figure and its value as the bench printed it. The
+file's header holds the generator's line, the run's commit, the command that
+made the run (``RUN_COMMAND``, by default ``.ci/run``) and the verdict of each
+configuration.
+
+The figures of a point come from its command.log, or from the deck's run.log
+and the post script's post.log. A line is a figure line when the sign-off
+tool would read it as one, and such a line must hold one finite number,
+followed by nothing or by a measure's ``at=``, ``from=``, ``targ=``,
+``trig=`` or ``with`` part. The generator fails on a configuration without
+report.json (a run that did not finish), a bench without a corner, a corner
+without a log or without a figure, a log that was started but is missing, a
+figure line without one number, a figure printed twice with two values, and
+a row of spec/values.csv whose value no log at its point prints. The run's
+commit is the HEAD of the tree that holds the run, which must have no change
+to a tracked file, or the one given by ``COMMIT``. Every file that report.json
+lists as read and that the commit holds must have the commit's contents.
+
+The generator adds the tuning gain of each band code over 0.2 to 1.0 V as
+``gain_codeN_mhz_per_v``, from the bench's frequencies at the two ends of the
+fine range. Its rows say that they are derived and from which figures.
+
+11.2 Markup
+-----------
+
+The datasheet names its run in one comment below its banner,
+``.. run figures: run/figures.csv of commit HASH``. Each list-table follows a
+comment that starts with ``.. figures:`` and says where its numbers come
+from, as the table below gives. Comments do not show in the rendered
+datasheet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - First line
+     - Meaning
+   * - ``.. figures: run``
+     - The table's numbers come from the run and are checked
+   * - ``.. figures: outside the run, SOURCE``
+     - The numbers come from a sweep or another run, named by SOURCE, and are counted but not checked
+   * - ``.. figures: none, REASON``
+     - The numbers are specification or design values
+
+A run table's comment goes on with a ``columns`` line, which names each
+column ``label``, ``specification``, ``design`` or a corner of the run, and a
+``row LABEL = CELLS`` line for each row. LABEL is the start of the row's
+first cell, and ``*`` serves every row that no other line matches. CELLS
+gives the figures of one cell for every corner column, or one cell for each
+corner column with ``|`` between them. A cell is ``-`` where it must hold no
+number, or the figures of its numbers in order, with commas between them.
+The forms of a figure are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Value
+   * - ``oscillation.amplitude_mv``
+     - The figure at the column's corner
+   * - ``startup.time_ns@slow_temp_-40``
+     - The figure at the named corner
+   * - ``max(vbias.step_error_pct@typical_sample_*)``
+     - The largest (or with min, the smallest) over the corners that match
+   * - ``model_curve.pole_code{label}_mhz``
+     - The figure named with the row's first cell
+   * - ``1.14``
+     - A condition printed beside a figure, which must read so
+
+A ``decimals N`` line lets ``--fill`` write a cell that holds no number yet,
+as the bare figures of its entry with N decimals.
+
+11.3 Check and fill
+-------------------
+
+``make datasheet-check`` runs dahlo/datasheet_check.py. It fails on a table
+without markup, a table other than a list-table, a row without a row line, a
+count of numbers in a cell that differs from its figures, a number in a cell
+marked ``-``, a figure that the run lacks, and a figures file of another
+commit than the datasheet names. A printed number passes when the run's
+value lies within half a unit of its last printed digit, so 4.829 GHz holds
+4.82885 GHz and 4.83 GHz does too. A cell without a number, such as ``not
+run``, fails where the run has its figure. The check prints how many numbers
+it compared, how many are labels, specification or design values, and each
+table outside the run with its source.
+
+``make datasheet-fill`` writes the run's values into every marked number, at
+its own precision and sign, and the run's commit into the run line. It
+changes no other character, and it writes nothing when the markup names a
+figure that the run lacks. The sentences that name the run's commit, and
+every figure in running text, are updated by hand.
+
+``make test`` holds the datasheet's markup to every number of its tables
+without a run, and compares the datasheet with doc/run/figures.csv once that
+file exists. Until then the comparison is a strict expected failure, listed
+in signoff/pending, since the logs of the run of commit 1d025c8 are not kept.
+The cases in tests/cases/ hold a figure that differs, a figure that the run
+lacks, numbers and a table without markup, a cell that waits for its run,
+and log lines that hold no number, each failing as it should, and a fixture
+run cut from the logs of the benches that section 11.5 lists.
+
+11.4 Figures that no bench prints
+---------------------------------
+
+The tables of settling (datasheet, section 7, ``make settling`` on commit
+dcd9071) and of supply pushing (section 9, ``make pushing`` on commit
+fa93b76) come from sweeps, and are marked outside the run. Their 10 and 13
+numbers, row labels among them, are counted and not checked. The figures in
+running text are not checked either: the trim codes of section 4, the model's
+offset from the transistor points in section 5, the pole's capacitance and
+phase in section 6, the start-up times of section 8, the residual and overlap
+of section 10, the area of section 11, the model's cost, agreement, poles,
+amplitude and step response in section 12, and the open items of section 13.
+The step response comes from ``make model-step``, the tuning curve's picture
+from the run of commit f1781ab, and the area from the layout, and no bench of
+the sign-off run prints them.
+
+11.5 Runs made for the mechanism
+--------------------------------
+
+The generator and the checker were built against single benches at one
+corner, on commit 944f1eb's benches and extracted core, each run by
+``signoff sim signoff/dahlo.toml BENCH --corner CORNER --out build/dev/BENCH``:
+supply, bias_dc, bias_startup and vbias (10 samples) at typical, oscillation
+at slow, headroom at fast with ``--at vdd=1.14``, decoder_bench, and
+core_oscillation of signoff/dahlo_core.toml at typical. The ten datasheet
+figures that these runs print at those corners all agreed with the
+datasheet at its printed precision, among them 352 mV, 337 mV and 1.395 V for
+the slow corner's amplitude, swing and tank peak, and 2.84 % for the mismatch
+row. The tuning, model, model_curve, noise, startup and decoder_flow benches
+and a whole ``signoff run`` were not run, so the gain table of the
+datasheet's section 6 holds no figure yet.

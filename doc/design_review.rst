@@ -241,7 +241,7 @@ design notes, sections 5 and 6, each with the run that made it.
 Release 3 (commit 6019e18) was read against its netlists, benches and the raw
 files of a clean-clone run, and the plan for the next releases was then
 reviewed again. The two findings on the time of the sign-off run are listed
-below. F9 to F13, F15 and F16 and the plan's A1, A2, A4 and A5 are the work of
+below with F16. F9 to F13 and F15 and the plan's A1, A2, A4 and A5 are the work of
 the next releases, the band-select rows among them stand in signoff/pending,
 and they get their rows here when their fixes land.
 
@@ -281,6 +281,21 @@ and they get their rows here when their fixes land.
        a carrier-model deck without the decoder's transistors, and the trim
        from code 4 and the few codes that its law asks for.
      - The same table of the clean-clone run, design notes, section 10.5.
+   * - F16
+     - The datasheet gave a tuning gain of about -180 MHz/V at every code,
+       the plan's target, while the tuning bench of the run that it named
+       measured -302 and -230 MHz/V at codes 0 and 15 over 0.2 to 1.0 V at
+       typical. No script compared the datasheet with a run.
+     - high
+     - The datasheet's tables carry markup that names the run's figure of
+       each number, ``make run-figures`` writes every figure of a finished
+       sign-off run to doc/run/figures.csv, and ``make datasheet-check``
+       compares them at the printed precision (design notes, section 11).
+       The -180 MHz/V statement gave way to a table of the gain of codes 0,
+       5, 10 and 15 at every corner, which waits for the next sign-off run,
+       since the logs of the run of commit 1d025c8 are not kept.
+     - ``make test``, which checks the markup of every table and, once
+       doc/run/figures.csv exists, every marked figure.
 
 6. Planted faults and open items
 ================================

@@ -146,6 +146,15 @@ copies that run's picture here.
 The model's curves of all 16 codes at three corners, with the transistor
 points on them, are in section 5 of the datasheet.
 
+The datasheet's tables name the run's figure of each of their numbers.
+`make run-figures RUN=build/signoff` writes every figure of a finished
+sign-off run to doc/run/figures.csv, `make datasheet-check` compares the
+datasheet with it at the precision that the datasheet prints, and
+`make datasheet-fill` writes the run's values into the marked numbers
+(design notes, section 11). The logs of the run of commit 1d025c8 are not
+kept, so that file and the datasheet's table of the tuning gain at every
+code and corner wait for the next sign-off run.
+
 Every row not met, and every part of the specification not built yet, stands
 in signoff/pending with its reason.
 
@@ -162,7 +171,7 @@ The project's files are laid out as the table below gives.
 | sweeps/ | The plan measurements and crossings run outside sign-off, as make targets |
 | model/ | The Verilog-A model, its wrapper as dahlo_vco, and its parameter sets |
 | flow/ | The decoder's OpenROAD flow script, its configuration and constraints |
-| dahlo/ | Measurement, trim search and tool, model runs and fit, Leeson's formula and the tuning plots |
+| dahlo/ | Measurement, trim search and tool, model runs and fit, Leeson's formula, the tuning plots, the run's figures file and the datasheet check |
 | signoff/ | The locked limits, the configuration and the open items |
 | doc/ | Datasheet, design notes, the design review, and the plots of the tuning curves, the model's step response and the layout |
 | tests/ | pytest, with the project's own inputs in tests/cases/ and the planted faults in tests/faults/ |
