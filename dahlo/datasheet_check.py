@@ -261,6 +261,7 @@ class Outcome:
     fixed:      dict[str, int] = field(default_factory=dict)
     outside:    list[str] = field(default_factory=list)
     changes:    list[tuple[int, int, str]] = field(default_factory=list)
+    references: list[tuple[Item, str, Number]] = field(default_factory=list)
 
     @property
     def failed(self) -> bool:
@@ -329,6 +330,7 @@ def check_cell(table: Table, label: str, column: str, cell: Cell, items: list[It
             continue
         if lookup is None:
             outcome.unresolved += 1
+            outcome.references.append((item, column, number))
             continue
         value = resolve(item, column, lookup)
         if value is None:

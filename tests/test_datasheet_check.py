@@ -166,3 +166,38 @@ def test_other_table_kinds_fail():
     text = case("datasheet_base.rst") + "\n=====  =====\nA      B\n=====  =====\n"
     outcome = datasheet_check.check(text, None)
     assert "only list-tables can be checked" in outcome.errors[0]
+
+
+# ------------------------------------------------------------------------------
+# The project's datasheet filled from a run of its own numbers
+# ------------------------------------------------------------------------------
+
+def run_of_printed_numbers(shift):
+    """A run whose every figure is the datasheet's printed number, moved by shift units of its last digit."""
+    outcome = datasheet_check.check(DATASHEET.read_text(), None)
+    figures = []
+    for item, column, number in outcome.references:
+        point = item.point.replace("*", "1") if item.reduction else item.where(column)
+        value = float(number.text) + shift * 10 ** -datasheet_check.decimals_of(number.text)
+        figures.append(run_figures.Figure("dahlo", item.bench, point, item.figure, repr(value)))
+    return run_figures.RunFigures("1d025c8" + COMMIT[7:], "case", {"dahlo": "SIGNOFF OPEN"}, figures)
+
+
+def test_datasheet_holds_its_own_numbers():
+    outcome = datasheet_check.check(DATASHEET.read_text(), run_of_printed_numbers(0))
+    assert outcome.errors + outcome.mismatches == []
+    assert outcome.checked == len(datasheet_check.check(DATASHEET.read_text(), None).references)
+
+
+def test_fill_of_the_datasheet_changes_only_marked_numbers():
+    text = DATASHEET.read_text()
+    outcome = datasheet_check.check(text, run_of_printed_numbers(1))
+    assert outcome.errors == []
+    filled = datasheet_check.apply(text, outcome.changes)
+    before, after = text.splitlines(), filled.splitlines()
+    assert len(before) == len(after)
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    assert len(changed) == len({text.count("\n", 0, start) for start, _, _ in outcome.changes}) > 100
+    for old, new in changed:
+        assert datasheet_check.NUMBER.sub("#", old) == datasheet_check.NUMBER.sub("#", new)
+    assert datasheet_check.check(filled, run_of_printed_numbers(1)).mismatches == []
