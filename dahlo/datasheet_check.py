@@ -20,6 +20,7 @@ TABLE          = re.compile(r"^(\s*)\.\. list-table::")
 OTHER_TABLE    = re.compile(r"^\s*(\.\. (csv-table|table)::|\+[-=]+\+|=+( +=+)+\s*$)")
 RUN_LINE       = re.compile(r"^\.\. run figures: (\S+) of commit ([0-9a-f]{7,40})\s*$", re.M)
 MARKUP_START   = re.compile(r"^(\s*)\.\. figures: (.*)$")
+PARAGRAPH_MARK = re.compile(r"^\.\. figures in the paragraph above\s*$")
 HEADING_RULE   = re.compile(r"^([=\-~^])\1{2,}\s*$")
 NUMBER         = re.compile(r"(?<![\w.])[-+]?\d+(?:\.\d+)?")
 FIGURE_ITEM    = re.compile(r"(\w+)\.(\w+)(?:@([\w.+-]+))?")
@@ -262,6 +263,7 @@ class Outcome:
     outside:    list[str] = field(default_factory=list)
     changes:    list[tuple[int, int, str]] = field(default_factory=list)
     references: list[tuple[Item, str, Number]] = field(default_factory=list)
+    phrases:    int = 0
 
     @property
     def failed(self) -> bool:
@@ -328,19 +330,74 @@ def check_cell(table: Table, label: str, column: str, cell: Cell, items: list[It
                 raise MarkupError(f"{place}: {number.text} stands where the markup fixes {item.literal}")
             outcome.fixed["design"] = outcome.fixed.get("design", 0) + 1
             continue
-        if lookup is None:
-            outcome.unresolved += 1
-            outcome.references.append((item, column, number))
+        check_number(place, number, item, column, lookup, outcome)
+
+
+def check_number(place: str, number: Number, item: Item, column: str, lookup: dict | None, outcome: Outcome) -> None:
+    if lookup is None:
+        outcome.unresolved += 1
+        outcome.references.append((item, column, number))
+        return
+    value = resolve(item, column, lookup)
+    if value is None:
+        outcome.errors.append(f"{place}: {number.text} stands for {item.describe(column)}, which the run lacks")
+        return
+    outcome.checked += 1
+    if not same(number.text, value):
+        outcome.mismatches.append(f"{place}: {number.text} against {item.describe(column)} = {value:.6g}")
+        outcome.changes.append((number.start, number.end,
+                                printed(value, decimals_of(number.text), number.text.startswith("+"))))
+
+
+# ------------------------------------------------------------------------------
+# Figures in running text
+# ------------------------------------------------------------------------------
+
+def check_paragraphs(text: str, lookup: dict | None, outcome: Outcome) -> None:
+    """The phrases that a comment below a paragraph marks, each holding one number of the run."""
+    lines, starts = text.split("\n"), line_starts(text)
+    for index, line in enumerate(lines):
+        if not PARAGRAPH_MARK.match(line):
             continue
-        value = resolve(item, column, lookup)
-        if value is None:
-            outcome.errors.append(f"{place}: {number.text} stands for {item.describe(column)}, which the run lacks")
-            continue
-        outcome.checked += 1
-        if not same(number.text, value):
-            outcome.mismatches.append(f"{place}: {number.text} against {item.describe(column)} = {value:.6g}")
-            outcome.changes.append((number.start, number.end,
-                                    printed(value, decimals_of(number.text), number.text.startswith("+"))))
+        last = index - 1
+        while last >= 0 and not lines[last].strip():
+            last -= 1
+        first = last
+        while first > 0 and lines[first - 1].strip():
+            first -= 1
+        if last < 0 or lines[first].startswith(".."):
+            raise MarkupError(f"line {index + 1}: no paragraph stands above the figures comment")
+        paragraph = text[starts[first]:starts[last] + len(lines[last])]
+        entries = []
+        for number in range(index + 1, len(lines)):
+            if not lines[number][:1].isspace() or not lines[number].strip():
+                break
+            entries.append((number + 1, lines[number].strip()))
+        if not entries:
+            raise MarkupError(f"line {index + 1}: the figures comment names no phrase")
+        for line_number, entry in entries:
+            phrase, _, reference = entry.rpartition(" = ")
+            found = list(re.finditer(r"(?<![\w.])" + r"\s+".join(map(re.escape, phrase.split())) + r"(?![\w])", paragraph))
+            numbers = numbers_in(phrase, [(0, len(phrase))])
+            place = f"line {line_number}, '{phrase}'"
+            if not phrase or len(numbers) != 1:
+                raise MarkupError(f"{place}: a marked phrase holds exactly one number")
+            if len(found) != 1:
+                raise MarkupError(f"{place}: the phrase stands {len(found)} times in the paragraph above, not once")
+            item = parse_item(reference.strip(), "")
+            if item.literal is not None or item.point is None:
+                raise MarkupError(f"{place}: a figure in running text names its corner")
+            inside = numbers_in(paragraph, [(found[0].start(), found[0].end())])[0]
+            number = Number(inside.text, starts[first] + inside.start, starts[first] + inside.end)
+            changes = len(outcome.changes)
+            check_number(place, number, item, "", lookup, outcome)
+            outcome.phrases += 1
+
+            # The comment's phrase must follow the paragraph when a fill writes it
+            if len(outcome.changes) > changes:
+                written = outcome.changes[-1][2]
+                start = starts[line_number - 1] + lines[line_number - 1].index(phrase) + numbers[0].start
+                outcome.changes.append((start, start + len(numbers[0].text), written))
 
 
 def check(text: str, run: RunFigures | None) -> Outcome:
@@ -372,6 +429,10 @@ def check(text: str, run: RunFigures | None) -> Outcome:
                 check_run_table(table, lookup, outcome)
         except MarkupError as error:
             outcome.errors.append(str(error))
+    try:
+        check_paragraphs(text, lookup, outcome)
+    except MarkupError as error:
+        outcome.errors.append(str(error))
     return outcome
 
 
@@ -398,6 +459,8 @@ def report(outcome: Outcome, run: RunFigures | None, path: Path) -> None:
         print(f"{path}: {outcome.checked} figures checked against commit {run.commit[:7]} ({run.command})")
     else:
         print(f"{path}: markup only, {outcome.unresolved} figures not compared with any run")
+    if outcome.phrases:
+        print(f"  {outcome.phrases} of them in running text")
     for kind, count in sorted(outcome.fixed.items()):
         print(f"  {count} {kind} values, not from the run")
     for line in outcome.outside:

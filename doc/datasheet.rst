@@ -121,6 +121,11 @@ their numbers, and ``make datasheet-check`` compares them with that run's
 figures file. That file waits for the next sign-off run, since the logs of
 the run of commit 1d025c8 are not kept.
 
+.. figures in the paragraph above
+   was 5 at typical = tuning.trim_code@typical
+   3 at slow = tuning.trim_code@slow
+   6 at fast = tuning.trim_code@fast
+
 .. figures: run
    columns label, specification, typical, slow, fast
    row Frequency, code 8 = oscillation.freq_ghz
@@ -338,6 +343,12 @@ there the curves and the points differ by the trim steps between them. The
 model's 16 codes show the larger steps of codes 0 to 3, where the ladder's
 three long segments sit.
 
+.. figures in the paragraph above
+   model trims to code 1 = model_curve.trim_code@slow
+   tuning bench to code 3 = tuning.trim_code@slow
+   at fast to code 7 = model_curve.trim_code@fast
+   and code 6 = tuning.trim_code@fast
+
 6. Tuning gain and fine path
 ============================
 
@@ -515,6 +526,11 @@ at every corner. Its start-up senses the reference's own current, so the
 reference has one operating point. Held for 1 us with its start-up engaged
 and then released, it returns to that point within 0.03 us at every corner.
 
+.. figures in the paragraph above
+   is 2.66 ns = startup.time_ns@slow_temp_-40
+   and 3.63 ns = startup.time_ns@slow_temp_125
+   within 0.03 us = max(bias_startup.restart_time_us@*)
+
 9. Supply pushing
 =================
 
@@ -630,6 +646,9 @@ does, meets the coverage rows at fast with the tuning bench's trim code 6
 (section 4). The smallest overlap of neighbouring codes at fast, 0.63 steps,
 is where the model's 16 codes come closest to a gap.
 
+.. figures in the paragraph above
+   fast, 0.63 steps = model_curve.overlap_steps@fast
+
 11. Layout
 ==========
 
@@ -704,6 +723,12 @@ the tuning bench's points (section 5). Its fine-path pole lies within 0.30 %,
 held, where the transistors' smallest swing is 488, 476 and 459 mV at
 typical, slow and fast.
 
+.. figures in the paragraph above
+   is 0.150 % = model.freq_error_pct@typical
+   within 0.30 % = model_curve.pole_error_pct@typical
+   0.21 % and = model_curve.pole_error_pct@slow
+   0.52 % of = model_curve.pole_error_pct@fast
+
 The plot below, from ``make model-step``, gives VVAR after a 0.1 V fine-input
 step at codes 0 and 15 and after the enable edge at code 15, with the tank
 held at vdd. The pole from the step is 1.222 MHz in the model against
@@ -730,3 +755,8 @@ lists them, and CI prints that list.
   residual after trim at slow and fast is not that of a part trimmed at 27 C
   and 1.20 V (section 10).
 * The band-select state machine and its five rows are not built yet.
+
+.. figures in the paragraph above
+   slow (1.518 = tuning.gain_ratio@slow
+   open at -85.1 dBc/Hz = noise.phase_noise_dbc@typical
+   row at 1.518 = tuning.gain_ratio@slow

@@ -1652,6 +1652,13 @@ The forms of a figure are given below.
 A ``decimals N`` line lets ``--fill`` write a cell that holds no number yet,
 as the bare figures of its entry with N decimals.
 
+A figure in running text is marked by a comment below its paragraph that
+starts with ``.. figures in the paragraph above``, with one ``PHRASE =
+FIGURE`` line for each. The phrase holds one number, stands exactly once in
+the paragraph, and names its corner (``is 2.66 ns =
+startup.time_ns@slow_temp_-40``). Running text also holds conditions and
+figures of other runs, so an unmarked number there is not a failure.
+
 11.3 Check and fill
 -------------------
 
@@ -1687,15 +1694,22 @@ run cut from the logs of the benches that section 11.5 lists.
 The tables of settling (datasheet, section 7, ``make settling`` on commit
 dcd9071) and of supply pushing (section 9, ``make pushing`` on commit
 fa93b76) come from sweeps, and are marked outside the run. Their 10 and 13
-numbers, row labels among them, are counted and not checked. The figures in
-running text are not checked either: the trim codes of section 4, the model's
-offset from the transistor points in section 5, the pole's capacitance and
-phase in section 6, the start-up times of section 8, the residual and overlap
-of section 10, the area of section 11, the model's cost, agreement, poles,
-amplitude and step response in section 12, and the open items of section 13.
-The step response comes from ``make model-step``, the tuning curve's picture
-from the run of commit f1781ab, and the area from the layout, and no bench of
-the sign-off run prints them.
+numbers, row labels among them, are counted and not checked. The step
+response of section 12.3 comes from ``make model-step``, the tuning curve's
+picture of section 5 from the run of commit f1781ab, the area of section 11
+from the layout, the pole's capacitance and phase of section 6 and the
+model's cost of section 12.2 from the design notes, and no bench of the
+sign-off run prints them.
+
+The running text marks 18 figures of the run: the trim codes of sections 4
+and 5, the start-up and restart times of section 8, the overlap at fast of
+section 10, the model's agreement and pole errors of section 12.3, and the
+gain ratio and phase noise of section 13. Its other figures of the run are
+not marked, since no bench prints them as the text gives them: the model's
+0.35 % from the tuning points (drawn by ``make model-curve``), the fast
+corner's trim residual printed as a magnitude, the model's per-point errors,
+and the transistors' held swing, whose figure in the model bench was not
+confirmed here.
 
 11.5 Runs made for the mechanism
 --------------------------------

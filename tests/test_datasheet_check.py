@@ -201,3 +201,34 @@ def test_fill_of_the_datasheet_changes_only_marked_numbers():
     for old, new in changed:
         assert datasheet_check.NUMBER.sub("#", old) == datasheet_check.NUMBER.sub("#", new)
     assert datasheet_check.check(filled, run_of_printed_numbers(1)).mismatches == []
+
+
+# ------------------------------------------------------------------------------
+# Figures in running text
+# ------------------------------------------------------------------------------
+
+def test_prose_case_passes(run):
+    outcome = datasheet_check.check(case("datasheet_prose.rst"), run)
+    assert outcome.errors + outcome.mismatches == []
+    assert outcome.checked == 2 and outcome.phrases == 2
+
+
+def test_prose_figure_that_differs_fails_and_fill_mends_it(run):
+    text = case("datasheet_prose.rst").replace("8.01 mA at", "8.10 mA at").replace("draws 8.01 mA =", "draws 8.10 mA =")
+    outcome = datasheet_check.check(text, run)
+    assert len(outcome.mismatches) == 1
+    filled = datasheet_check.apply(text, outcome.changes)
+    assert "draws\n8.01 mA at typical" in filled and "draws 8.01 mA =" in filled
+    assert datasheet_check.check(filled, run).failed is False
+
+
+def test_prose_phrase_not_in_the_paragraph_fails(run):
+    text = case("datasheet_prose.rst").replace("is 352 mV at", "is 353 mV at")
+    outcome = datasheet_check.check(text, run)
+    assert "stands 0 times in the paragraph above" in outcome.errors[0]
+
+
+def test_prose_figure_without_corner_fails():
+    text = case("datasheet_prose.rst").replace("oscillation.amplitude_mv@slow", "oscillation.amplitude_mv")
+    outcome = datasheet_check.check(text, None)
+    assert "names its corner" in outcome.errors[0]
