@@ -116,9 +116,10 @@ the core simulated from its capacitance extraction (extracted), in the
 sign-off run of ``.ci/run`` on a clean clone of commit 1d025c8. Rows after
 trim use the trim code that the procedure of section 10 chose at 27 C and
 1.20 V on each corner's process, which was 5 at typical, 3 at slow and 6 at
-fast. The tables of sections 4, 6 and 10 name the run's figure of each of
-their numbers, and ``make datasheet-check`` compares them with that run's
-figures file. That file waits for the next sign-off run, since the logs of
+fast. Comments in this file's source name the run's figure behind every
+number of the tables of sections 4, 6 and 10 and behind the run's figures in
+the text, and ``make datasheet-check`` compares them with that run's figures
+file. That file waits for the next sign-off run, since the logs of
 the run of commit 1d025c8 are not kept.
 
 .. figures in the paragraph above
