@@ -150,7 +150,7 @@ def read_table(text: str, lines: list[str], starts: list[int], index: int) -> Ta
         elif item and (item[1] or rows):
             if item[1]:
                 rows.append([])
-            start = starts[number] + len(line) - len(body) + item.end()
+            start = starts[number] + len(line) - len(line.lstrip()) + item.end()
             cell = Cell([(start, start + len(body) - item.end())])
             rows[-1].append(cell)
         elif body and cell is not None:

@@ -29,7 +29,6 @@ MEMORY_TAIL    = "bytes."
 LOGS           = ("command.log", "run.log", "post.log")
 FINE_LOW_V     = 0.2
 FINE_HIGH_V    = 1.0
-TUNING_BANDS   = (0, 5, 10, 15)
 
 
 class RunError(ValueError):

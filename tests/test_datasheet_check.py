@@ -8,7 +8,6 @@ from pathlib import Path
 import pytest
 
 from dahlo import datasheet_check, run_figures
-from dahlo.run_figures import RunError
 
 from test_run_figures import COMMIT, read_fixture
 
