@@ -242,8 +242,9 @@ Release 3 (commit 6019e18) was read against its netlists, benches and the raw
 files of a clean-clone run, and the plan for the next releases was then
 reviewed again. The two findings on the time of the sign-off run and F16,
 the datasheet's gain, are listed below. F9 to F13 and F15 and the plan's A1,
-A2, A4 and A5 are the work of the next releases, the band-select rows among them stand in signoff/pending,
-and they get their rows here when their fixes land.
+A2, A4 and A5 are the work of the next releases, the band-select rows among
+them stand in signoff/pending, and they get their rows here when their fixes
+land.
 
 .. list-table::
    :header-rows: 1
