@@ -140,9 +140,10 @@ signoff: venv extract model
 SWEEPS    := sweeps/sweeps.toml
 SWEEP_OUT := build/sweeps
 
-.PHONY: pushing fine-path noise-budget crossings static-lines
+.PHONY: pushing fine-path noise-budget crossings static-lines curve16 vvar-offset vbp-filter
 
-sweeps: dc-table varactor drift settling buffer-slew kick pushing fine-path noise-budget crossings static-lines
+sweeps: dc-table varactor drift settling buffer-slew kick pushing fine-path noise-budget crossings static-lines \
+        curve16 vvar-offset vbp-filter
 
 dc-table: venv
 	signoff sim $(SWEEPS) dc_table --corner typical
@@ -172,15 +173,33 @@ static-lines: venv extract model
 	signoff sim $(SWEEPS) static_lines --corner typical,slow,fast -j 3 --out $(SWEEP_OUT)/static_lines
 	cat $(SWEEP_OUT)/static_lines/spec/static_lines/*/command.log
 
+# All 16 band codes at the production trim, transistors against the model at
+# typical, 48 extracted transients of 25 ns on two workers
+curve16: venv extract model
+	signoff sim $(SWEEPS) curve16 --corner typical -j 1 --out $(SWEEP_OUT)/curve16
+	cat $(SWEEP_OUT)/curve16/spec/curve16/typical/command.log
+
+# VVAR and frequency in the benches' window against the end of a 500 ns run,
+# codes 0 and 15 at trim 4, about 40 CPU-minutes
+vvar-offset: venv extract
+	signoff sim $(SWEEPS) vvar_offset --corner typical -j 1 --out $(SWEEP_OUT)/vvar_offset
+	cat $(SWEEP_OUT)/vvar_offset/spec/vvar_offset/typical/command.log
+
+# The vbp filter's PMOS resistor at its operating point at three corners
+vbp-filter: venv extract
+	signoff sim $(SWEEPS) vbp_filter --corner typical,slow,fast -j 2 --out $(SWEEP_OUT)/vbp_filter
+
 fine-path: venv extract
 	signoff sim $(SWEEPS) fine_path --corner typical -j 1 --out $(SWEEP_OUT)/fine_path
 	cat $(SWEEP_OUT)/fine_path/spec/fine_path/typical/post.log
 
 # The extraction renumbers the core's devices, so the budget, which groups
-# them by name, runs on the schematic.
+# them by name, runs on the schematic. Fast holds the vbp filter's lowest
+# resistance.
 noise-budget: venv
-	signoff sim $(SWEEPS) noise_budget --corner typical --schematic -j 1 --out $(SWEEP_OUT)/noise_budget
+	signoff sim $(SWEEPS) noise_budget --corner typical,fast --schematic -j 2 --out $(SWEEP_OUT)/noise_budget
 	cat $(SWEEP_OUT)/noise_budget/spec/noise_budget/typical/post.log
+	cat $(SWEEP_OUT)/noise_budget/spec/noise_budget/fast/post.log
 
 # Oscillation, headroom and bias_dc at the five crossings, two runs at a time.
 # Each bench's figures land in build/crossings.

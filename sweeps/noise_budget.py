@@ -39,6 +39,10 @@ GROUPS = (
     ("other",                      r""),
 )
 
+# Groups whose noise reaches vvar through vbp and the unit sources
+THROUGH_VBP = ("vbp filter resistor", "vbp filter capacitor", "PMOS diode of the bias",
+               "trim and reference mirrors")
+
 # The r3_cmc instance inside the kit's rppd subcircuit
 RPPD_DEVICE = re.compile(r"\.nr1$")
 CORE_DEVICE = re.compile(r"([a-z]\.)?xvco\.xcore\.")
@@ -192,6 +196,9 @@ def main() -> None:
         print_table(band, vvar, total, powers)
         measure.figure(f"vvar_code{band}_v", vvar)
         measure.figure(f"vvar_noise_code{band}_nv_rthz", total * 1e9)
+        measure.figure(f"filter_resistor_code{band}_pct", powers["vbp filter resistor"] / total ** 2 * 100)
+        measure.figure(f"through_vbp_code{band}_pct",
+                       sum(powers[group] for group in THROUGH_VBP) / total ** 2 * 100)
 
 
 if __name__ == "__main__":
