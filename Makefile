@@ -180,7 +180,7 @@ curve16: venv extract model
 	cat $(SWEEP_OUT)/curve16/spec/curve16/typical/command.log
 
 # VVAR and frequency in the benches' window against the end of a 500 ns run,
-# codes 0 and 15 at trim 4, about 40 CPU-minutes
+# codes 0 and 15 at trim 4, about 32 CPU-minutes
 vvar-offset: venv extract
 	signoff sim $(SWEEPS) vvar_offset --corner typical -j 1 --out $(SWEEP_OUT)/vvar_offset
 	cat $(SWEEP_OUT)/vvar_offset/spec/vvar_offset/typical/command.log

@@ -1564,3 +1564,317 @@ clean-clone run's 136 CPU-minutes in about 70 min of wall time, within the
 13.3 CPU-minutes on a fresh clone of commit 1d025c8 with an empty HOME,
 with its Python environment, layout, extraction and the tuning bench at
 typical.
+
+11. Records for release 4
+=========================
+
+The runs of this section were made on the tree of commit 2ae8167, whose
+circuit is that of commit 944f1eb. They are the figures of release 3's arrays
+before the arrays are resized, and each ran once.
+
+11.1 Sixteen codes on the transistors
+-------------------------------------
+
+``make curve16`` trims the extracted transistors as production does and as
+the tuning bench does it, from codes 0 and 15 at fine input 0.6 V starting at
+trim 4, with the static-line top. It then runs all 16 band codes at fine
+input 0.2, 0.6 and 1.0 V at that trim, fits the model at typical as
+benches/model.py does, runs the model at the same 48 points and writes both
+to curve16.csv in its run folder. It ran once on two workers in 23 min of
+wall time, with 50 transistor transients of about 45 s each, 7 held runs of
+about 22 s and 62 model transients of about 2 s, about 43 CPU-minutes of
+ngspice timed from the runs' files. doc/curve16_release3.csv is a copy of
+that run's curve16.csv, written by sweeps/curve16.py. The search measured trim 4
+(4.8990 and 6.2255 GHz) and trim 5 (4.9305 and 6.3378 GHz) and chose trim 5,
+34.2 MHz above the 5.60 GHz target. The table below gives the 16-code figures
+of both views at that trim. Steps are taken at fine input 0.6 V, the gain
+over 0.2 to 1.0 V, and overlap and span in mean steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors
+     - Model
+   * - Mean step (MHz)
+     - 93.81
+     - 94.05
+   * - Step error (%)
+     - 32.42
+     - 30.59
+   * - Largest and smallest step (MHz)
+     - 124.2 and 71.5
+     - 122.8 and 72.7
+   * - Gain ratio
+     - 1.313
+     - 1.342
+   * - Smallest overlap (steps)
+     - 1.118
+     - 1.116
+   * - Smallest fine span (steps)
+     - 1.964
+     - 1.954
+   * - Lowest and highest frequency (GHz)
+     - 4.8319 and 6.4346
+     - 4.8339 and 6.4339
+
+The largest and the smallest step of both views are those from code 1 to 2
+and from code 2 to 3, the steps of the held-out run of the review. The
+transistors' gain runs from 302 MHz/V at code 0 to 230 MHz/V at code 15,
+falling steadily above code 8, and dips to 277 MHz/V at code 3. The model's
+gain peaks at 308 MHz/V at codes 9 and 10, which gives its higher ratio.
+
+The model's error against the transistors lies between -0.186 and +0.365 %
+over the 48 points. The largest is at code 11 and fine input 0.2 V, and seven
+points exceed 0.2 %, all at fine input 0.2 V from code 8 to 13 and at code 12
+and 0.6 V. At fine input 1.0 V every error lies between -0.004 and +0.113 %.
+The table below gives the error in percent at each point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0.2 V
+     - 0.6 V
+     - 1.0 V
+   * - 0
+     - -0.186
+     - -0.025
+     - +0.041
+   * - 1
+     - -0.165
+     - -0.011
+     - +0.113
+   * - 2
+     - -0.156
+     - -0.038
+     - +0.097
+   * - 3
+     - -0.110
+     - -0.016
+     - +0.112
+   * - 4
+     - -0.066
+     - -0.021
+     - +0.094
+   * - 5
+     - -0.007
+     - -0.009
+     - +0.073
+   * - 6
+     - +0.064
+     - +0.013
+     - +0.061
+   * - 7
+     - +0.143
+     - +0.046
+     - +0.058
+   * - 8
+     - +0.218
+     - +0.085
+     - +0.060
+   * - 9
+     - +0.287
+     - +0.126
+     - +0.067
+   * - 10
+     - +0.343
+     - +0.163
+     - +0.078
+   * - 11
+     - +0.365
+     - +0.193
+     - +0.087
+   * - 12
+     - +0.351
+     - +0.205
+     - +0.092
+   * - 13
+     - +0.296
+     - +0.185
+     - +0.087
+   * - 14
+     - +0.185
+     - +0.133
+     - +0.055
+   * - 15
+     - -0.010
+     - +0.035
+     - -0.004
+
+The model_agreement row compares codes 0, 5, 10 and 15 at trim 4 and read
+0.150 % at most there (section 9.2). At trim 5, production's trim at
+typical, code 10 at fine input 0.2 V reads 0.343 %, so the row does not hold
+at the trim that the part is used at. The run's raw files split the error in
+two parts. The model's vvar in the 17 to 25 ns window is 0.3 mV low at code 0
+and rises with the code to 2.05 mV high at code 15. Both the model's trim law
+and its fine law are fitted at codes 0 and 15 alone (section 9.1), and which
+of them carries this was not separated.
+With each code's own df/dVVAR from the transistors, that accounts for -0.016
+to +0.082 % of the error. The rest, up to +0.293 % at code 11 and 0.2 V, is
+a slope of frequency against vvar that differs between the views at a given
+code. The model's gain is 4 to 6 % below the transistors' at codes 0 to 3 and
+up to 7.7 % above it at code 11. The held runs that fit the tank law hold
+each level at the code nearest it at trim 4 (benches/model.py), so the fit sees
+each vvar with one code's tail and swing, while at trim 5 every code sits
+higher on vvar. Whether that explains the slope was not tested.
+
+11.2 VVAR after start-up
+------------------------
+
+``make vvar-offset`` runs codes 0 and 15 at fine input 0.6 V and trim 4 on
+the extracted transistors with the static-line top for 500 ns at the benches'
+2 ps step. It compares vvar and the frequency over the benches' window, 17 to
+25 ns, with the last 8 ns of the run. The table below gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Code 0
+     - Code 15
+   * - vvar at the operating point before start-up (V)
+     - 0.14692
+     - 0.55076
+   * - vvar over 17 to 25 ns (V)
+     - 0.14939
+     - 0.55290
+   * - vvar over 492 to 500 ns (V)
+     - 0.14683
+     - 0.55049
+   * - vvar offset of the benches' window (mV)
+     - 2.56
+     - 2.40
+   * - Frequency over 17 to 25 ns (GHz)
+     - 4.89899
+     - 6.22553
+   * - Frequency over 492 to 500 ns (GHz)
+     - 4.89176
+     - 6.21866
+   * - Frequency offset of the benches' window (MHz)
+     - 7.23
+     - 6.88
+   * - Frequency offset of the benches' window (%)
+     - 0.148
+     - 0.111
+   * - Time after 25 ns for the vvar offset to fall to 1/e (ns)
+     - 119
+     - 80
+   * - Change of vvar over the last 100 ns (mV)
+     - -0.069
+     - -0.020
+   * - Change of frequency over the last 100 ns (%)
+     - -0.004
+     - -0.0007
+
+Every 25 ns figure of the benches therefore reads 0.11 to 0.15 %, or 6.9 to
+7.2 MHz, above the steady frequency at typical. At the end of the run vvar
+sits 0.09 and 0.27 mV below its operating point before start-up. Code 0 has
+not quite settled, since its vvar still fell 0.069 mV over the last 100 ns,
+so its steady offset may be a few thousandths of a percent larger than the
+table's.
+
+The whole run keeps the 2 ps step ceiling. The same 25 ns runs with a 4 ps
+ceiling moved the frequency over the benches' window by -0.096 % at code 0
+and -0.156 % at code 15, far beyond the 0.01 % that a cheaper step may move
+it, and vvar by 0.04 mV. These changes follow the phase error of the
+trapezoidal rule on a resonator, which grows with the square of the step.
+Taken that way, the benches' own 2 ps step puts every frequency about
+0.032 % (code 0) and 0.052 % (code 15) below its step-free value, in the
+model's runs as in the transistors'. A ceiling raised after the first 30 ns
+would move the end window against the benches' window by about as much as the
+offset itself, so it was not used. The two long runs took 15.5 min of wall
+time each, side by side, about 31 CPU-minutes.
+
+11.3 vbp filter resistor
+------------------------
+
+``make vbp-filter`` holds the macro at its balanced operating point, with en
+high, code 7 and trim 4, and measures the PMOS pseudo-resistor Xfilter_r of
+spice/dahlo_bias.sp there. Its resistance comes from a 1 Hz test current into
+vbp, and its corner and its attenuation at 1 MHz from the transfer of the
+PMOS diode's node to vbp. A step of -1 to +1 nA of DC current into vbp, in a
+copy of the same deck that is not committed, gave the same resistance within
+0.4 % at all three corners. The table below gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vsg (V)
+     - Resistance (Mohm)
+     - Corner (kHz)
+     - Attenuation at 1 MHz
+   * - typical
+     - 0.607
+     - 3.27
+     - 4.58
+     - 187
+   * - slow
+     - 0.512
+     - 7.60
+     - 1.80
+     - 354
+   * - fast
+     - 0.718
+     - 2.37
+     - 6.94
+     - 133
+
+The resistor's comment gives about 8 Mohm, which only slow approaches. The
+review of release 3 gave 2.88, 6.69 and 1.19 Mohm. These runs reproduce
+neither figure, and the largest difference is at fast, where they give twice
+the review's resistance and about half its 13 kHz corner. The corners above
+agree with the resistance and the 10 pF filter capacitor with the gates on
+vbp (9.7 to 11.6 pF from corner and resistance).
+
+``make noise-budget`` now runs at typical and at fast, both at trim 4, on the
+schematic, and prints the filter resistor's share of the noise power of vvar
+at 1 MHz and the share of every group that acts through vbp (the filter
+resistor and capacitor, the PMOS diode, and the trim and reference mirrors).
+The table below gives them with the total, in nV/sqrt(Hz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and code
+     - Total
+     - Filter resistor
+     - Share of the filter resistor
+     - Share through vbp
+   * - typical, code 0
+     - 17.8
+     - 1.64
+     - 0.8 %
+     - 0.9 %
+   * - typical, code 7
+     - 21.8
+     - 4.24
+     - 3.8 %
+     - 3.8 %
+   * - typical, code 15
+     - 26.6
+     - 6.73
+     - 6.4 %
+     - 6.4 %
+   * - fast, code 0
+     - 20.3
+     - 2.04
+     - 1.0 %
+     - 1.0 %
+   * - fast, code 7
+     - 24.1
+     - 5.26
+     - 4.8 %
+     - 4.8 %
+   * - fast, code 15
+     - 28.8
+     - 8.25
+     - 8.2 %
+     - 8.3 %
+
+Removing the filter resistor's noise altogether would lower vvar's noise at
+code 15 by 3.3 % at typical and 4.2 % at fast, about 0.3 and 0.4 dB, so the
+spread of its value over the corners is stated rather than held. The
+typical figures are those of section 4.8. Fast's production trim is 6, so
+at trim 4 its vvar and unit currents are somewhat lower than in use.
