@@ -180,10 +180,12 @@ curve16: venv extract model
 	cat $(SWEEP_OUT)/curve16/spec/curve16/typical/command.log
 
 # VVAR and frequency in the benches' window against the end of a 500 ns run,
-# codes 0 and 15 at trim 4, about 32 CPU-minutes
-vvar-offset: venv extract
+# codes 0 and 15 at trim 4, about 32 CPU-minutes, then the model's runs
+vvar-offset: venv extract model
 	signoff sim $(SWEEPS) vvar_offset --corner typical -j 1 --out $(SWEEP_OUT)/vvar_offset
 	cat $(SWEEP_OUT)/vvar_offset/spec/vvar_offset/typical/command.log
+	signoff sim $(SWEEPS) vvar_offset_model --corner typical -j 1 --out $(SWEEP_OUT)/vvar_offset_model
+	cat $(SWEEP_OUT)/vvar_offset_model/spec/vvar_offset_model/typical/command.log
 
 # The vbp filter's PMOS resistor at its operating point at three corners
 vbp-filter: venv extract

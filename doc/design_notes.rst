@@ -1784,7 +1784,36 @@ Taken that way, the benches' own 2 ps step puts every frequency about
 model's runs as in the transistors'. A ceiling raised after the first 30 ns
 would move the end window against the benches' window by about as much as the
 offset itself, so it was not used. The two long runs took 15.5 min of wall
-time each, side by side, about 31 CPU-minutes.
+time each, side by side, about 31 CPU-minutes. These transistor figures came
+from sweeps/vvar_offset.py of commit 2ae8167, before it took the view as an
+argument, which changed no deck but its title.
+
+The same target then runs the model from its committed typical parameter set
+(model/params/dahlo_vco_typical.sp) with the same decks, which took 1 min 5 s
+of wall time. The model copies the transistors' relaxation closely, as the
+table below shows, and its 25 ns figures carry nearly the same offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Code 0
+     - Code 15
+   * - vvar offset of the benches' window (mV)
+     - 2.40
+     - 2.21
+   * - Frequency offset of the benches' window (MHz)
+     - 6.16
+     - 6.67
+   * - Frequency offset of the benches' window (%)
+     - 0.126
+     - 0.107
+   * - Time after 25 ns for the vvar offset to fall to 1/e (ns)
+     - 121
+     - 80
+   * - vvar over 492 to 500 ns less its operating point (mV)
+     - +0.44
+     - +0.01
 
 11.3 vbp filter resistor
 ------------------------

@@ -26,6 +26,7 @@ COARSE_STEP_S    = 4e-12
 STEP_LIMIT_PCT   = 0.01
 WORKERS          = 2
 VECTORS          = ("v(outp)", "v(outn)", "v(xvco.vvar)")
+MODEL_TOP        = ROOT / "model/dahlo_vco_model.sp"
 
 TRANSIENT = """
 .control
@@ -41,15 +42,20 @@ write run.raw {vectors}
 # Runs
 # ------------------------------------------------------------------------------
 
-def simulate(folder, header, netlist, band, step_s, stop_s) -> tuple[np.ndarray, ...]:
-    """Time, differential output and vvar of one transient of the static top."""
+def simulate(folder, header, netlist, card, band, step_s, stop_s) -> tuple[np.ndarray, ...]:
+    """Time, differential output and vvar of one transient, of the static top or of the model."""
     label = f"code{band}_step{step_s * 1e12:g}p_stop{stop_s * 1e9:g}n"
     run_folder = folder / "runs" / label
     run_folder.mkdir(parents=True, exist_ok=True)
     raw = run_folder / "run.raw"
     raw.unlink(missing_ok=True)
-    title = f"vvar_offset: dahlo_vco at trim {TRIM_CODE}, band code {band}, fine input {FINE_V:g} V, {label}"
-    text = deck.vco_head(title, header, netlist, band, TRIM_CODE, FINE_V, top=deck.STATIC_TOP)
+    view = "model" if card else "transistors"
+    title = (f"vvar_offset: dahlo_vco ({view}) at trim {TRIM_CODE}, band code {band}, "
+             f"fine input {FINE_V:g} V, {label}")
+    text = deck.vco_head(title, header, netlist, band, TRIM_CODE, FINE_V,
+                         top=MODEL_TOP if card else deck.STATIC_TOP)
+    if card:
+        text += f'.include "{card}"\n'
     deck.run(run_folder, "run", text + TRANSIENT.format(vectors=" ".join(VECTORS), step_ps=step_s * 1e12,
                                                         stop_ns=stop_s * 1e9))
     time, outp, outn, vvar = measure.vectors(raw, ["time", *VECTORS])
@@ -90,13 +96,26 @@ def fall_time(time, vvar, settled) -> float:
 # ------------------------------------------------------------------------------
 
 def main() -> None:
+    if len(sys.argv) != 2 or sys.argv[1] not in ("transistors", "model"):
+        sys.exit("usage: vvar_offset.py transistors|model")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    corner = os.environ["SIGNOFF_CORNER"]
+
+    # The model runs from the committed parameter set of its corner
+    card = None
+    if sys.argv[1] == "model":
+        card = ROOT / f"model/params/dahlo_vco_{corner}.sp"
+        if not card.is_file():
+            sys.exit(f"vvar_offset: the model card {card} is missing")
+
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        coarse_runs = {band: pool.submit(simulate, folder, header, netlist, band, COARSE_STEP_S, BENCH_END_S)
+        coarse_runs = {band: pool.submit(simulate, folder, header, netlist, card, band, COARSE_STEP_S,
+                                         BENCH_END_S)
                        for band in BANDS}
-        long_runs = {band: pool.submit(simulate, folder, header, netlist, band, STEP_S, STOP_S) for band in BANDS}
+        long_runs = {band: pool.submit(simulate, folder, header, netlist, card, band, STEP_S, STOP_S)
+                     for band in BANDS}
         long_runs = {band: run.result() for band, run in long_runs.items()}
         coarse_runs = {band: run.result() for band, run in coarse_runs.items()}
 
