@@ -1569,7 +1569,7 @@ typical.
 =========================
 
 The runs of this section were made on the tree of commit 2ae8167, whose
-circuit is that of commit 944f1eb. They are the figures of release 3's arrays
+circuit is that of commit 944f1eb, unless a paragraph names another commit. They are the figures of release 3's arrays
 before the arrays are resized, and each ran once.
 
 11.1 Sixteen codes on the transistors
@@ -1789,8 +1789,8 @@ from sweeps/vvar_offset.py of commit 2ae8167, before it took the view as an
 argument, which changed no deck but its title.
 
 The same target then runs the model from its committed typical parameter set
-(model/params/dahlo_vco_typical.sp) with the same decks, which took 1 min 5 s
-of wall time. The model copies the transistors' relaxation closely, as the
+(model/params/dahlo_vco_typical.sp) with the same decks, on the tree of
+commit 2fae6c7, which took 1 min 5 s of wall time. The model copies the transistors' relaxation closely, as the
 table below shows, and its 25 ns figures carry nearly the same offset.
 
 .. list-table::
