@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from dahlo import deck, measure, model_run
+from dahlo import deck, measure, model_run, weak_point
 
 # Code 8 serves oscillates_typical alone, which holds at typical only
 TYPICAL_BANDS  = (0, 8, 15)
@@ -19,15 +19,16 @@ TRIM_CODE      = 4
 FINE_V         = 0.6
 STOP_S         = 25e-9
 WINDOW_S       = 8e-9
+WORKERS        = 2
 
 
-def run_band(folder, header, netlist, band) -> dict[str, float]:
-    title = f"oscillation: dahlo_vco at band code {band}, trim {TRIM_CODE}, fine input {FINE_V:g} V"
-    run = model_run.oscillation(folder / f"code{band}", title, header, netlist, band, TRIM_CODE, FINE_V,
+def run_band(folder, header, netlist, band, trim=TRIM_CODE, fine=FINE_V, name=None) -> dict[str, float]:
+    title = f"oscillation: dahlo_vco at band code {band}, trim {trim}, fine input {fine:g} V"
+    run = model_run.oscillation(folder / (name or f"code{band}"), title, header, netlist, band, trim, fine,
                                 top=deck.STATIC_TOP, kick_ua=deck.KICK_UA, stop_s=STOP_S, window_s=WINDOW_S)
     time, outp, outn, tankp, tankn = measure.vectors(
         run.raw, ["time", "v(outp)", "v(outn)", "v(xvco.tankp)", "v(xvco.tankn)"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd = weak_point.header_conditions(Path(header).read_text()).vdd
     return {"frequency": run.frequency,
             "amplitude": measure.amplitude(time, outp - outn, WINDOW_S),
             "swing":     max(measure.largest_swing(time, tankp - vdd, WINDOW_S),
@@ -39,22 +40,37 @@ def main() -> None:
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    bands = TYPICAL_BANDS if os.environ.get("SIGNOFF_CORNER") == "typical" else CORNER_BANDS
+    corner = os.environ.get("SIGNOFF_CORNER")
+    bands = TYPICAL_BANDS if corner == "typical" else CORNER_BANDS
 
-    with ThreadPoolExecutor(max_workers=len(bands)) as pool:
+    # The slow process adds the weakest point, hot at the trim that
+    # production chooses for that process.
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = {band: pool.submit(run_band, folder, header, netlist, band) for band in bands}
-        results = {band: run.result() for band, run in runs.items()}
+        if os.environ.get("SIGNOFF_PROCESS") == weak_point.PROCESS:
+            chosen = weak_point.production_trim(pool, folder, header, netlist)
+            hot_header = weak_point.write_header(header, folder, "hot",
+                                                 weak_point.Conditions(vdd=weak_point.VDD, temp=weak_point.TEMP))
+            runs["hot"] = pool.submit(run_band, folder, hot_header, netlist, weak_point.BAND,
+                                      chosen.code, weak_point.FINE_V, "hot")
+        results = {key: run.result() for key, run in runs.items()}
 
     # Locked figures
     if 8 in results:
         measure.figure("freq_ghz", results[8]["frequency"] / 1e9)
-    measure.figure("amplitude_mv", measure.worst({band: results[band]["amplitude"] for band in CORNER_BANDS},
+    amplitude_runs = [*CORNER_BANDS, "hot"] if "hot" in results else CORNER_BANDS
+    measure.figure("amplitude_mv", measure.worst({key: results[key]["amplitude"] for key in amplitude_runs},
                                                  "min")[1] * 1e3)
 
     # Reported figures
-    for band, result in results.items():
-        measure.figure(f"freq_code{band}_ghz", result["frequency"] / 1e9)
-        measure.figure(f"amplitude_code{band}_mv", result["amplitude"] * 1e3)
+    for key, result in results.items():
+        name = key if key == "hot" else f"code{key}"
+        measure.figure(f"freq_{name}_ghz", result["frequency"] / 1e9)
+        measure.figure(f"amplitude_{name}_mv", result["amplitude"] * 1e3)
+    if "hot" in results:
+        measure.figure("hot_trim_code", chosen.code)
+        for code, midpoint in chosen.measured.items():
+            measure.figure(f"trim{code}_midpoint_ghz", midpoint / 1e9)
     measure.figure("largest_swing_mv", measure.worst({band: result["swing"] for band, result in results.items()},
                                                      "max")[1] * 1e3)
     measure.figure("tank_peak_v", measure.worst({band: result["peak"] for band, result in results.items()},

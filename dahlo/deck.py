@@ -16,7 +16,8 @@ STATIC_TOP    = ROOT / "benches/dahlo_vco_static.sp"
 
 
 def vco_head(title: str, header, netlist, band: int, trim: int, fine: float,
-             kick_ua: float = KICK_UA, top=MACRO_TOP) -> str:
+             kick_ua: float = KICK_UA, top=MACRO_TOP, en_delay: float = 0,
+             kick_sign: str = "{sgn(agauss(0, 1, 1))}") -> str:
     """Title, corner, cells and the bench around the macro, as the plain decks have them."""
     return f"""{title}
 .include "{header}"
@@ -26,9 +27,9 @@ def vco_head(title: str, header, netlist, band: int, trim: int, fine: float,
 .param trim      = {trim}
 .param vfine_v   = {fine:g}
 .param iref_tc   = {IREF_TC_PER_K:g}
-.param en_delay  = 0
+.param en_delay  = {en_delay:g}
 .param kick_ua   = {kick_ua:g}
-.param kick_sign = {{sgn(agauss(0, 1, 1))}}
+.param kick_sign = {kick_sign}
 
 .include "{ROOT}/benches/vco_bench.sp"
 .include "{ROOT}/benches/divider_load.sp"
