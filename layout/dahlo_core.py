@@ -13,7 +13,7 @@ import klayout.db as db
 # Oscillator
 PAIR        = dict(w=96.0,   l=0.13, ng=32)
 ENABLE      = dict(w=240.0,  l=0.13, ng=48)
-TAIL        = dict(w=300.0,  l=0.5,  ng=150)
+TAIL        = dict(w=184.0,  l=0.5,  ng=92)
 STEP        = dict(w=16.0,   l=0.5,  ng=8)
 STEP_SWITCH = dict(w=10.0,   l=0.13, ng=2)
 VARACTOR    = dict(w=165.0,  l=1.0,  ng=33)

@@ -68,19 +68,20 @@ Xvbs_bleed  vbs      ngate    vss      vss      sg13_lv_nmos w=1u   l=8u ng=1   
 * Tail reference
 * ------------------------------------------------------------------------------
 
-* The tail takes 25 uA from Vgs / R, about -1000 ppm/K, and 15 uA from iref,
-* +2000 ppm/K, so it follows temperature at about +125 ppm/K. That
-* gives more loop gain when cold and a lower tank peak when hot than iref
-* alone, and keeps code 0's swing at the divider when hot, where the tank's
-* loss is highest. Xcopy puts the sense device's Vgs on the rppd and the PMOS
-* mirror returns that current to the sense device.
+* The tail takes 20 uA from Vgs / R, about -1000 ppm/K, and 45 uA from iref,
+* +2000 ppm/K, so it follows temperature at about +1080 ppm/K. The tank's
+* loss rises with temperature, and code 0 at ss, 125 C and 1.14 V needs
+* about 10 % more tail than at 27 C to keep its swing at the divider. Less
+* tail when cold keeps code 0's swing within 0.5 V a side. Xcopy puts the
+* sense device's Vgs on the rppd and the PMOS mirror returns that current to
+* the sense device.
 Xsense      sense_d  sense_g  vss      vss      sg13_lv_nmos w=4u   l=2u ng=1   $ Vgs of 0.37 V at 10 uA, moderate inversion
 Xsense_r    sense_g  vss      vss      rppd         w=0.5u l=80u b=0            $ 42 kOhm, 10 uA at typical
 Xcopy       tail_pd  sense_d  sense_g  vss      sg13_lv_nmos w=20u  l=1u ng=4   $ low Vgs, leaves 0.16 V of Vds at slow
 Xtail_pd    tail_pd  tail_pd  vdd      vdd      sg13_lv_pmos w=20u  l=2u ng=4   $ 10 uA
 Xtail_pm    sense_d  tail_pd  vdd      vdd      sg13_lv_pmos w=20u  l=2u ng=4   $ 10 uA back to the sense device
-Xvbn_src    vbn      tail_pd  vdd      vdd      sg13_lv_pmos w=50u  l=2u ng=10  $ 25 uA into the vbn diodes
-Xvbn_iref   vbn      pturn    vdd      vdd      sg13_lv_pmos w=24u  l=4u ng=3   $ 3 turnaround units, 15 uA from iref
+Xvbn_src    vbn      tail_pd  vdd      vdd      sg13_lv_pmos w=40u  l=2u ng=8   $ 20 uA into the vbn diodes
+Xvbn_iref   vbn      pturn    vdd      vdd      sg13_lv_pmos w=72u  l=4u ng=9   $ 9 turnaround units, 45 uA from iref
 
 * Start-up. While the rppd carries no current the inverter holds start
 * high and its switch pours the PMOS diode's current into the rppd. The
@@ -92,7 +93,7 @@ Xstart_p    start    vss      vdd      vdd      sg13_lv_pmos w=0.15u l=20u ng=1 
 Xstart_n    start    sense_g  vss      vss      sg13_lv_nmos w=1u   l=0.5u ng=1 $ the sense device's W/L, 10 uA against the pull-up's 0.2 uA
 Xstart      tail_pd  start    sense_g  vss      sg13_lv_nmos w=0.5u l=1u ng=1
 
-Xvbn        vbn      vbn      vss      vss      sg13_lv_nmos w=4u   l=0.5u ng=2 $ 2 contract units, halves the impedance under the tail's gates
+Xvbn        vbn      vbn      vss      vss      sg13_lv_nmos w=4u   l=0.5u ng=2 $ 2 tail units at 32.5 uA, halves the impedance under the tail's gates
 Xvbn_bleed  vbn      ngate    vss      vss      sg13_lv_nmos w=1u   l=8u ng=1   $ 1 unit, as for vbs
 
 .ends dahlo_bias

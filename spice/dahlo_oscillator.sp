@@ -18,43 +18,44 @@ Xpair_n     tankn    tankp    source   vss      sg13_lv_nmos w=96u   l=0.13u ng=
 * Tail and enable
 * ------------------------------------------------------------------------------
 
-Xenable     source   en       tail     vss      sg13_lv_nmos w=240u  l=0.13u ng=48  $ about 20 mV at 5.4 mA
-Xtail       tail     vbn      vss      vss      sg13_lv_nmos w=300u  l=0.5u  ng=150 $ 150 bias units of 2 um / 0.5 um, 3.0 mA at code 15
+Xenable     source   en       tail     vss      sg13_lv_nmos w=240u  l=0.13u ng=48  $ about 25 mV at 6.9 mA
+Xtail       tail     vbn      vss      vss      sg13_lv_nmos w=184u  l=0.5u  ng=92  $ 92 bias units of 2 um / 0.5 um, 3.0 mA at code 15
 
 * The tank's parallel resistance rises with frequency, so the swing grows with
-* the code. Each code above 0 turns off 3 bias units, 60 uA, which takes the
-* tail from 2.9 mA at code 0 to 2.0 mA at code 15 and holds the single-ended
-* swing below 0.5 V at fast.
-Xstep1      step1    vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8
-Xstep1_sw   tail     therm_b0 step1    vss      sg13_lv_nmos w=10u   l=0.13u ng=2
-Xstep2      step2    vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8
-Xstep2_sw   tail     therm_b1 step2    vss      sg13_lv_nmos w=10u   l=0.13u ng=2
-Xstep3      step3    vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8
-Xstep3_sw   tail     therm_b2 step3    vss      sg13_lv_nmos w=10u   l=0.13u ng=2
-Xstep4      step4    vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8
-Xstep4_sw   tail     therm_b3 step4    vss      sg13_lv_nmos w=10u   l=0.13u ng=2
-Xstep5      step5    vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8
-Xstep5_sw   tail     therm_b4 step5    vss      sg13_lv_nmos w=10u   l=0.13u ng=2
-Xstep6      step6    vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8
-Xstep6_sw   tail     therm_b5 step6    vss      sg13_lv_nmos w=10u   l=0.13u ng=2
-Xstep7      step7    vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8
-Xstep7_sw   tail     therm_b6 step7    vss      sg13_lv_nmos w=10u   l=0.13u ng=2
-Xstep8      step8    vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8
-Xstep8_sw   tail     therm_b7 step8    vss      sg13_lv_nmos w=10u   l=0.13u ng=2
-Xstep9      step9    vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8
-Xstep9_sw   tail     therm_b8 step9    vss      sg13_lv_nmos w=10u   l=0.13u ng=2
-Xstep10     step10   vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8
-Xstep10_sw  tail     therm_b9 step10   vss      sg13_lv_nmos w=10u   l=0.13u ng=2
-Xstep11     step11   vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8
-Xstep11_sw  tail     therm_b10 step11   vss      sg13_lv_nmos w=10u   l=0.13u ng=2
-Xstep12     step12   vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8
-Xstep12_sw  tail     therm_b11 step12   vss      sg13_lv_nmos w=10u   l=0.13u ng=2
-Xstep13     step13   vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8
-Xstep13_sw  tail     therm_b12 step13   vss      sg13_lv_nmos w=10u   l=0.13u ng=2
-Xstep14     step14   vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8
-Xstep14_sw  tail     therm_b13 step14   vss      sg13_lv_nmos w=10u   l=0.13u ng=2
-Xstep15     step15   vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8
-Xstep15_sw  tail     therm_b14 step15   vss      sg13_lv_nmos w=10u   l=0.13u ng=2
+* the code. A bias unit carries 32.5 uA, and each code above 0 turns off 8
+* units, 260 uA, which takes the tail from 6.9 mA at code 0 to 3.0 mA at code
+* 15. Code 0 then keeps 300 mV at the divider at ss, 125 C and 1.14 V with
+* the hot tank loss, and code 15 keeps its swing and tank peak at fast.
+Xstep1      step1    vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8  $ 8 bias units, one code's step
+Xstep1_sw   tail     therm_b0 step1    vss      sg13_lv_nmos w=10u   l=0.13u ng=2  $ a few mV at 260 uA
+Xstep2      step2    vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8  $ 8 bias units, one code's step
+Xstep2_sw   tail     therm_b1 step2    vss      sg13_lv_nmos w=10u   l=0.13u ng=2  $ a few mV at 260 uA
+Xstep3      step3    vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8  $ 8 bias units, one code's step
+Xstep3_sw   tail     therm_b2 step3    vss      sg13_lv_nmos w=10u   l=0.13u ng=2  $ a few mV at 260 uA
+Xstep4      step4    vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8  $ 8 bias units, one code's step
+Xstep4_sw   tail     therm_b3 step4    vss      sg13_lv_nmos w=10u   l=0.13u ng=2  $ a few mV at 260 uA
+Xstep5      step5    vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8  $ 8 bias units, one code's step
+Xstep5_sw   tail     therm_b4 step5    vss      sg13_lv_nmos w=10u   l=0.13u ng=2  $ a few mV at 260 uA
+Xstep6      step6    vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8  $ 8 bias units, one code's step
+Xstep6_sw   tail     therm_b5 step6    vss      sg13_lv_nmos w=10u   l=0.13u ng=2  $ a few mV at 260 uA
+Xstep7      step7    vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8  $ 8 bias units, one code's step
+Xstep7_sw   tail     therm_b6 step7    vss      sg13_lv_nmos w=10u   l=0.13u ng=2  $ a few mV at 260 uA
+Xstep8      step8    vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8  $ 8 bias units, one code's step
+Xstep8_sw   tail     therm_b7 step8    vss      sg13_lv_nmos w=10u   l=0.13u ng=2  $ a few mV at 260 uA
+Xstep9      step9    vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8  $ 8 bias units, one code's step
+Xstep9_sw   tail     therm_b8 step9    vss      sg13_lv_nmos w=10u   l=0.13u ng=2  $ a few mV at 260 uA
+Xstep10     step10   vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8  $ 8 bias units, one code's step
+Xstep10_sw  tail     therm_b9 step10   vss      sg13_lv_nmos w=10u   l=0.13u ng=2  $ a few mV at 260 uA
+Xstep11     step11   vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8  $ 8 bias units, one code's step
+Xstep11_sw  tail     therm_b10 step11   vss      sg13_lv_nmos w=10u   l=0.13u ng=2  $ a few mV at 260 uA
+Xstep12     step12   vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8  $ 8 bias units, one code's step
+Xstep12_sw  tail     therm_b11 step12   vss      sg13_lv_nmos w=10u   l=0.13u ng=2  $ a few mV at 260 uA
+Xstep13     step13   vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8  $ 8 bias units, one code's step
+Xstep13_sw  tail     therm_b12 step13   vss      sg13_lv_nmos w=10u   l=0.13u ng=2  $ a few mV at 260 uA
+Xstep14     step14   vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8  $ 8 bias units, one code's step
+Xstep14_sw  tail     therm_b13 step14   vss      sg13_lv_nmos w=10u   l=0.13u ng=2  $ a few mV at 260 uA
+Xstep15     step15   vbn      vss      vss      sg13_lv_nmos w=16u   l=0.5u  ng=8  $ 8 bias units, one code's step
+Xstep15_sw  tail     therm_b14 step15   vss      sg13_lv_nmos w=10u   l=0.13u ng=2  $ a few mV at 260 uA
 
 * ------------------------------------------------------------------------------
 * Varactor pair
