@@ -1564,3 +1564,332 @@ clean-clone run's 136 CPU-minutes in about 70 min of wall time, within the
 13.3 CPU-minutes on a fresh clone of commit 1d025c8 with an empty HOME,
 with its Python environment, layout, extraction and the tuning bench at
 typical.
+
+11. Hot tank loss
+=================
+
+11.1 Failure
+------------
+
+The tank loss estimate of section 5.1 held its 27 C values at every
+temperature. Its weakest point is ss, 125 C and 1.14 V at band code 0 and
+fine input 1.0 V, at trim code 3, which production chooses for the slow
+process. There vvar is lowest, so the varactor's capacitance and its loss
+are highest, and the coil's Q is lowest at the lowest frequency. No bench ran
+that point: the oscillation bench ran trim 4 at fine input 0.6 V, and the
+startup bench ran codes 0 and 15 at the same trim and fine input.
+
+One 25 ns transient of the oscillation bench's deck at that point (the static
+top with the bench's merged extraction, run by dahlo/model_run.py outside the
+bench on commit 944f1eb's circuit) gave 339 mV at the divider with the 27 C
+estimate. With the temperature laws of section 11.2 the same deck gave 214 mV,
+which settles by 16 ns and never reaches the 300 mV of oscillation_amplitude
+and startup.
+
+11.2 Temperature laws of the estimate
+-------------------------------------
+
+spice/dahlo_tank.sp now gives each part of the estimate its own law, written
+with ngspice's temper, so the same netlist follows every corner and every
+temperature that a bench sets. The wiring resistors take tc1 about the
+default tnom of 27 C. The table below gives each part a side with its law and
+its value at the ends of the range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - 27 C (ohm)
+     - Law
+     - Source of the law
+     - -40 C (ohm)
+     - 125 C (ohm)
+   * - Gate poly
+     - 0.09
+     - 1 + 3100 ppm/K (T - 27 C)
+     - the kit's coefficient of salicided poly
+     - 0.071
+     - 0.117
+   * - n-well path
+     - 2.18
+     - (T / 300.15 K)^1.5
+     - lattice scattering of the electrons' mobility
+     - 1.492
+     - 3.331
+   * - vvar straps
+     - 0.10
+     - 1 + 3530 ppm/K (T - 27 C)
+     - the kit's metal coefficient
+     - 0.076
+     - 0.135
+   * - Total, varactor branch
+     - 2.37
+     -
+     -
+     - 1.640
+     - 3.583
+   * - Tank wiring in series with the coil
+     - 0.24
+     - 1 + 3530 ppm/K (T - 27 C)
+     - the kit's metal coefficient
+     - 0.183
+     - 0.323
+
+The kit gives no temperature coefficient for the n-well, and its varactor
+cards carry no well resistance at all (section 5.1). The lattice-scattering
+law, mobility proportional to T^-1.5, is taken for the well, which is
++5000 ppm/K at 27 C. A doped well's mobility falls more slowly with
+temperature, since impurity scattering takes a share, so the law errs
+towards more loss when hot, where the weak point lies, and towards less loss
+when cold. At 27 C every part keeps its value of section 5.1, so no figure
+at typical moves with the laws alone. The coil's own series resistance
+(spice/dahlo_coil.sp) is the lumped Q of 12 that the specification fixes,
+and has no temperature law.
+
+11.3 Weakest point in the benches
+---------------------------------
+
+dahlo/weak_point.py holds the point and the production trim. Benches share no
+results, so each bench that runs the point finds the trim itself as
+production does (section 10.3): from trim code 4 at 27 C and 1.20 V on the
+corner's own process, band codes 0 and 15 at fine input 0.6 V, with
+dahlo/trim.py's search. Its transients last 12 ns and read the frequency over
+the last 6 ns, as the model bench's held runs do, in place of the tuning
+bench's 25 ns and 8 ns.
+
+1. The oscillation bench adds the point at the slow corner (the ss process)
+   and takes its amplitude into oscillation.amplitude_mv with codes 0 and 15.
+   It prints amplitude_hot_mv, freq_hot_ghz, hot_trim_code and the midpoint
+   of each trim code that the search measured, and the point's swing and
+   peak join largest_swing_mv and tank_peak_v.
+2. The startup bench is now a command bench. Its runs are those of the old
+   deck, codes 0 and 15 at trim 4 with both kick polarities. At 125 C on the
+   ss process it adds the point with the kick's positive polarity only, to
+   hold its cost, and takes its time into startup.time_ns. It prints
+   time_hot_ns and the trim search's figures.
+
+Both benches run two ngspice processes at once, one thread each.
+
+The short transients must choose the same code as the tuning bench's. The
+table below gives the midpoints of band codes 0 and 15 on the slow process at
+27 C and 1.20 V, on the tree of commit fc8a299. The 12 ns column comes from
+the oscillation bench's own search (``signoff sim signoff/dahlo.toml
+oscillation --corner slow``). The 25 ns column comes from the same decks run
+for 25 ns with an 8 ns window, the tuning bench's length, through
+dahlo/model_run.py on the bench's netlist, outside any bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim code
+     - 12 ns, 6 ns window (GHz)
+     - 25 ns, 8 ns window (GHz)
+     - Difference (MHz)
+     - From the 5.60 GHz target, 25 ns (MHz)
+   * - 4
+     - 5.7104
+     - 5.7088
+     - +1.6
+     - +108.8
+   * - 3
+     - 5.6329
+     - 5.6312
+     - +1.7
+     - +31.2
+   * - 2
+     - 5.5475
+     - 5.5457
+     - +1.8
+     - -54.3
+
+The short runs read 1.6 to 1.8 MHz higher, the F12 offset of vvar that has
+had less time to relax, and the same for every code, so both lengths measure
+codes 4, 3 and 2 and choose code 3, the slow process's production trim. The
+choice would change only if the offset moved a midpoint by about 12 MHz
+relative to its neighbour.
+
+11.4 Fix
+--------
+
+The tail at code 0 was weighed first at the weak point with the hot loss,
+by one 25 ns transient of the bench's deck for each size, with the steps
+widened in a scratch copy of commit 944f1eb's netlist. The amplitude at the
+divider rose faster than the tail, 214, 301, 367 and 423 mV at 5.4, 6.6, 7.8
+and 9.0 mA (nominal), which shows that the pair's loop gain there is close
+to one and that its transconductance, not the tail, sets the swing. Code 15
+keeps its 3.0 mA, where the tank peak at fast is set.
+
+The tail now carries 6.9 mA at code 0 and 3.0 mA at code 15, 260 uA less a
+code, still a line in the code, so the carrier model's tail law and its fit
+in benches/model.py are unchanged, while the fitted values change. A bias unit of 2 um by 0.5 um now carries 32.5 uA in place of
+20 uA. The fixed part of the tail is 92 units in place of 150, and each step
+keeps its 8 units, so the step rows of the drawn core stay as they were and
+only the tail's rows shrink (layout/dahlo_core.py, TAIL). Wider steps of 13
+units of 20 uA were tried first, but three of them no longer fit a row
+inside the tie ring.
+
+The tail reference now takes 20 uA from Vgs / R and 45 uA from iref, about
++1080 ppm/K in place of +125 ppm/K, so it is 7 % below its 27 C value at
+-40 C and 11 % above it at 125 C. With the tail at 6.9 mA and the old law
+(40 uA from Vgs / R and 25 uA from iref), ``signoff sim signoff/dahlo.toml
+oscillation --corner slow`` on the working tree between commits 7c6bd52 and
+fc8a299 gave 314 mV at the weak point, below the 340 mV target, and code 0
+at slow and -40 C swung 494 mV below vdd against the 500 mV of
+swing_stress. The new law gives 358 mV and 479 mV. The price is supply current when hot, since fast is
+hot as well (section 11.5).
+
+11.5 Figures before and after
+-----------------------------
+
+The after column was measured on the tree of commit fc8a299, each bench run
+alone with ``signoff sim signoff/dahlo.toml BENCH --corner CORNER --out
+build/dev/NAME``, and the startup bench with ``--at temp=125`` and ``--at
+temp=-40`` in two runs. The before column is the clean-clone run of commit
+1d025c8 (README) unless the row says otherwise. The rows marked scratch are
+single transients of the oscillation bench's deck through dahlo/model_run.py
+on the bench's netlist, outside any bench. The table below gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Divider amplitude at the weak point (ss, 125 C, 1.14 V, code 0, fine
+       input 1.0 V, trim 3)
+     - 339 mV with the 27 C loss, 214 mV with the laws of section 11.2
+       (scratch, commit 944f1eb's circuit)
+     - 358 mV, trim 3 chosen by the bench
+   * - oscillation_amplitude at slow
+     - 352 mV, codes 0 and 15 only
+     - 358 mV at the weak point, with 495 mV at code 0 and 433 mV at code 15
+   * - oscillation_amplitude at typical
+     - 368 mV
+     - 403 mV
+   * - oscillation_amplitude at fast
+     - above 352 mV
+     - 346 mV at code 15, with 388 mV at code 0
+   * - startup at slow and 125 C
+     - 3.63 ns
+     - 4.34 ns at code 15, 3.86 ns at the weak point
+   * - startup at slow and -40 C
+     - below 3.63 ns
+     - 2.50 ns
+   * - supply_current at typical
+     - 8.01 mA
+     - 9.43 mA
+   * - Supply current at fast (no row)
+     - 9.18 mA (commit 944f1eb's circuit with the laws of section 11.2)
+     - 11.29 mA
+   * - swing_stress
+     - 360 mV at typical
+     - 479 mV at slow, code 0 (422 mV at typical, 317 mV at fast)
+   * - tank_peak_oscillation
+     - 1.506 V at fast
+     - 1.509 V at fast (1.486 V at typical, 1.443 V at slow)
+   * - oscillates_typical (code 8)
+     - 5.611 GHz
+     - 5.614 GHz
+   * - Code 0 at typical, trim 4, fine input 0.6 V
+     - 4.8990 GHz (scratch, commit 944f1eb's circuit)
+     - 4.9515 GHz, +52.5 MHz or +1.07 %
+   * - Code 15 at typical, trim 4, fine input 0.6 V
+     - 6.2255 GHz (scratch, commit 944f1eb's circuit)
+     - 6.2262 GHz, +0.7 MHz or +0.011 %
+
+The weak point now meets oscillation_amplitude and startup with margin, and
+its 358 mV meets the 340 mV target. Start-up is well inside the 10 ns target
+at every run. The tank peak moved by 3 mV at fast, since code 15 keeps its
+tail and the hot loss lowers the swing there as much as the tail's new law
+raises it.
+
+Two figures pay for it. The supply current at fast is 11.29 mA, above the
+10 mA that the specification sets at typical, where it is 9.43 mA. Fast is
+hot as well, so the tail's new law raises the current there, and the tail
+at code 0 at ff is about 10 % above that at ss. With the tail's old law the
+same tail gave 10.47 mA at fast and 9.26 mA at typical (the supply bench on
+the same working tree as the 314 mV of section 11.4), and only 314 mV at the
+weak point. No tail that holds 300 mV at the weak point stays below 10 mA at
+fast: the ss corner needs about 6.4 mA of tail at code 0 at 125 C, which
+becomes about 7 mA at ff and 1.26 V, beside about 3.4 mA that the buffer,
+the arrays and the bias draw there. A larger pair at the same current, with
+less of the fixed centre capacitance to hold the band, or a buffer bias that
+does not rise with iref when hot, would lower it, and neither was tried.
+
+The drawn core with its smaller tail is clean in DRC and LVS (``signoff run
+signoff/dahlo_core.toml --only drc,lvs`` on commit fc8a299), and
+core_oscillation gives 403 mV at typical, 433 mV at slow and 346 mV at fast
+(``signoff sim signoff/dahlo_core.toml core_oscillation --corner CORNER``
+for each corner). That configuration's planted faults were not rerun, but
+their patches still apply.
+
+Code 0 moved up by 52.5 MHz at typical, about half a code step, and code 15
+by 0.7 MHz. The varactor's large-signal capacitance falls as the swing grows,
+and code 0's tail rose by 28 % while code 15's stayed. The tails of codes 5
+and 10 rose by 22 % and 13 %, and those codes were not run at typical.
+
+11.6 Cost
+---------
+
+The runs of section 11.5 each ran alone beside the work of three other
+sessions on this 8-core machine, timed with ``/usr/bin/time``. The table
+below gives their CPU time (user and system) and wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Transients
+     - CPU (min)
+     - Wall (min)
+   * - oscillation at slow
+     - codes 0 and 15, six of 12 ns for the trim, the weak point
+     - 5.3
+     - 3.3
+   * - oscillation at fast
+     - codes 0 and 15
+     - 1.9
+     - 1.1
+   * - oscillation at typical
+     - codes 0, 8 and 15
+     - 2.9
+     - 2.0
+   * - startup at slow and 125 C
+     - four with the decoder, six of 12 ns for the trim, the weak point
+     - 10.3
+     - 6.1
+   * - startup at slow and -40 C
+     - four with the decoder
+     - 7.9
+     - 4.1
+
+Against the same bench without the weak point, the oscillation bench adds
+about 3.3 CPU-minutes at slow (its two runs cost about 2 at fast) and the
+startup bench about 2.3 at 125 C (its four runs cost 7.9 at -40 C), about
+5.6 CPU-minutes in all. The group of oscillation, startup, supply, noise and
+the DC benches then comes to about 39 CPU-minutes against its budget of 35
+(section 10.5). Both benches now hold at most two ngspice processes at once,
+so the oscillation bench at typical runs its three transients on two
+workers, where it ran them on three.
+
+11.7 Not run
+------------
+
+These were not run for this change:
+
+1. The whole sign-off run, ``signoff run signoff/dahlo.toml`` and
+   ``.ci/run``. Every figure above comes from single benches.
+2. The tuning bench at any corner through signoff, so coverage, band_span,
+   step_uniformity, gain_ratio and tank_peak_tuning were not measured on
+   the changed tail. Scratch runs at fast on the tuning bench's worst point
+   of release 3, band code 15 and fine input 0.2 V, gave a tank peak of
+   1.528 V at trim 6, the fast process's production trim, and 1.544 V at
+   trim 7.
+3. The model, model_curve, noise, vbias, headroom, bias_startup and
+   bias_dc benches. The carrier model's tail law is still a line in the
+   code, but its fitted tail_code0 and tail_step change with the tail, and
+   the committed parameter sets (``make model-params``) were not made
+   again.
+4. The supply bench at slow after the change. Before it, ss at 125 C and
+   1.14 V gave 8.15 mA.
+5. The sweeps of sweeps/sweeps.toml and the crossings of section 7.
