@@ -28,7 +28,7 @@ def run_band(folder, header, netlist, band, trim=TRIM_CODE, fine=FINE_V, name=No
                                 top=deck.STATIC_TOP, kick_ua=deck.KICK_UA, stop_s=STOP_S, window_s=WINDOW_S)
     time, outp, outn, tankp, tankn = measure.vectors(
         run.raw, ["time", "v(outp)", "v(outn)", "v(xvco.tankp)", "v(xvco.tankn)"])
-    vdd = weak_point.header_conditions(Path(header).read_text()).vdd
+    vdd = deck.header_conditions(Path(header).read_text()).vdd
     return {"frequency": run.frequency,
             "amplitude": measure.amplitude(time, outp - outn, WINDOW_S),
             "swing":     max(measure.largest_swing(time, tankp - vdd, WINDOW_S),
@@ -50,7 +50,7 @@ def main() -> None:
         if os.environ.get("SIGNOFF_PROCESS") == weak_point.PROCESS:
             chosen = weak_point.production_trim(pool, folder, header, netlist)
             hot_header = weak_point.write_header(header, folder, "hot",
-                                                 weak_point.Conditions(vdd=weak_point.VDD, temp=weak_point.TEMP))
+                                                 deck.Conditions(vdd=weak_point.VDD, temp=weak_point.TEMP))
             runs["hot"] = pool.submit(run_band, folder, hot_header, netlist, weak_point.BAND,
                                       chosen.code, weak_point.FINE_V, "hot")
         results = {key: run.result() for key, run in runs.items()}

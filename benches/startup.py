@@ -55,7 +55,7 @@ def run_enable(folder, header, netlist, name, band, trim, fine, sign) -> float:
     time, outp, outn, enable = measure.vectors(raw, ["time", "v(outp)", "v(outn)", "v(en)"])
     if time[-1] < STOP_S * (1 - 1e-9):
         raise deck.SimulationError(f"transient in {folder} ends at {time[-1]:g} s, not {STOP_S:g} s")
-    vdd = weak_point.header_conditions(Path(header).read_text()).vdd
+    vdd = deck.header_conditions(Path(header).read_text()).vdd
     return measure.startup_time(time, outp - outn, enable_time(time, enable, vdd), THRESHOLD)
 
 
@@ -63,7 +63,7 @@ def main() -> None:
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    conditions = weak_point.header_conditions(header.read_text())
+    conditions = deck.header_conditions(header.read_text())
     hot = os.environ.get("SIGNOFF_PROCESS") == weak_point.PROCESS and conditions.temp == weak_point.TEMP
 
     # The hot run of the slow process adds the weakest point at the trim that
@@ -75,7 +75,7 @@ def main() -> None:
         if hot:
             chosen = weak_point.production_trim(pool, folder, header, netlist)
             hot_header = weak_point.write_header(header, folder, "hot",
-                                                 weak_point.Conditions(vdd=weak_point.VDD, temp=weak_point.TEMP))
+                                                 deck.Conditions(vdd=weak_point.VDD, temp=weak_point.TEMP))
             runs["hot"] = pool.submit(run_enable, folder, hot_header, netlist, "hot", weak_point.BAND,
                                       chosen.code, weak_point.FINE_V, SIGNS[0])
         times = {key: run.result() for key, run in runs.items()}

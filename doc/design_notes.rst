@@ -2087,7 +2087,7 @@ startup bench ran codes 0 and 15 at the same trim and fine input.
 One 25 ns transient of the oscillation bench's deck at that point (the static
 top with the bench's merged extraction, run by dahlo/model_run.py outside the
 bench on commit 944f1eb's circuit) gave 339 mV at the divider with the 27 C
-estimate. With the temperature laws of section 11.2 the same deck gave 214 mV,
+estimate. With the temperature laws of section 13.2 the same deck gave 214 mV,
 which settles by 16 ns and never reaches the 300 mV of oscillation_amplitude
 and startup.
 
@@ -2241,7 +2241,7 @@ oscillation --corner slow`` on the working tree between commits 7c6bd52 and
 fc8a299 gave 314 mV at the weak point, below the 340 mV target, and code 0
 at slow and -40 C swung 494 mV below vdd against the 500 mV of
 swing_stress. The new law gives 358 mV and 479 mV. The price is supply current when hot, since fast is
-hot as well (section 11.5).
+hot as well (section 13.5).
 
 13.5 Figures before and after
 -----------------------------
@@ -2262,7 +2262,7 @@ on the bench's netlist, outside any bench. The table below gives the figures.
      - After
    * - Divider amplitude at the weak point (ss, 125 C, 1.14 V, code 0, fine
        input 1.0 V, trim 3)
-     - 339 mV with the 27 C loss, 214 mV with the laws of section 11.2
+     - 339 mV with the 27 C loss, 214 mV with the laws of section 13.2
        (scratch, commit 944f1eb's circuit)
      - 358 mV, trim 3 chosen by the bench
    * - oscillation_amplitude at slow
@@ -2284,7 +2284,7 @@ on the bench's netlist, outside any bench. The table below gives the figures.
      - 8.01 mA
      - 9.43 mA
    * - Supply current at fast (no row)
-     - 9.18 mA (commit 944f1eb's circuit with the laws of section 11.2)
+     - 9.18 mA (commit 944f1eb's circuit with the laws of section 13.2)
      - 11.29 mA
    * - swing_stress
      - 360 mV at typical
@@ -2313,7 +2313,7 @@ Two figures pay for it. The supply current at fast is 11.29 mA, above the
 hot as well, so the tail's new law raises the current there, and the tail
 at code 0 at ff is about 10 % above that at ss. With the tail's old law the
 same tail gave 10.47 mA at fast and 9.26 mA at typical (the supply bench on
-the same working tree as the 314 mV of section 11.4), and only 314 mV at the
+the same working tree as the 314 mV of section 13.4), and only 314 mV at the
 weak point. No tail that holds 300 mV at the weak point stays below 10 mA at
 fast: the ss corner needs about 6.4 mA of tail at code 0 at 125 C, which
 becomes about 7 mA at ff and 1.26 V, beside about 3.4 mA that the buffer,
@@ -2336,7 +2336,7 @@ and 10 rose by 22 % and 13 %, and those codes were not run at typical.
 13.6 Cost
 ---------
 
-The runs of section 11.5 each ran alone beside the work of three other
+The runs of section 13.5 each ran alone beside the work of three other
 sessions on this 8-core machine, timed with ``/usr/bin/time``. The table
 below gives their CPU time (user and system) and wall time.
 

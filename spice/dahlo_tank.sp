@@ -30,7 +30,7 @@ Xdecap      vss      vdd      vss      vss      sg13_lv_nmos w=2000u l=1u ng=400
 * Each part of Rs follows its own temperature law through ngspice's temper,
 * so every corner and every .temp of a bench sees its own loss. The n-well
 * path follows the lattice-scattering law T^1.5, which errs towards more loss
-* when hot (design notes, section 11).
+* when hot (design notes, section 13).
 .param rs_poly     = 0.09     $ salicided gate poly at 27 C
 .param rs_well     = 2.18     $ n-well path at 27 C
 .param rs_strap    = 0.10     $ metal straps at 27 C

@@ -1,10 +1,10 @@
 # ==============================================================================
-# test_weak_point.py    Tests of the weak point's header rewrite
+# test_header.py    Tests of the corner header rewrite
 # ==============================================================================
 
 import pytest
 
-from dahlo.weak_point import Conditions, header_at, header_conditions
+from dahlo.deck import Conditions, header_at, header_conditions
 
 HEADER = """* slow
 .lib models/cornerMOSlv.lib mos_ss
