@@ -1569,8 +1569,9 @@ typical.
 =========================
 
 The runs of this section were made on the tree of commit 2ae8167, whose
-circuit is that of commit 944f1eb, unless a paragraph names another commit. They are the figures of release 3's arrays
-before the arrays are resized, and each ran once.
+circuit is that of commit 944f1eb, unless a paragraph names another commit.
+They are the figures of release 3's arrays before the arrays are resized,
+and each ran once.
 
 11.1 Sixteen codes on the transistors
 -------------------------------------
@@ -1584,8 +1585,8 @@ to curve16.csv in its run folder. It ran once on two workers in 23 min of
 wall time, with 50 transistor transients of about 45 s each, 7 held runs of
 about 22 s and 62 model transients of about 2 s, about 43 CPU-minutes of
 ngspice timed from the runs' files. doc/curve16_release3.csv is a copy of
-that run's curve16.csv, written by sweeps/curve16.py. The search measured trim 4
-(4.8990 and 6.2255 GHz) and trim 5 (4.9305 and 6.3378 GHz) and chose trim 5,
+that run's curve16.csv, written by sweeps/curve16.py. The search measured
+trim 4 (4.8990 and 6.2255 GHz) and trim 5 (4.9305 and 6.3378 GHz) and chose trim 5,
 34.2 MHz above the 5.60 GHz target. The table below gives the 16-code figures
 of both views at that trim. Steps are taken at fine input 0.6 V, the gain
 over 0.2 to 1.0 V, and overlap and span in mean steps.
@@ -1621,7 +1622,7 @@ over 0.2 to 1.0 V, and overlap and span in mean steps.
 The largest and the smallest step of both views are those from code 1 to 2
 and from code 2 to 3, the steps of the held-out run of the review. The
 transistors' gain runs from 302 MHz/V at code 0 to 230 MHz/V at code 15,
-falling steadily above code 8, and dips to 277 MHz/V at code 3. The model's
+falling steadily from code 7, and dips to 277 MHz/V at code 3. The model's
 gain peaks at 308 MHz/V at codes 9 and 10, which gives its higher ratio.
 
 The model's error against the transistors lies between -0.186 and +0.365 %
@@ -1707,17 +1708,72 @@ The model_agreement row compares codes 0, 5, 10 and 15 at trim 4 and read
 typical, code 10 at fine input 0.2 V reads 0.343 %, so the row does not hold
 at the trim that the part is used at. The run's raw files split the error in
 two parts. The model's vvar in the 17 to 25 ns window is 0.3 mV low at code 0
-and rises with the code to 2.05 mV high at code 15. Both the model's trim law
-and its fine law are fitted at codes 0 and 15 alone (section 9.1), and which
-of them carries this was not separated.
-With each code's own df/dVVAR from the transistors, that accounts for -0.016
-to +0.082 % of the error. The rest, up to +0.293 % at code 11 and 0.2 V, is
+and rises with the code to 2.05 mV high at code 15. With each code's own
+df/dVVAR from the transistors, that accounts for -0.016 to +0.082 % of the
+error. Both the model's trim law and its fine law are fitted at codes 0 and
+15 alone (section 9.1), and which of them carries the vvar error was not
+separated. The rest, up to +0.293 % at code 11 and 0.2 V, is
 a slope of frequency against vvar that differs between the views at a given
 code. The model's gain is 4 to 6 % below the transistors' at codes 0 to 3 and
 up to 7.7 % above it at code 11. The held runs that fit the tank law hold
 each level at the code nearest it at trim 4 (benches/model.py), so the fit sees
 each vvar with one code's tail and swing, while at trim 5 every code sits
 higher on vvar. Whether that explains the slope was not tested.
+
+The same sweep at trim 4, where the model is characterised (``signoff sim
+sweeps/sweeps.toml curve16_trim4 --corner typical -j 1 --out
+build/sweeps/curve16_trim4`` on the tree of commit 1d7bc97 with the trim
+argument of sweeps/curve16.py added), separates the trim from the codes. It
+fitted the same card, with the same drive of 1.16955, and took 27 min of wall
+time on a busier machine. doc/curve16_release3_trim4.csv is a copy of its
+curve16.csv. The table below sets its figures beside those at trim 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors, trim 4
+     - Model, trim 4
+     - Transistors, trim 5
+     - Model, trim 5
+   * - Step error (%)
+     - 27.37
+     - 25.83
+     - 32.42
+     - 30.59
+   * - Largest and smallest step (MHz)
+     - 111.7 and 64.2
+     - 110.5 and 65.2
+     - 124.2 and 71.5
+     - 122.8 and 72.7
+   * - Gain ratio
+     - 1.184
+     - 1.215
+     - 1.313
+     - 1.342
+   * - Smallest overlap (steps)
+     - 1.390
+     - 1.243
+     - 1.118
+     - 1.116
+   * - Smallest fine span (steps)
+     - 2.318
+     - 2.301
+     - 1.964
+     - 1.954
+   * - Largest model error (%)
+     - 0.185
+     -
+     - 0.365
+     -
+
+At trim 4 every one of the 48 errors lies between -0.137 and +0.185 %, the
+largest at code 3 and fine input 1.0 V, and the model's vvar is within
+0.5 mV of the transistors' at codes 0, 5, 10 and 15. The largest error at
+those four codes is 0.150 %, as in the model bench. The model's 16-code
+error therefore grows with the trim code rather than between the four codes
+that the model_agreement row sees, and a check of the model at production's
+trim must run at that trim.
 
 11.2 VVAR after start-up
 ------------------------
@@ -1790,8 +1846,9 @@ argument, which changed no deck but its title.
 
 The same target then runs the model from its committed typical parameter set
 (model/params/dahlo_vco_typical.sp) with the same decks, on the tree of
-commit 2fae6c7, which took 1 min 5 s of wall time. The model copies the transistors' relaxation closely, as the
-table below shows, and its 25 ns figures carry nearly the same offset.
+commit 2fae6c7, which took 1 min 5 s of wall time. The model copies the
+transistors' relaxation closely, as the table below shows, and its 25 ns
+figures carry nearly the same offset.
 
 .. list-table::
    :header-rows: 1
@@ -1852,7 +1909,7 @@ copy of the same deck that is not committed, gave the same resistance within
 
 The resistor's comment gives about 8 Mohm, which only slow approaches. The
 review of release 3 gave 2.88, 6.69 and 1.19 Mohm. These runs reproduce
-neither figure, and the largest difference is at fast, where they give twice
+none of the three, and the largest difference is at fast, where they give twice
 the review's resistance and about half its 13 kHz corner. The corners above
 agree with the resistance and the 10 pF filter capacitor with the gates on
 vbp (9.7 to 11.6 pF from corner and resistance).
@@ -1903,7 +1960,8 @@ The table below gives them with the total, in nV/sqrt(Hz).
      - 8.3 %
 
 Removing the filter resistor's noise altogether would lower vvar's noise at
-code 15 by 3.3 % at typical and 4.2 % at fast, about 0.3 and 0.4 dB, so the
-spread of its value over the corners is stated rather than held. The
+code 15 by 3.3 % at typical and 4.2 % at fast, about 0.3 and 0.4 dB, which
+supports stating the spread of its value over the corners rather than
+holding it. The
 typical figures are those of section 4.8. Fast's production trim is 6, so
 at trim 4 its vvar and unit currents are somewhat lower than in use.

@@ -115,6 +115,10 @@ def print_table(trim, grids, errors) -> None:
 # ------------------------------------------------------------------------------
 
 def main() -> None:
+    # A trim code given on the command line replaces the production search
+    if len(sys.argv) > 2 or (len(sys.argv) == 2 and sys.argv[1] not in map(str, range(8))):
+        sys.exit("usage: curve16.py [TRIM]")
+    fixed_trim = int(sys.argv[1]) if len(sys.argv) == 2 else None
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -141,30 +145,35 @@ def main() -> None:
         characterised.add_done_callback(start_held)
 
         # Production trim on the transistors, then the 48 points at that trim
-        trimmed, asked = trim_tool.choose(runs.transistor_bands)
-        transistors = {(band, fine): runs.point(band, fine, trimmed.code) for band in CODES for fine in FINE_V}
+        if fixed_trim is None:
+            trimmed, asked = trim_tool.choose(runs.transistor_bands)
+            trim_code = trimmed.code
+        else:
+            trim_code = fixed_trim
+        transistors = {(band, fine): runs.point(band, fine, trim_code) for band in CODES for fine in FINE_V}
 
         # Model fit at the corner, then the same 48 points
         table, parameters, levels, held_bands = characterised.result()
         card, fitted = model.fit_tank(folder, header, corner, vdd, runs, parameters, levels, held_bands,
                                       held["runs"])
-        models = {(band, fine): runs.point(band, fine, trimmed.code, card=card) for band in CODES for fine in FINE_V}
+        models = {(band, fine): runs.point(band, fine, trim_code, card=card) for band in CODES for fine in FINE_V}
         grids = {"transistors": {key: run.result().frequency for key, run in transistors.items()},
                  "model": {key: run.result().frequency for key, run in models.items()}}
     finally:
         runs.close()
 
     errors = {key: (grids["model"][key] / grids["transistors"][key] - 1) * 100 for key in grids["transistors"]}
-    write_csv(folder / "curve16.csv", trimmed.code, grids, errors)
-    print_table(trimmed.code, grids, errors)
+    write_csv(folder / "curve16.csv", trim_code, grids, errors)
+    print_table(trim_code, grids, errors)
 
     # Trim
-    measure.figure("trim_code", trimmed.code)
-    measure.figure("trim_error_mhz", trimmed.error_hz / 1e6)
-    measure.figure("trim_at_end", int(trimmed.at_end))
-    for code, (low, high) in asked.items():
-        measure.figure(f"trim{code}_code0_ghz", low / 1e9)
-        measure.figure(f"trim{code}_code15_ghz", high / 1e9)
+    measure.figure("trim_code", trim_code)
+    if fixed_trim is None:
+        measure.figure("trim_error_mhz", trimmed.error_hz / 1e6)
+        measure.figure("trim_at_end", int(trimmed.at_end))
+        for code, (low, high) in asked.items():
+            measure.figure(f"trim{code}_code0_ghz", low / 1e9)
+            measure.figure(f"trim{code}_code15_ghz", high / 1e9)
 
     # 16-code figures of both views
     for view in VIEWS:
