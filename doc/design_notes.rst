@@ -1722,8 +1722,7 @@ higher on vvar. Whether that explains the slope was not tested.
 
 The same sweep at trim 4, where the model is characterised (``signoff sim
 sweeps/sweeps.toml curve16_trim4 --corner typical -j 1 --out
-build/sweeps/curve16_trim4`` on the tree of commit 1d7bc97 with the trim
-argument of sweeps/curve16.py added), separates the trim from the codes. It
+build/sweeps/curve16_trim4`` on the tree of commit c4f385f), separates the trim from the codes. It
 fitted the same card, with the same drive of 1.16955, and took 27 min of wall
 time on a busier machine. doc/curve16_release3_trim4.csv is a copy of its
 curve16.csv. The table below sets its figures beside those at trim 5.
