@@ -1879,12 +1879,21 @@ These were not run for this change:
 
 1. The whole sign-off run, ``signoff run signoff/dahlo.toml`` and
    ``.ci/run``. Every figure above comes from single benches.
-2. The tuning bench at any corner through signoff, so coverage, band_span,
-   step_uniformity, gain_ratio and tank_peak_tuning were not measured on
-   the changed tail. Scratch runs at fast on the tuning bench's worst point
-   of release 3, band code 15 and fine input 0.2 V, gave a tank peak of
-   1.528 V at trim 6, the fast process's production trim, and 1.544 V at
-   trim 7.
+2. The tuning bench through signoff. Its own script, benches/tuning.py,
+   ran once outside signoff at slow on commit fc8a299, with the oscillation
+   bench's header and netlist, two workers in place of three and
+   ``/usr/bin/time`` (23 CPU-minutes). It chose trim 3 from the midpoints
+   of section 11.3, and gave a low edge of 5.121 GHz against 5.021 GHz in
+   release 3, a high edge of 6.442 GHz, a span of 2.04 steps, a step error
+   of 3.4 % after trim and 6.3 % before, a gain ratio of 1.340 against
+   1.518, a smallest source Vsd of 0.440 V and a tank peak of 1.488 V. The
+   low edge still meets coverage_low (5.2 GHz) but no longer the plan's
+   5.05 GHz (architecture, section 4). gain_ratio at slow stays in
+   signoff/pending until a sign-off run shows it. At typical and fast the
+   tuning rows were not measured. Scratch runs at fast on the tuning
+   bench's worst point of release 3, band code 15 and fine input 0.2 V,
+   gave a tank peak of 1.528 V at trim 6, the fast process's production
+   trim, and 1.544 V at trim 7.
 3. The model, model_curve, noise, vbias, headroom, bias_startup and
    bias_dc benches. The carrier model's tail law is still a line in the
    code, but its fitted tail_code0 and tail_step change with the tail, and
