@@ -40,7 +40,7 @@ MODEL_TOP      = ROOT / "model/dahlo_vco_model.sp"
 # delta splits the tank for the pair's transconductance, and vbp_off turns
 # the array sources off, which leaves the fine current alone on vvar. vbp
 # stays loaded by the core, since the array's gate leakage through the bias
-# filter's 8 Mohm lowers the sources' current by about 0.3 %.
+# filter's resistor lowers the sources' current by about 0.3 %.
 BLOCKS = """model: DC and small-signal characterisation of the blocks
 .include "{header}"
 .include "{netlist}"

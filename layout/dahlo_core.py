@@ -30,14 +30,14 @@ GATE_P      = dict(w=4.0,    l=0.13, ng=1)
 
 # Current array
 UNIT_L      = 1.0
-BASE_UNIT   = dict(w=12.21,  ng=3)
-UNIT_WIDTHS = [2.39, 2.37, 2.35, 4.23, 4.84, 5.54, 2.75, 2.76, 2.79, 1.08, 1.02, 0.99, 0.54, 0.60, 0.73]
+BASE_UNIT   = dict(w=10.57,  ng=3)
+UNIT_WIDTHS = [2.50, 2.50, 2.51, 4.41, 4.89, 5.67, 3.00, 3.00, 3.01, 1.23, 1.11, 1.02, 0.51, 0.51, 0.56]
 UNIT_FINGER = 4.8                      # the row's height; a wider unit takes two fingers
 STEER       = dict(w=4.0,    l=0.13, ng=1)
 DUMP        = dict(w=2.0,    l=0.13, ng=1)
 KICK_P      = dict(w=4.0,    l=0.13, ng=2)
 KICK_N      = dict(w=2.0,    l=0.13, ng=1)
-KICK_CAP    = dict(w=17.76,  l=17.76)
+KICK_CAP    = dict(w=18.6,   l=18.6)
 FINE_RES    = (0.5, 120.0)
 FINE_P      = dict(w=4.0,    l=0.5,  ng=1)
 FINE_N      = dict(w=4.0,    l=0.5,  ng=1)

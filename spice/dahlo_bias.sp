@@ -42,11 +42,12 @@ Xbit2_dump  nbit2    trim2    vdd      vdd      sg13_lv_pmos w=0.5u l=1u ng=1   
 
 Xpdiode     pdiode   pdiode   vdd      vdd      sg13_lv_pmos w=4u   l=1u ng=1   $ the array's unit itself, 10 uA at trim 4
 
-* The filter's corner sits near 2 kHz, so the diode's, the mirrors' and the
-* resistor's own noise reach vbp 500 times weaker at 1 MHz. A long PMOS in
-* triode gives the 8 Mohm, with its well on its source to avoid body effect.
-* No DC current flows in it, so its spread moves only the corner.
-Xfilter_r   vbp      vss      pdiode   pdiode   sg13_lv_pmos w=0.5u l=50u ng=1  $ about 8 Mohm at 0.2 V of overdrive
+* A long PMOS in triode, with its well on its source to avoid body effect,
+* gives 3.3 Mohm at typical and 7.6 and 2.4 Mohm at slow and fast (make
+* vbp-filter), so the corner lies between 1.8 and 6.9 kHz and the diode's,
+* the mirrors' and the resistor's own noise reach vbp 130 to 350 times weaker
+* at 1 MHz. No DC current flows in it, so its spread moves only the corner.
+Xfilter_r   vbp      vss      pdiode   pdiode   sg13_lv_pmos w=0.5u l=50u ng=1  $ 3.3 Mohm at typical, see above
 Xfilter_c   vbp      vdd      cap_cmim     w=81.6u l=81.6u                      $ 10 pF to vdd
 
 * ------------------------------------------------------------------------------

@@ -20,27 +20,27 @@
 * Base source
 * ------------------------------------------------------------------------------
 
-Xbase       vvar      vbp       vdd       vdd       sg13_lv_pmos w=12.21u l=1u    ng=3  $ 28.7 uA, VVAR(0) with the fine current at 0.6 V
+Xbase       vvar      vbp       vdd       vdd       sg13_lv_pmos w=10.57u l=1u    ng=3  $ 25.0 uA, VVAR(0) with the fine current at 0.6 V
 
 * ------------------------------------------------------------------------------
 * Unit sources
 * ------------------------------------------------------------------------------
 
-Xunit1      s1        vbp       vdd       vdd       sg13_lv_pmos w=2.39u  l=1u    ng=1  $ 6.12 uA
-Xunit2      s2        vbp       vdd       vdd       sg13_lv_pmos w=2.37u  l=1u    ng=1  $ 6.06 uA
-Xunit3      s3        vbp       vdd       vdd       sg13_lv_pmos w=2.35u  l=1u    ng=1  $ 6.04 uA
-Xunit4      s4        vbp       vdd       vdd       sg13_lv_pmos w=4.23u  l=1u    ng=1  $ 10.84 uA
-Xunit5      s5        vbp       vdd       vdd       sg13_lv_pmos w=4.84u  l=1u    ng=2  $ 12.40 uA
-Xunit6      s6        vbp       vdd       vdd       sg13_lv_pmos w=5.54u  l=1u    ng=2  $ 14.20 uA
-Xunit7      s7        vbp       vdd       vdd       sg13_lv_pmos w=2.75u  l=1u    ng=1  $ 7.05 uA
-Xunit8      s8        vbp       vdd       vdd       sg13_lv_pmos w=2.76u  l=1u    ng=1  $ 7.07 uA
-Xunit9      s9        vbp       vdd       vdd       sg13_lv_pmos w=2.79u  l=1u    ng=1  $ 7.15 uA
-Xunit10     s10       vbp       vdd       vdd       sg13_lv_pmos w=1.08u  l=1u    ng=1  $ 2.78 uA
-Xunit11     s11       vbp       vdd       vdd       sg13_lv_pmos w=1.02u  l=1u    ng=1  $ 2.60 uA
-Xunit12     s12       vbp       vdd       vdd       sg13_lv_pmos w=0.99u  l=1u    ng=1  $ 2.53 uA
-Xunit13     s13       vbp       vdd       vdd       sg13_lv_pmos w=0.54u  l=1u    ng=1  $ 1.38 uA
-Xunit14     s14       vbp       vdd       vdd       sg13_lv_pmos w=0.60u  l=1u    ng=1  $ 1.53 uA
-Xunit15     s15       vbp       vdd       vdd       sg13_lv_pmos w=0.73u  l=1u    ng=1  $ 1.88 uA
+Xunit1      s1        vbp       vdd       vdd       sg13_lv_pmos w=2.50u  l=1u    ng=1  $ 6.51 uA
+Xunit2      s2        vbp       vdd       vdd       sg13_lv_pmos w=2.50u  l=1u    ng=1  $ 6.52 uA
+Xunit3      s3        vbp       vdd       vdd       sg13_lv_pmos w=2.51u  l=1u    ng=1  $ 6.55 uA
+Xunit4      s4        vbp       vdd       vdd       sg13_lv_pmos w=4.41u  l=1u    ng=1  $ 11.07 uA
+Xunit5      s5        vbp       vdd       vdd       sg13_lv_pmos w=4.89u  l=1u    ng=2  $ 12.70 uA
+Xunit6      s6        vbp       vdd       vdd       sg13_lv_pmos w=5.67u  l=1u    ng=2  $ 14.58 uA
+Xunit7      s7        vbp       vdd       vdd       sg13_lv_pmos w=3.00u  l=1u    ng=1  $ 7.74 uA
+Xunit8      s8        vbp       vdd       vdd       sg13_lv_pmos w=3.00u  l=1u    ng=1  $ 7.74 uA
+Xunit9      s9        vbp       vdd       vdd       sg13_lv_pmos w=3.01u  l=1u    ng=1  $ 7.78 uA
+Xunit10     s10       vbp       vdd       vdd       sg13_lv_pmos w=1.23u  l=1u    ng=1  $ 3.46 uA
+Xunit11     s11       vbp       vdd       vdd       sg13_lv_pmos w=1.11u  l=1u    ng=1  $ 3.20 uA
+Xunit12     s12       vbp       vdd       vdd       sg13_lv_pmos w=1.02u  l=1u    ng=1  $ 3.07 uA
+Xunit13     s13       vbp       vdd       vdd       sg13_lv_pmos w=0.51u  l=1u    ng=1  $ 1.84 uA
+Xunit14     s14       vbp       vdd       vdd       sg13_lv_pmos w=0.51u  l=1u    ng=1  $ 1.91 uA
+Xunit15     s15       vbp       vdd       vdd       sg13_lv_pmos w=0.56u  l=1u    ng=1  $ 2.11 uA
 
 * ------------------------------------------------------------------------------
 * Steering pairs
@@ -87,56 +87,57 @@ Xdump15     vss       therm14   s15       vdd       sg13_lv_pmos w=2u     l=0.13
 * ------------------------------------------------------------------------------
 
 * Each thermometer line that rises moves vvar up by one code step through its
-* capacitor, vdd * C / C(vvar), about 26.5 mV, the mean step of the plan. vvar then starts each band, at
-* the enable edge and after a code change, within a fraction of a step of its
-* final value, and the ladder settles only the rest. A local inverter on the
+* capacitor, vdd * C / C(vvar), about 28 mV, the plan's mean step at typical.
+* vvar then starts each band, at the enable edge and after a code change,
+* within a fraction of a step of its final value, and the ladder settles only
+* the rest. A local inverter on the
 * complementary line drives each capacitor, since the decoder's cells take
 * 5 to 8 ns to swing 0.52 pF and arrive out of order.
 Xkick_p0    kick0     therm_b0  vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
 Xkick_n0    kick0     therm_b0  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
-Xkick0      kick0     vvar                cap_cmim     w=17.76u l=17.76u               $ 0.474 pF
+Xkick0      kick0     vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
 Xkick_p1    kick1     therm_b1  vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
 Xkick_n1    kick1     therm_b1  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
-Xkick1      kick1     vvar                cap_cmim     w=17.76u l=17.76u               $ 0.474 pF
+Xkick1      kick1     vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
 Xkick_p2    kick2     therm_b2  vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
 Xkick_n2    kick2     therm_b2  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
-Xkick2      kick2     vvar                cap_cmim     w=17.76u l=17.76u               $ 0.474 pF
+Xkick2      kick2     vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
 Xkick_p3    kick3     therm_b3  vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
 Xkick_n3    kick3     therm_b3  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
-Xkick3      kick3     vvar                cap_cmim     w=17.76u l=17.76u               $ 0.474 pF
+Xkick3      kick3     vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
 Xkick_p4    kick4     therm_b4  vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
 Xkick_n4    kick4     therm_b4  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
-Xkick4      kick4     vvar                cap_cmim     w=17.76u l=17.76u               $ 0.474 pF
+Xkick4      kick4     vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
 Xkick_p5    kick5     therm_b5  vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
 Xkick_n5    kick5     therm_b5  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
-Xkick5      kick5     vvar                cap_cmim     w=17.76u l=17.76u               $ 0.474 pF
+Xkick5      kick5     vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
 Xkick_p6    kick6     therm_b6  vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
 Xkick_n6    kick6     therm_b6  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
-Xkick6      kick6     vvar                cap_cmim     w=17.76u l=17.76u               $ 0.474 pF
+Xkick6      kick6     vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
 Xkick_p7    kick7     therm_b7  vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
 Xkick_n7    kick7     therm_b7  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
-Xkick7      kick7     vvar                cap_cmim     w=17.76u l=17.76u               $ 0.474 pF
+Xkick7      kick7     vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
 Xkick_p8    kick8     therm_b8  vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
 Xkick_n8    kick8     therm_b8  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
-Xkick8      kick8     vvar                cap_cmim     w=17.76u l=17.76u               $ 0.474 pF
+Xkick8      kick8     vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
 Xkick_p9    kick9     therm_b9  vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
 Xkick_n9    kick9     therm_b9  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
-Xkick9      kick9     vvar                cap_cmim     w=17.76u l=17.76u               $ 0.474 pF
+Xkick9      kick9     vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
 Xkick_p10   kick10    therm_b10 vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
 Xkick_n10   kick10    therm_b10 vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
-Xkick10     kick10    vvar                cap_cmim     w=17.76u l=17.76u               $ 0.474 pF
+Xkick10     kick10    vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
 Xkick_p11   kick11    therm_b11 vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
 Xkick_n11   kick11    therm_b11 vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
-Xkick11     kick11    vvar                cap_cmim     w=17.76u l=17.76u               $ 0.474 pF
+Xkick11     kick11    vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
 Xkick_p12   kick12    therm_b12 vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
 Xkick_n12   kick12    therm_b12 vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
-Xkick12     kick12    vvar                cap_cmim     w=17.76u l=17.76u               $ 0.474 pF
+Xkick12     kick12    vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
 Xkick_p13   kick13    therm_b13 vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
 Xkick_n13   kick13    therm_b13 vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
-Xkick13     kick13    vvar                cap_cmim     w=17.76u l=17.76u               $ 0.474 pF
+Xkick13     kick13    vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
 Xkick_p14   kick14    therm_b14 vdd       vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
 Xkick_n14   kick14    therm_b14 vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
-Xkick14     kick14    vvar                cap_cmim     w=17.76u l=17.76u               $ 0.474 pF
+Xkick14     kick14    vvar                cap_cmim     w=18.6u  l=18.6u                $ 0.52 pF
 
 * ------------------------------------------------------------------------------
 * Fine V-I
