@@ -28,7 +28,8 @@ HELD_WINDOW_S  = 6e-9
 SWING_WINDOW_S = 4e-9
 CORRECTIONS    = 2
 HELD_KICK_UA   = 20
-HELD_POINTS    = 7
+HELD_POINTS    = 9
+CODE_POINTS    = ((1, 7), (3, 7), (5, -7), (7, -7))
 MODEL_TOP      = ROOT / "model/dahlo_vco_model.sp"
 
 # ------------------------------------------------------------------------------
@@ -127,8 +128,8 @@ while band < 16
   let band = band + 1
 end
 
-* Fine path's V-I sweep at codes 0 and 15
-foreach band 0 15
+* Fine path's V-I sweep at codes 0, 5, 10 and 15
+foreach band 0 5 10 15
   alterparam code = $band
   reset
   dc vfine 0.1 1.1 0.05
@@ -302,9 +303,11 @@ def fit_blocks(table, vdd, iref) -> dict[str, float]:
     currents = np.array([parameters["i_base"]]
                         + [parameters[f"i_unit{unit}"] for unit in range(1, 16)]).cumsum()
 
-    # Fine law from both end codes
+    # Fine law from four codes. The U-shaped ladder puts codes 5 and 10 at
+    # vvar levels between the end codes' sweeps, where a law from the end
+    # codes alone was 0.3 % off in frequency.
     vfine, level, fine = [], [], []
-    for band in (0, 15):
+    for band in BANDS:
         sweep = table[f"code{band}", "fine_vfine"]
         vvar_sweep = table[f"code{band}", "fine_vvar"]
         inside = (sweep > 0.15) & (sweep < 1.05)
@@ -356,7 +359,7 @@ def fit_blocks(table, vdd, iref) -> dict[str, float]:
 # Characterisation and fit
 # ------------------------------------------------------------------------------
 
-def characterise(folder, header, netlist, vdd, iref) -> tuple[dict, dict, np.ndarray, list[int]]:
+def characterise(folder, header, netlist, vdd, iref, code_points=CODE_POINTS) -> tuple[dict, dict, np.ndarray, list[int]]:
     """The block table, the parameters fitted from it, and the held runs' vvar and band codes."""
     # Blocks
     blocks = folder / "blocks"
@@ -379,6 +382,12 @@ def characterise(folder, header, netlist, vdd, iref) -> tuple[dict, dict, np.nda
     levels = np.linspace(min(fine_low, fine_high) - 0.02, max(fine_low, fine_high) + 0.02, HELD_POINTS)
     vvar_codes = np.array([model_fit.one(table, f"code{band}", "vvar") for band in CODES])
     held_bands = [int(np.argmin(np.abs(vvar_codes - level))) for level in levels]
+
+    # Four more held runs, each at a code far from its level's own, which
+    # give the tank law its term in the code
+    for index, shift in code_points:
+        levels = np.append(levels, levels[index])
+        held_bands.append(int(np.clip(held_bands[index] + shift, 0, 15)))
     return table, parameters, levels, held_bands
 
 
@@ -400,13 +409,14 @@ def fit_tank(folder, header, corner, vdd, runs, parameters, levels, held_bands, 
                      for index, (level, value) in enumerate(zip(levels, frequency)))
     network = model_fit.read_characterisation(deck.run(blocks, "network", NETWORK.format(header=header, root=ROOT,
                                                                                points=points)))
-    susceptance = np.array([model_fit.one(network, f"point{index}", "susceptance") for index in range(HELD_POINTS)])
+    susceptance = np.array([model_fit.one(network, f"point{index}", "susceptance") for index in range(len(levels))])
     capacitance = model_fit.side_capacitance(frequency, susceptance)
     u = vdd - levels
-    parameters |= model_fit.tank_law(u, capacitance)
+    parameters |= model_fit.tank_law(u, capacitance, codes=held_bands if len(levels) > HELD_POINTS else None)
     parameters |= model_fit.swing_law(u, swing, parameters["u_centre"])
     parameters |= model_fit.line_law(u - parameters["u_centre"], ripple, ("k_ripple_0", "k_ripple_1"))
     parameters["drive"] = 1.0
+    parameters["drive_slope"] = 0.0
 
     # Corrections from the model's own frequency and swing at the held points
     for step in range(CORRECTIONS):
@@ -416,8 +426,12 @@ def fit_tank(folder, header, corner, vdd, runs, parameters, levels, held_bands, 
                  for index, (band, level) in enumerate(zip(held_bands, levels))]
         check = [run.result() for run in check]
         capacitance = capacitance * (np.array([run.frequency for run in check]) / frequency) ** 2
-        parameters |= model_fit.tank_law(u, capacitance)
-        parameters["drive"] *= float(np.mean(amplitude / np.array([run.amplitude for run in check])))
+        parameters |= model_fit.tank_law(u, capacitance, codes=held_bands if len(levels) > HELD_POINTS else None)
+        # The drive follows the amplitude's ratio as a line in the code
+        drive = parameters["drive"] + parameters["drive_slope"] * (np.array(held_bands) - 7.5)
+        drive = drive * amplitude / np.array([run.amplitude for run in check])
+        slope, level = np.polyfit(np.array(held_bands) - 7.5, drive, 1)
+        parameters["drive"], parameters["drive_slope"] = float(level), float(slope)
     card = folder / f"dahlo_vco_{corner or 'corner'}.sp"
     card.write_text(model_fit.model_card(parameters, f"DAHLO model parameters at {corner}, "
                                          f"written by benches/model.py"))
@@ -536,8 +550,10 @@ def main() -> None:
             trim_header = trim_folder / "header.spice"
             trim_header.write_text(deck.header_at(text, deck.PRODUCTION))
             trim_runs = Runs(trim_folder, trim_header, netlist, pool=runs.pool)
+            # The trim reads codes 0 and 15 at fine input 0.6 V alone, which lie
+            # on the held runs' own path, so this fit needs no code term.
             _, trim_parameters, trim_levels, trim_bands = characterise(trim_folder, trim_header, netlist,
-                                                                       deck.PRODUCTION.vdd, 20e-6)
+                                                                       deck.PRODUCTION.vdd, 20e-6, code_points=())
             trim_held = start_held(trim_runs, trim_levels, trim_bands)
         card, fitted = fit_tank(folder, header, corner, vdd, runs, parameters, levels, held_bands, held)
         production = (runs, card)

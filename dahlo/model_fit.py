@@ -15,6 +15,10 @@ MODEL_CARD  = "dahlo_vco_va"
 MODEL_TYPE  = "dahlo_vco_model"
 
 
+CODE_CENTRE = 7.5
+CODE_TERMS  = 3
+
+
 class FitError(ValueError):
     pass
 
@@ -146,26 +150,46 @@ def side_capacitance(frequency, network_susceptance) -> np.ndarray:
     return capacitance
 
 
-def tank_law(u, capacitance, degree=4) -> dict[str, float]:
-    """Polynomial of the side capacitance in u, the tank level less vvar."""
+def tank_law(u, capacitance, degree=4, codes=None) -> dict[str, float]:
+    """Polynomial of the side capacitance in u, the tank level less vvar, and a term in the band code.
+
+    The code's term is a quadratic in u times the code's distance from 7.5.
+    It needs points that hold three levels at a second code each; without
+    codes it is zero."""
     u = _finite(u, "u")
     capacitance = _finite(capacitance, "tank capacitance")
     if u.shape != capacitance.shape:
         raise FitError("u and capacitance differ in length")
-    degree = min(degree, u.size - 2)
+    terms = 0 if codes is None else CODE_TERMS
+    degree = min(degree, u.size - 2 - terms)
     if degree < 1:
         raise FitError("the tank law needs at least 3 points")
     centre = float(np.mean(u))
-    coefficients = np.polynomial.polynomial.polyfit(u - centre, capacitance, degree)
-    parameters = {"u_centre": centre}
+    offset = u - centre
+    matrix = np.vander(offset, degree + 1, increasing=True)
+    if codes is not None:
+        codes = _finite(codes, "band codes")
+        if codes.shape != u.shape:
+            raise FitError("u and the band codes differ in length")
+        distance = codes - CODE_CENTRE
+        matrix = np.column_stack([matrix] + [distance * offset**power for power in range(CODE_TERMS)])
+    coefficients = np.linalg.lstsq(matrix, capacitance, rcond=None)[0]
+    parameters = {"u_centre": centre, "code_centre": CODE_CENTRE}
     for power in range(5):
         parameters[f"c_tank_{power}"] = float(coefficients[power]) if power <= degree else 0.0
+    for power in range(CODE_TERMS):
+        parameters[f"c_code_{power}"] = float(coefficients[degree + 1 + power]) if codes is not None else 0.0
     return parameters
 
 
-def tank_value(parameters, u) -> np.ndarray:
+def tank_value(parameters, u, codes=None) -> np.ndarray:
     offset = np.asarray(u, dtype=float) - parameters["u_centre"]
-    return sum(parameters[f"c_tank_{power}"] * offset**power for power in range(5))
+    value = sum(parameters[f"c_tank_{power}"] * offset**power for power in range(5))
+    if codes is not None:
+        distance = np.asarray(codes, dtype=float) - parameters.get("code_centre", CODE_CENTRE)
+        value = value + distance * sum(parameters.get(f"c_code_{power}", 0.0) * offset**power
+                                       for power in range(CODE_TERMS))
+    return value
 
 
 def _window_mean(time, values, start) -> float:

@@ -250,7 +250,8 @@ trim row at typical alone (section 10).
 
 .. figures: run
    columns label, specification, typical, slow, fast
-   row Smallest source Vsd = - | - | headroom.smallest_vsd_v@fast_vdd_1.14, 1.14
+   row Smallest source Vsd, code 15 = - | - | headroom.smallest_vsd_v@fast_vdd_1.14, 1.14
+   row Smallest source Vsd at 125 C = - | headroom.smallest_vsd_v@slow_temp_125, 125 | -
    row Largest single-ended swing = oscillation.largest_swing_mv
    row Highest tank voltage, oscillation runs = oscillation.tank_peak_v
    row Highest tank voltage, tuning runs = tuning.tank_peak_v
@@ -259,6 +260,8 @@ trim row at typical alone (section 10).
    row Lowest fine-path pole = model_curve.transistor_pole_lowest_mhz
    row Model's pole error = model_curve.pole_error_pct
    row Smallest overlap = model_curve.overlap_steps
+   row Model's step error = model_curve.step_error_pct
+   row Model's gain ratio = model_curve.gain_ratio
    row Model's trim at an end code = model_curve.trim_at_end | - | -
 
 .. list-table::
@@ -274,6 +277,11 @@ trim row at typical alone (section 10).
      - not run
      - not run
      - 0.352 V (1.14 V)
+   * - Smallest source Vsd at 125 C, the same point
+     - at least 0.25 V
+     - not run
+     - 0.238 V (125 C, missed)
+     - not run
    * - Largest single-ended swing, codes 0 and 15, and code 8 at typical
      - at most 500 mV
      - 360 mV
@@ -314,6 +322,16 @@ trim row at typical alone (section 10).
      - 1.12 steps
      - 1.65 steps
      - 0.63 steps
+   * - Model's step error, 15 single-code steps at 0.6 V (model)
+     - at most 20 %
+     - 1.6 %
+     - 9.4 %
+     - 19.0 %
+   * - Model's gain ratio, 16 codes (model)
+     - at most 1.5
+     - 1.204
+     - 1.301
+     - 1.494
    * - Model's trim at an end code (model)
      - 0
      - 0
@@ -400,6 +418,90 @@ over each half of the range (design review, row F16).
      - next run
      - next run
 
+
+The table below gives the model's gain over 0.2 to 1.0 V at all 16 codes and
+every corner, at the trim that production chooses for each corner's process,
+from the model_curve bench of the same run. The model agrees with the
+transistors within 0.2 % in frequency at codes 0, 5, 10 and 15 at typical
+(section 4), and ``make curve16`` compares it with the transistors at all 16
+codes at typical (section 12.3).
+
+.. figures: run
+   columns label, typical, slow, fast
+   decimals 0
+   row * = model_curve.gain_code{label}_mhz_per_v
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Typical (MHz/V)
+     - Slow (MHz/V)
+     - Fast (MHz/V)
+   * - 0
+     - 0
+     - 0
+     - 0
+   * - 1
+     - 0
+     - 0
+     - 0
+   * - 2
+     - 0
+     - 0
+     - 0
+   * - 3
+     - 0
+     - 0
+     - 0
+   * - 4
+     - 0
+     - 0
+     - 0
+   * - 5
+     - 0
+     - 0
+     - 0
+   * - 6
+     - 0
+     - 0
+     - 0
+   * - 7
+     - 0
+     - 0
+     - 0
+   * - 8
+     - 0
+     - 0
+     - 0
+   * - 9
+     - 0
+     - 0
+     - 0
+   * - 10
+     - 0
+     - 0
+     - 0
+   * - 11
+     - 0
+     - 0
+     - 0
+   * - 12
+     - 0
+     - 0
+     - 0
+   * - 13
+     - 0
+     - 0
+     - 0
+   * - 14
+     - 0
+     - 0
+     - 0
+   * - 15
+     - 0
+     - 0
+     - 0
 
 The fine input reaches VVAR through a pole set by R(code) against VVAR's
 capacitance, 21 to 23 pF. A synthesizer loop must take this pole's phase
@@ -492,28 +594,38 @@ Each entry gives the blocks' pole and then the model's.
 ===========
 
 Every unit source conducts always, into VVAR or into a dump, and a kick
-capacitor on each thermometer line moves VVAR by about one code step when
-the line switches. The table below gives the time for VVAR to stay within
-1 mV of its final value, from ``make settling`` on commit dcd9071 (extracted,
-typical).
+capacitor on each thermometer line moves VVAR by about one mean code step
+when the line switches. The kick does not follow the array's current, so
+the rest settles through the ladder. The table below gives the time for VVAR
+to stay within 1 mV of its final value, from ``make settling`` at three
+corners on commit 6dc0388 (extracted, trim 4). A band select must wait this
+long after a code change before it counts.
 
-.. figures: outside the run, make settling on commit dcd9071
+.. figures: outside the run, make settling at typical, slow and fast on commit 6dc0388
 
 .. list-table::
    :header-rows: 1
 
    * - Event
-     - Within 1 mV
+     - Typical
+     - Slow
+     - Fast
    * - en rises at code 0
      - 0 ns
+     - 0 ns
+     - 0 ns
    * - en rises at code 15
-     - 252 ns
+     - 138 ns
+     - 440 ns
+     - 387 ns
    * - Code 0 to 15
-     - 251 ns
+     - 134 ns
+     - 439 ns
+     - 387 ns
    * - Code 15 to 0
-     - 397 ns
-
-The model settles after the enable edge at code 15 in 234 ns (section 12.3).
+     - 279 ns
+     - 585 ns
+     - 479 ns
 
 8. Start-up
 ===========
@@ -588,12 +700,14 @@ a corner of the specification, with the parameter set of model/params/, and
 prints the same report.
 
 One trim step scales the array current by about 8 % and moves the midpoint
-by about 75 MHz at typical. The table below gives the model's trim at each
-corner from the model_curve bench of the sign-off run of commit 1d025c8. The model
-trims at each corner's own supply and temperature, since a parameter set
-holds its devices at its corner's temperature, so only the typical column is
-the production procedure. The residual is the midpoint's error from
-5.60 GHz at the chosen code.
+by about 80 MHz at typical. The table below gives the model's curve of all 16
+codes at each corner from the model_curve bench of the sign-off run that
+section 4 names. The bench fits a second parameter set at each corner's
+process at 27 C and 1.20 V, finds the trim on it as production would, and
+then runs the corner's own set at that trim, so every column is at the
+production trim. The residual is the midpoint's error from 5.60 GHz at the
+chosen code, at 27 C and 1.20 V. Steps are taken at fine input 0.6 V, and the
+gain, overlap and span over 0.2 to 1.0 V.
 
 .. figures: run
    columns label, typical, slow, fast
@@ -603,6 +717,7 @@ the production procedure. The residual is the midpoint's error from
    row Highest frequency = model_curve.high_edge_ghz
    row Largest step error = model_curve.step_error_pct
    row Smallest overlap = model_curve.overlap_steps
+   row Smallest fine span = model_curve.span_steps
    row Gain ratio = model_curve.gain_ratio
 
 .. list-table::
@@ -615,7 +730,7 @@ the production procedure. The residual is the midpoint's error from
    * - Trim code
      - 5
      - 1
-     - 7 (end)
+     - 7
    * - Residual (MHz)
      - +34.7
      - -26.8
@@ -636,19 +751,14 @@ the production procedure. The residual is the midpoint's error from
      - 1.12
      - 1.65
      - 0.63
+   * - Smallest fine span (steps)
+     - 1.12
+     - 1.65
+     - 0.63
    * - Gain ratio, 16 codes
      - 1.342
      - 1.245
      - 2.803
-
-At fast, 125 C and 1.26 V, the target lies above even trim code 7, whose
-midpoint is 82 MHz low. A part trimmed at 27 C and 1.20 V, as production
-does, meets the coverage rows at fast with the tuning bench's trim code 6
-(section 4). The smallest overlap of neighbouring codes at fast, 0.63 steps,
-is where the model's 16 codes come closest to a gap.
-
-.. figures in the paragraph above
-   fast, 0.63 steps = model_curve.overlap_steps@fast
 
 11. Layout
 ==========
@@ -684,14 +794,17 @@ model's equations are given below.
 * Each unit that turns on lifts a kick capacitor from vss to vdd on VVAR, so
   VVAR starts each band near its final value, as in the circuit.
 * Each side of the tank holds a capacitance C(u), where u is the tank's
-  common level less VVAR, so the supply's pull on the varactors is kept.
+  common level less VVAR, so the supply's pull on the varactors is kept. A
+  term in the band code, a quadratic in u times the code's distance from
+  7.5, carries the change of the varactors' mean capacitance with the tail's
+  swing, which the tail's step of 260 uA a code makes large.
 * The swing moves varactor charge onto VVAR. A mean part, k_swing(u) times
   vd\ :sup:`2` low-passed with 0.3 ns, lifts VVAR by 1 to 3 mV while the
   ladder lets it relax, and an in-cycle part, k_ripple(u) times the rest of
   vd\ :sup:`2`, gives VVAR's ripple at twice the oscillation frequency.
 * The pair is a tanh of the differential tank voltage on the code's tail
   current, whose share from iref follows the iref pin, scaled by a drive
-  factor that matches the transistors' swing.
+  factor, a line in the code, that matches the transistors' swing.
 * The buffer is a follower gain, an output resistance and the coupling
   capacitor.
 
@@ -745,19 +858,24 @@ the transistors' 252 ns.
 The items below are open in this release, each with its reason. signoff/pending
 lists them, and CI prints that list.
 
-* The gain ratio misses its limit at slow (1.518 against 1.5, 1.517 in
-  release 3) after three recorded attempts. A ladder segment 2 near 420 ohm
-  is the remaining lever and was not tried in this release.
-* The phase noise stretch row stays open at -85.1 dBc/Hz, and the gain ratio
-  stretch row at 1.518 against 1.3. The noise of the unit sources and of the
-  ladder on VVAR sets the phase noise (design notes, section 4.8).
-* At ss, 125 C and 1.14 V the smallest source Vsd is 0.245 V against 0.25 V.
-* The model trims at each corner's own supply and temperature, so its
-  residual after trim at slow and fast is not that of a part trimmed at 27 C
-  and 1.20 V (section 10).
+* The phase noise stretch row stays open at -85.1 dBc/Hz. The noise of the
+  unit sources and of the ladder on VVAR sets the phase noise (design notes,
+  section 4.8).
+* At ss, 125 C and 1.14 V, band code 15, trim 7 and fine input 0.2 V, the
+  smallest source Vsd is 0.238 V against the 0.25 V of the project row
+  source_headroom_hot. The slow process's production trim is 2, so a
+  trimmed part does not reach trim 7 there (design notes, section 14.7).
+* The kick capacitors do not follow the array's current, so VVAR settles
+  within 1 mV in up to 585 ns at slow (section 7), against the 500 ns that
+  the review of release 3 asked for.
+* The supply current is 9.41 mA at typical, the specification's only
+  corner for it. The supply bench gave 11.29 mA at fast on the circuit of
+  commit fc8a299, before the arrays of this release, since the tail that
+  holds the hot tank loss at slow grows further when hot (design notes,
+  section 13.5).
 * The band-select state machine and its five rows are not built yet.
 
 .. figures in the paragraph above
-   slow (1.518 = tuning.gain_ratio@slow
    open at -85.1 dBc/Hz = noise.phase_noise_dbc@typical
-   row at 1.518 = tuning.gain_ratio@slow
+   Vsd is 0.238 V = headroom.smallest_vsd_v@slow_temp_125
+   is 9.41 mA at = supply.current_ma@typical

@@ -1728,7 +1728,7 @@ and a whole ``signoff run`` were not run, so the gain table of the
 datasheet's section 6 holds no figure yet.
 
 12. Records before the array change
-==================================
+===================================
 
 The runs of this section were made on the tree of commit 2ae8167, whose
 circuit is that of commit 944f1eb, unless a paragraph names another commit.
@@ -2455,3 +2455,230 @@ These were not run for this change:
 4. The supply bench at slow after the change. Before it, ss at 125 C and
    1.14 V gave 8.15 mA.
 5. The sweeps of sweeps/sweeps.toml and the crossings of section 7.
+
+14. Sixteen codes
+=================
+
+14.1 Failure
+------------
+
+Release 3 sized its units and segments to place band codes 0, 5, 10 and 15,
+and the codes between them were uneven. On the transistors at typical its
+steps ran from 71.5 to 124.2 MHz against a mean of 93.8 MHz, a step error of
+32.4 %, with a 16-code gain ratio of 1.313 (section 12.1). The model's
+16-code sweep gave 30.6, 34.8 and 41.1 % and gain ratios of 1.34, 1.25 and
+2.65 at typical, slow and fast, the last at trim 7, the model bench's trim
+at 125 C, where codes 14 and 15 reached the end of the varactor's slope. The
+ladder's segments could only close as the code rose, so R could not rise
+again where the slope falls at the top codes, and gain_ratio stayed open at
+slow.
+
+14.2 Plan
+---------
+
+The gain at code k is R(k) times the fine V-I's transconductance times the
+slope of frequency against vvar, which peaks mid-band. The plan was taken
+from the model's parameter sets of release 3. The carrier model ran with
+vvar held at 29 levels from 0.05 to 0.75 V at codes 0, 5, 10 and 15 at each
+corner (12 ns held runs, 348 in all), which gave f(vvar) at each corner. The
+code moved it by less than 10 MHz on release 3's tail. vvar at code k, trim t
+and fine input v then follows from R(k) and I(k) as
+vvar = R(k) rho (I(k) sigma (9 + t) / 13 + I_fine(v, vvar)), where rho and
+sigma are the corner's ladder and current scales from its parameter set and
+I_fine is the set's fine law.
+
+The production trims were taken as 4 at typical, 2 at slow and 5 at fast,
+one code below release 3's 5, 3 and 6, since the new arrays were to centre
+typical at trim 4. The neighbouring trims, 3 and 5 at typical, 3 at slow and
+6 at fast, were weighed as well, so that a trim one code off does not break
+the curve. A Nelder-Mead search chose code 0's and code 15's frequencies at
+typical, a cubic spread of the 15 steps, and R(k) as a line in log R
+between codes 0, 3, 6, 9, 12 and 15. It minimised the worst over those seven
+cases of the step error over 10 %, the gain ratio less one over 0.3, 1.9
+steps over the smallest span, and the edges' distance past 5.05 and
+6.15 GHz, with typical's midpoint at trim 4 held at 5.625 GHz and R(k) at
+most 7.5 kohm for the fine-path pole.
+
+The corners set the limit, not the ladder. Against typical, f(vvar) at slow
+lies about 0.08 V lower and at fast about 0.15 V higher, since the tank's
+level follows the supply and the varactor's flat band follows process and
+temperature, while trim can only scale vvar. A code then sits on a
+different part of the slope at each corner, and the best R(k) leaves a
+16-code gain ratio of about 1.3 to 1.4 at slow and fast, close to the 1.29
+that the review of the plan found. The search's best gave 1.22 at typical,
+1.30 at slow and 1.35 at fast, with step errors of 7, 13 and 16 %, and 1.36
+and 1.55 at the neighbouring trims of slow and fast.
+
+14.3 Ladder
+-----------
+
+R(k) falls from code 0 to code 9 and rises again to code 15. Segments 0 to 8
+close as the code rises, as before. Segments 9 to 14 open as it rises: their
+gates take the complementary lines, so they are shorted while the code is
+below theirs. They lie at the bottom of the ladder, where they are shorted
+while vvar is low, and when open they lift the closed segments above them by
+at most 0.12 V, where the NMOS halves still see over 1 V of gate drive. In
+the drawn core, slices 9 to 14 take therm_b on the NMOS gate and therm on the
+PMOS gate, with a second Metal2 strap from the therm track to the PMOS gate.
+The three segments of 40 ohm near the slope's peak are 5 um wide at the
+PCell's least length of 0.5 um. The carrier model keeps its ladder law,
+since R(k - 1) - R(k) may be negative.
+
+14.4 Units, steering and kick
+-----------------------------
+
+The units give each code the current that its vvar needs with the ladder's
+R(k). Units 10 to 15 are small, 0.5 to 1.2 um, since the rising ladder
+carries most of their steps. Units 5 and 6 are drawn with two fingers. With
+unit 6 as one 5.7 um finger the units' row grew taller than its neighbours
+allowed, and Magic's ext2spice never finished on the flattened core (it ran
+for 11 min, against 6 s for the core). A unit narrower than 2 um takes its
+drain contact at the middle of its finger.
+
+The steering switches grew from 2 to 4 um (section 14.7). The kick
+capacitors were first sized for the search's mean step of 26.5 mV and then
+returned to 0.52 pF, release 3's size, when the centred arrays' mean step
+came to 28 mV (section 14.5). Each line kicks vvar by the mean step, while
+the steps run from 33 mV at code 1 to 26 mV mid-band, so a change that
+spans only the low codes overshoots or falls short by up to about 11 mV
+before the ladder settles it.
+
+14.5 Centring on the raised tail
+--------------------------------
+
+The hot tank loss raised the tail at code 0 from 5.4 to 6.9 mA (section 13).
+The larger swing lowers the varactor's mean capacitance, so code 0 rose by
+49 MHz at trim 4 while code 15 stayed. The model bench at typical (``signoff
+sim signoff/dahlo.toml model_curve --corner typical`` on commit adbbe65)
+then trimmed to 3, with a step error of 24.1 % at that trim. The units were
+solved again from the model's new typical set: the carrier model ran with
+vvar held at five levels about each code's vvar, a quadratic through them
+gave each code's f(vvar), and the model's own free-running curve at trim 3
+gave each code's offset from it, 10 MHz at code 0 falling to -1 MHz at code
+15. The targets were equal steps from 4.965 to 6.275 GHz at trim 4 and fine
+input 0.6 V, and each unit was scaled by the change of its current. The same
+bench on the result (commit 6dc0388) chose trim 4 with a midpoint 22.6 MHz
+above 5.60 GHz, and gave a step error of 1.6 %, a gain ratio of 1.20, an
+overlap of 1.56 steps and a smallest span of 2.52 steps at typical.
+
+14.6 Settling after a code change
+---------------------------------
+
+The kick still adds vdd * C / C(vvar) on every line, so finding F10 of the
+review stands: the step that it should match is I * R, which moves with
+process, trim and iref. A replica of a unit's current in a replica segment,
+driving the kick inverters' supply, would follow it. It was not built in
+this release, since the replica's supply must stay below vdd at ss, 125 C
+and trim 7, which at about half of vdd would double the kick capacitors.
+``make settling`` records vvar after the enable edge and after code changes
+at typical, slow and fast, at trim 4 (section 14.8), and the datasheet
+states the time that a band select must wait.
+
+14.7 Source headroom at ss and 125 C
+------------------------------------
+
+The crossings run of release 3 found the smallest source Vsd at ss, 125 C
+and 1.14 V, band code 15, trim 7 and fine input 0.2 V at 0.245 V against
+0.25 V, and the case is now the project row source_headroom_hot. The attempts
+are recorded below, each with ``signoff sim signoff/dahlo.toml headroom
+--corner slow --at temp=125``.
+
+1. Release 3's arrays: 0.245 V with vvar at 0.86 V (commit dcd9071).
+2. The new arrays with 2 um steering switches: 0.223 V with vvar at
+   0.879 V (working tree after commit 11611bf). R(15) is higher, so the
+   fine input's current at 0.2 V lifts vvar further, and unit 6's
+   steering switch dropped 38 mV at its 21 uA.
+3. 4 um steering switches: 0.236 V with vvar at 0.884 V and 20 mV across
+   unit 6's switch (the same tree).
+
+vvar alone leaves 0.256 V there, so the row needs a switch drop under 6 mV
+at 21 uA, where the switch's source sits 0.9 V above vss with its well at
+vdd, or a lower vvar. vvar there is set by trim 7, which is 23 % above
+nominal as the specification's range needs, by the hot iref and by the wcs
+ladder. The slow process's production trim is 2, so trim 7 is not reached
+by a trimmed part. The row stays listed in signoff/pending with its best
+figure.
+
+14.8 Settling figures
+---------------------
+
+``signoff sim sweeps/sweeps.toml settling --corner typical,slow,fast -j 3``
+on commit 6dc0388 ran the settling deck of section 4.3 at each corner, at
+trim 4 with the tail's gate held at vss. The table below gives the time for
+vvar to stay within 1 mV of its final value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Typical (ns)
+     - Slow (ns)
+     - Fast (ns)
+   * - en rises at code 0
+     - 0
+     - 0
+     - 0
+   * - code 0 to 15
+     - 134
+     - 439
+     - 387
+   * - code 15 to 0
+     - 279
+     - 585
+     - 479
+   * - en rises at code 15
+     - 138
+     - 440
+     - 387
+
+The review's aim of 1 mV within 500 ns holds at typical and fast and is
+missed at slow after the change from code 15 to 0. The step from code 0 to
+15 is 422 mV at typical, 392 mV at slow and 470 mV at fast, while the kick
+scales with vdd alone, and the wcs ladder at slow gives the longest time
+constant. These runs hold trim 4, not the corners' production trims of 2
+and 5, and the deck records no figure at 100 ns, so the review's 10 mV at
+100 ns was not measured. F10 stays open in signoff/pending.
+
+14.9 Model's tank law against the code
+--------------------------------------
+
+The first sign-off run of the new arrays and the raised tail (``.ci/run`` on
+a clean clone of commit 6dc0388) gave a model_agreement of 0.322 %, at code
+10 and fine input 0.2 V, with -0.290 % at code 15 and fine input 1.0 V. The
+model's vvar was within 0.6 mV of the transistors' at both points, so the
+error lay in the tank law. Its held runs each take the code whose vvar lies
+nearest their level, so the law had seen each vvar at one code only, while
+the steeper tail now moves the swing, and with it the varactors' mean
+capacitance, by more from code to code. Held runs at one level and two codes
+showed it: at vvar 0.275 V code 11 ran 47 MHz below code 4, and at 0.459 V
+code 4 ran 77 MHz below code 11, so the code's effect changes sign with vvar.
+
+Three attempts are recorded, each with ``signoff sim signoff/dahlo.toml
+model --corner typical``.
+
+1. The fine law fitted from sweeps at codes 0, 5, 10 and 15 in place of 0
+   and 15: 0.332 %. The fine law was not the cause, and the four-code
+   sweep stays, since it costs only DC points.
+2. A term in the code with one coefficient, from two more held runs at
+   levels 2 and 4 of seven, each at a code 7 away from its own: 0.569 %,
+   since one coefficient cannot change sign with vvar.
+3. The term as a quadratic in u, from three more held runs at levels 1, 3
+   and 5: 0.202 %, at code 0 and fine input 0.2 V, with every held run
+   within 0.07 %.
+4. Nine held levels in place of seven, with the three runs at another code
+   at levels 1, 4 and 7: 0.211 %, at code 5 and fine input 0.2 V. There
+   the model's vvar was 1.0 mV high in the free-running transient while
+   its fine law met the DC sweep within 0.4 mV, and its swing was 4 % high.
+5. The drive factor as a line in the code, fitted at every held run in
+   place of one mean: 0.203 %, at the same point, with the model's swing
+   there 3.6 % high.
+6. Four held runs at another code, at levels 1, 3, 5 and 7 of nine:
+   0.172 %, at code 5 and fine input 0.2 V. This is the model of the
+   release.
+
+The model bench now makes 13 held runs where it made 7, which costs about
+3 CPU-minutes more at each of its five fits in the sign-off run (model at
+typical, model_curve at three corners and the planted fault at typical).
+The production fits of model_curve at slow and fast make nine held runs and
+no term in the code, since their trim reads codes 0 and 15 at fine input
+0.6 V, which lie on the held runs' own path.

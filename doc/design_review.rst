@@ -240,11 +240,10 @@ design notes, sections 5 and 6, each with the run that made it.
 
 Release 3 (commit 6019e18) was read against its netlists, benches and the raw
 files of a clean-clone run, and the plan for the next releases was then
-reviewed again. The two findings on the time of the sign-off run and F16,
-the datasheet's gain, are listed below. F9 to F13 and F15 and the plan's A1,
-A2, A4 and A5 are the work of the next releases, the band-select rows among
-them stand in signoff/pending, and they get their rows here when their fixes
-land.
+reviewed again. The findings and the fixes of releases 4 are listed below.
+F15, the carrier model's speed for loop studies, and the plan's A1, A4 and
+A5 belong to the band select and the frequency view of the next release,
+and the band-select rows stand in signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -255,6 +254,71 @@ land.
      - Severity
      - Fix
      - Cover
+   * - F9
+     - The tank loss estimate held its 27 C values at 125 C. At ss, 125 C,
+       1.14 V, band code 0 and fine input 1.0 V, at the slow process's
+       production trim, the divider got 214 mV with the loss scaled to
+       125 C, and no bench ran that point.
+     - high
+     - Each part of the estimate follows its law (salicided poly
+       +3100 ppm/K and metal +3530 ppm/K from the kit, the n-well path as
+       T^1.5). The oscillation and startup benches find the production trim
+       at 27 C and 1.20 V and run the weak point. The tail is 6.9 mA at code
+       0 and 3.0 mA at code 15, and its reference follows temperature at
+       about +1080 ppm/K (design notes, section 13).
+     - oscillation_amplitude and startup at slow, whose benches add the weak
+       point at 125 C.
+   * - F10
+     - The kick capacitors add vdd * C / C(vvar), while the step that they
+       should match is I * R, which moves with process, trim and iref, so
+       vvar overshot by 95 mV at slow and undershot by 109 mV at fast after
+       a change from code 0 to 15.
+     - medium
+     - Not mended in this release. The capacitors are sized for the plan's
+       mean step of 28 mV at typical, and a replica that follows I * R was
+       not built. The settling after code changes at typical, slow and fast
+       is stated in the datasheet from ``make settling``, for the band
+       select to wait on (design notes, section 14.6).
+     - ``make settling`` at three corners, recorded. Open in
+       signoff/pending.
+   * - F11
+     - The vbp filter's pseudo-resistor was said to be 8 Mohm at every
+       corner.
+     - low
+     - Its measured value is stated, 3.3 Mohm at typical, 7.6 at slow and
+       2.4 at fast, and the noise budget adds fast, where the filter
+       resistor carries at most 8.2 % of vvar's noise power at 1 MHz
+       (design notes, section 12.3).
+     - ``make vbp-filter`` and ``make noise-budget`` at typical and fast.
+   * - F12
+     - After the swing builds up, vvar sits a few mV above its operating
+       point and relaxes with about 100 ns, so the 25 ns figures read above
+       the steady frequency.
+     - low
+     - The offset is stated beside the tuning curve in the datasheet, from
+       one 500 ns run at codes 0 and 15 (design notes, section 12.2).
+     - ``make vvar-offset``, recorded.
+   * - F13
+     - The units and segments placed codes 0, 5, 10 and 15 only, and the
+       model's 16-code step error was 30.6 to 41.1 % with a gain ratio up to
+       2.65. The ladder could only fall with the code.
+     - high
+     - Every code is sized. The ladder falls to code 9 and rises again to
+       code 15 through segments whose gates take the complementary lines,
+       and the units give equal steps at typical. The model bench trims as
+       production does, from a second fit at 27 C and 1.20 V (design notes,
+       section 14).
+     - model_step_error and model_gain_ratio on all 16 codes at every
+       corner, gain_ratio on the extraction, and ``make curve16`` against
+       the transistors at typical.
+   * - A2
+     - A smaller kick, or none, would leave vvar near code 2's value 15 ns
+       after an enable at code 15, with about 200 mV at the divider at
+       slow.
+     - high
+     - The kick stays, sized for the mean step, and the arrays stay biased
+       at code 0 while en is low.
+     - startup at slow, codes 0 and 15 at -40 and 125 C.
    * - F14
      - The clean-clone run took 132 min on 8 cores, over the 120 min after
        which a run does not land, and about 850 CPU-minutes when run beside
@@ -297,6 +361,32 @@ land.
        since the logs of the run of commit 1d025c8 are not kept.
      - ``make test``, which checks the markup of every table and, once
        doc/run/figures.csv exists, every marked figure.
+   * - F15
+     - The carrier model takes about 2.5 s of CPU for 25 ns, so a lock-time
+       study of tens of microseconds is too slow on it.
+     - medium
+     - The next release's work, a frequency view for loop studies.
+     - Not covered yet.
+   * - A1
+     - The band select could not reach its resolution in 10 us with the
+       fine spans and step spread of release 3.
+     - high
+     - The next release's work. The arrays of this release give every code
+       a fine span above 1.9 steps in the model at every corner, which that
+       design needs.
+     - model_overlap and the model bench's span figure. The band select's
+       rows stand in signoff/pending.
+   * - A4
+     - A stopped fdiv would stop the handshake that reports it.
+     - medium
+     - The next release's work, with the band select.
+     - Not covered yet.
+   * - A5
+     - A frequency view fitted to the 25 ns sweep would carry its offset
+       into every lock study.
+     - medium
+     - The next release's work, with the frequency view.
+     - Not covered yet.
 
 6. Planted faults and open items
 ================================

@@ -90,6 +90,10 @@ module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
     parameter real c_tank_3     = 0.0;
     parameter real c_tank_4     = 0.0;
     parameter real u_centre     = 0.8;
+    parameter real c_code_0     = 0.0;                     // change a side per band code at one u, from the tail's swing,
+    parameter real c_code_1     = 0.0;                     // a quadratic about u_centre (F, F/V, F/V2)
+    parameter real c_code_2     = 0.0;
+    parameter real code_centre  = 7.5;
     parameter real c_common     = 0.2e-12  from (0:inf);   // part of it to vss, for the common mode (F)
 
     // Varactor charge moved onto vvar by the swing, k_swing(u) * vd^2, a quadratic about u_centre (F/V^n)
@@ -108,7 +112,8 @@ module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
     parameter real tail_share   = 0.375    from [0:1];     // share of the tail that follows iref
     parameter real v_limit_0    = 0.15     from (0:inf);   // tanh voltage at code 0 (V)
     parameter real v_limit_15   = 0.15     from (0:inf);   // tanh voltage at code 15 (V)
-    parameter real drive        = 1.0      from (0:inf);   // swing gain of the pair over a plain tanh, from the held runs
+    parameter real drive        = 1.0      from (0:inf);   // swing gain of the pair over a plain tanh at code 7.5, from the held runs
+    parameter real drive_slope  = 0.0;                     // its change per band code
 
     // Buffer
     parameter real buffer_gain  = 0.8;                     // follower gain
@@ -218,12 +223,15 @@ module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
         // ------------------------------------------------------------------------------
 
         // Each side holds C(u), the large-signal capacitance against the tank's
-        // common level less vvar. c_common of it goes to vss and the rest lies
-        // between the sides, so the charge stays linear in the swing.
+        // common level less vvar, and a term in the code, whose tail sets the
+        // swing that the large-signal capacitance depends on. c_common of it
+        // goes to vss and the rest lies between the sides, so the charge stays
+        // linear in the swing.
         vd = V(tankp, tankn);
         u  = 0.5 * (V(tankp, vss) + V(tankn, vss)) - V(vvar, vss);
         du = u - u_centre;
-        c_side = c_tank_0 + du * (c_tank_1 + du * (c_tank_2 + du * (c_tank_3 + du * c_tank_4)));
+        c_side = c_tank_0 + du * (c_tank_1 + du * (c_tank_2 + du * (c_tank_3 + du * c_tank_4)))
+               + (code - code_centre) * (c_code_0 + du * (c_code_1 + du * c_code_2));
         I(tankp, tankn) <+ ddt(0.5 * (c_side - c_common) * vd);
         I(tankp, vss)   <+ ddt(c_common * V(tankp, vss));
         I(tankn, vss)   <+ ddt(c_common * V(tankn, vss));
@@ -241,8 +249,8 @@ module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
         // Cross-coupled pair, a tanh of the differential voltage on the code's tail
         tail = enable * (tail_code0 - tail_step * code) * (1 - tail_share + tail_share * iref_ratio);
         v_limit = v_limit_0 + (v_limit_15 - v_limit_0) * code / 15;
-        I(tankp, vss) <+ 0.5 * tail * (1 - drive * tanh(vd / v_limit));
-        I(tankn, vss) <+ 0.5 * tail * (1 + drive * tanh(vd / v_limit));
+        I(tankp, vss) <+ 0.5 * tail * (1 - (drive + drive_slope * (code - 7.5)) * tanh(vd / v_limit));
+        I(tankn, vss) <+ 0.5 * tail * (1 + (drive + drive_slope * (code - 7.5)) * tanh(vd / v_limit));
 
         // ------------------------------------------------------------------------------
         // Buffer
