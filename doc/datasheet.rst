@@ -324,14 +324,14 @@ trim row at typical alone (section 10).
      - 0.63 steps
    * - Model's step error, 15 single-code steps at 0.6 V (model)
      - at most 20 %
-     - 1.6 %
-     - 9.4 %
-     - 19.0 %
+     - 30.6 %
+     - 34.8 %
+     - 42.8 %
    * - Model's gain ratio, 16 codes (model)
      - at most 1.5
-     - 1.204
-     - 1.301
-     - 1.494
+     - 1.342
+     - 1.245
+     - 2.803
    * - Model's trim at an end code (model)
      - 0
      - 0
@@ -868,7 +868,7 @@ lists them, and CI prints that list.
 * The kick capacitors do not follow the array's current, so VVAR settles
   within 1 mV in up to 585 ns at slow (section 7), against the 500 ns that
   the review of release 3 asked for.
-* The supply current is 9.41 mA at typical, the specification's only
+* The supply current is 8.01 mA at typical, the specification's only
   corner for it. The supply bench gave 11.29 mA at fast on the circuit of
   commit fc8a299, before the arrays of this release, since the tail that
   holds the hot tank loss at slow grows further when hot (design notes,
@@ -878,4 +878,4 @@ lists them, and CI prints that list.
 .. figures in the paragraph above
    open at -85.1 dBc/Hz = noise.phase_noise_dbc@typical
    Vsd is 0.238 V = headroom.smallest_vsd_v@slow_temp_125
-   is 9.41 mA at = supply.current_ma@typical
+   is 8.01 mA at = supply.current_ma@typical
