@@ -161,7 +161,7 @@ datasheet-fill: venv
 SWEEPS    := sweeps/sweeps.toml
 SWEEP_OUT := build/sweeps
 
-.PHONY: pushing fine-path noise-budget crossings static-lines curve16 vvar-offset vbp-filter
+.PHONY: pushing fine-path noise-budget crossings static-lines curve16 curve16-model vvar-offset vbp-filter
 
 sweeps: dc-table varactor drift settling buffer-slew kick pushing fine-path noise-budget crossings static-lines \
         curve16 vvar-offset vbp-filter
@@ -199,6 +199,11 @@ static-lines: venv extract model
 curve16: venv extract model
 	signoff sim $(SWEEPS) curve16 --corner typical -j 1 --out $(SWEEP_OUT)/curve16
 	cat $(SWEEP_OUT)/curve16/spec/curve16/typical/command.log
+
+# The model alone against the committed transistor points of make curve16
+curve16-model: venv extract model
+	signoff sim $(SWEEPS) curve16_model --corner typical -j 1 --out $(SWEEP_OUT)/curve16_model
+	cat $(SWEEP_OUT)/curve16_model/spec/curve16_model/typical/command.log
 
 # VVAR and frequency in the benches' window against the end of a 500 ns run,
 # codes 0 and 15 at trim 4, about 32 CPU-minutes, then the model's runs

@@ -29,6 +29,7 @@ SWING_WINDOW_S = 4e-9
 CORRECTIONS    = 2
 HELD_KICK_UA   = 20
 HELD_POINTS    = 9
+TRIM_POINTS    = 7
 CODE_POINTS    = ((1, 7), (3, 7), (5, -7), (7, -7))
 MODEL_TOP      = ROOT / "model/dahlo_vco_model.sp"
 
@@ -328,6 +329,7 @@ def fit_blocks(table, vdd, iref) -> dict[str, float]:
     # Decoupling on vvar
     capacitance = np.array([model_fit.one(table, f"code{band}", "capacitance") for band in CODES])
     parameters |= model_fit.line_law(vvar, capacitance, ("c_vvar_0", "c_vvar_1"))
+    parameters |= model_fit.path_law(vvar)
 
     # Tail and pair
     tail = np.array([model_fit.one(table, f"code{band}", "tail") for band in CODES])
@@ -359,7 +361,8 @@ def fit_blocks(table, vdd, iref) -> dict[str, float]:
 # Characterisation and fit
 # ------------------------------------------------------------------------------
 
-def characterise(folder, header, netlist, vdd, iref, code_points=CODE_POINTS) -> tuple[dict, dict, np.ndarray, list[int]]:
+def characterise(folder, header, netlist, vdd, iref, points=HELD_POINTS,
+                 code_points=CODE_POINTS) -> tuple[dict, dict, np.ndarray, list[int]]:
     """The block table, the parameters fitted from it, and the held runs' vvar and band codes."""
     # Blocks
     blocks = folder / "blocks"
@@ -379,7 +382,7 @@ def characterise(folder, header, netlist, vdd, iref, code_points=CODE_POINTS) ->
     # VVAR range of the fine input at the end codes
     fine_low = np.interp(1.0, table["code0", "fine_vfine"], table["code0", "fine_vvar"])
     fine_high = np.interp(0.2, table["code15", "fine_vfine"], table["code15", "fine_vvar"])
-    levels = np.linspace(min(fine_low, fine_high) - 0.02, max(fine_low, fine_high) + 0.02, HELD_POINTS)
+    levels = np.linspace(min(fine_low, fine_high) - 0.02, max(fine_low, fine_high) + 0.02, points)
     vvar_codes = np.array([model_fit.one(table, f"code{band}", "vvar") for band in CODES])
     held_bands = [int(np.argmin(np.abs(vvar_codes - level))) for level in levels]
 
@@ -412,7 +415,9 @@ def fit_tank(folder, header, corner, vdd, runs, parameters, levels, held_bands, 
     susceptance = np.array([model_fit.one(network, f"point{index}", "susceptance") for index in range(len(levels))])
     capacitance = model_fit.side_capacitance(frequency, susceptance)
     u = vdd - levels
-    parameters |= model_fit.tank_law(u, capacitance, codes=held_bands if len(levels) > HELD_POINTS else None)
+    distances = (np.array(held_bands) - model_fit.path_value(parameters, levels)
+                 if len(set(zip(levels, held_bands))) > len(set(levels)) else None)
+    parameters |= model_fit.tank_law(u, capacitance, distances=distances)
     parameters |= model_fit.swing_law(u, swing, parameters["u_centre"])
     parameters |= model_fit.line_law(u - parameters["u_centre"], ripple, ("k_ripple_0", "k_ripple_1"))
     parameters["drive"] = 1.0
@@ -426,7 +431,7 @@ def fit_tank(folder, header, corner, vdd, runs, parameters, levels, held_bands, 
                  for index, (band, level) in enumerate(zip(held_bands, levels))]
         check = [run.result() for run in check]
         capacitance = capacitance * (np.array([run.frequency for run in check]) / frequency) ** 2
-        parameters |= model_fit.tank_law(u, capacitance, codes=held_bands if len(levels) > HELD_POINTS else None)
+        parameters |= model_fit.tank_law(u, capacitance, distances=distances)
         # The drive follows the amplitude's ratio as a line in the code
         drive = parameters["drive"] + parameters["drive_slope"] * (np.array(held_bands) - 7.5)
         drive = drive * amplitude / np.array([run.amplitude for run in check])
@@ -551,9 +556,11 @@ def main() -> None:
             trim_header.write_text(deck.header_at(text, deck.PRODUCTION))
             trim_runs = Runs(trim_folder, trim_header, netlist, pool=runs.pool)
             # The trim reads codes 0 and 15 at fine input 0.6 V alone, which lie
-            # on the held runs' own path, so this fit needs no code term.
+            # on the held runs' own path, so this fit needs no code term and
+            # release 3's seven levels.
             _, trim_parameters, trim_levels, trim_bands = characterise(trim_folder, trim_header, netlist,
-                                                                       deck.PRODUCTION.vdd, 20e-6, code_points=())
+                                                                       deck.PRODUCTION.vdd, 20e-6,
+                                                                       points=TRIM_POINTS, code_points=())
             trim_held = start_held(trim_runs, trim_levels, trim_bands)
         card, fitted = fit_tank(folder, header, corner, vdd, runs, parameters, levels, held_bands, held)
         production = (runs, card)

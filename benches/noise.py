@@ -27,7 +27,7 @@ PARALLEL_RUNS    = 2
 
 SETTLED_LIMIT    = 0.03
 TANK_DROP_LIMIT  = 0.02
-TAIL_CURRENT_A   = (2.0e-3, 4.5e-3)
+TAIL_CURRENT_A   = (3.0e-3, 6.5e-3)   # code 8 draws about 4.8 mA at typical
 VVAR_STEP_LIMIT  = 0.005
 
 TAIL_NODE        = "xvco.xcore.xoscillator_tail"

@@ -15,7 +15,6 @@ MODEL_CARD  = "dahlo_vco_va"
 MODEL_TYPE  = "dahlo_vco_model"
 
 
-CODE_CENTRE = 7.5
 CODE_TERMS  = 3
 
 
@@ -150,46 +149,60 @@ def side_capacitance(frequency, network_susceptance) -> np.ndarray:
     return capacitance
 
 
-def tank_law(u, capacitance, degree=4, codes=None) -> dict[str, float]:
+def tank_law(u, capacitance, degree=4, distances=None) -> dict[str, float]:
     """Polynomial of the side capacitance in u, the tank level less vvar, and a term in the band code.
 
-    The code's term is a quadratic in u times the code's distance from 7.5.
-    It needs points that hold three levels at a second code each; without
-    codes it is zero."""
+    The code's term is a quadratic in u times the code's distance from the
+    code whose own vvar lies at that level at fine input 0.6 V. It needs
+    points that hold three levels at a second code each; without distances
+    it is zero."""
     u = _finite(u, "u")
     capacitance = _finite(capacitance, "tank capacitance")
     if u.shape != capacitance.shape:
         raise FitError("u and capacitance differ in length")
-    terms = 0 if codes is None else CODE_TERMS
+    terms = 0 if distances is None else CODE_TERMS
     degree = min(degree, u.size - 2 - terms)
     if degree < 1:
         raise FitError("the tank law needs at least 3 points")
     centre = float(np.mean(u))
     offset = u - centre
     matrix = np.vander(offset, degree + 1, increasing=True)
-    if codes is not None:
-        codes = _finite(codes, "band codes")
-        if codes.shape != u.shape:
-            raise FitError("u and the band codes differ in length")
-        distance = codes - CODE_CENTRE
-        matrix = np.column_stack([matrix] + [distance * offset**power for power in range(CODE_TERMS)])
+    if distances is not None:
+        distances = _finite(distances, "code distances")
+        if distances.shape != u.shape:
+            raise FitError("u and the code distances differ in length")
+        matrix = np.column_stack([matrix] + [distances * offset**power for power in range(CODE_TERMS)])
     coefficients = np.linalg.lstsq(matrix, capacitance, rcond=None)[0]
-    parameters = {"u_centre": centre, "code_centre": CODE_CENTRE}
+    parameters = {"u_centre": centre}
     for power in range(5):
         parameters[f"c_tank_{power}"] = float(coefficients[power]) if power <= degree else 0.0
     for power in range(CODE_TERMS):
-        parameters[f"c_code_{power}"] = float(coefficients[degree + 1 + power]) if codes is not None else 0.0
+        parameters[f"c_code_{power}"] = float(coefficients[degree + 1 + power]) if distances is not None else 0.0
     return parameters
 
 
-def tank_value(parameters, u, codes=None) -> np.ndarray:
+def tank_value(parameters, u, distances=None) -> np.ndarray:
     offset = np.asarray(u, dtype=float) - parameters["u_centre"]
     value = sum(parameters[f"c_tank_{power}"] * offset**power for power in range(5))
-    if codes is not None:
-        distance = np.asarray(codes, dtype=float) - parameters.get("code_centre", CODE_CENTRE)
-        value = value + distance * sum(parameters.get(f"c_code_{power}", 0.0) * offset**power
-                                       for power in range(CODE_TERMS))
+    if distances is not None:
+        value = value + np.asarray(distances, dtype=float) * sum(parameters.get(f"c_code_{power}", 0.0) * offset**power
+                                                                 for power in range(CODE_TERMS))
     return value
+
+
+def path_law(vvar) -> dict[str, float]:
+    """The band code whose vvar at fine input 0.6 V lies at each level, a cubic in vvar."""
+    vvar = _finite(vvar, "vvar")
+    if vvar.size < 5 or np.any(np.diff(vvar) <= 0):
+        raise FitError("the path needs vvar rising over at least 5 codes")
+    centre = float(np.mean(vvar))
+    coefficients = np.polynomial.polynomial.polyfit(vvar - centre, np.arange(vvar.size, dtype=float), 3)
+    return {"path_centre": centre} | {f"path_{power}": float(coefficients[power]) for power in range(4)}
+
+
+def path_value(parameters, vvar) -> np.ndarray:
+    offset = np.asarray(vvar, dtype=float) - parameters["path_centre"]
+    return sum(parameters[f"path_{power}"] * offset**power for power in range(4))
 
 
 def _window_mean(time, values, start) -> float:

@@ -113,14 +113,13 @@ figure at typical, slow and fast. The corners are typical (tt, 1.20 V, 27 C),
 slow (ss, 1.14 V, -40 C, passives wcs) and fast (ff, 1.26 V, 125 C, passives
 bcs). Unless marked otherwise, each figure comes from the transistors with
 the core simulated from its capacitance extraction (extracted), in the
-sign-off run of ``.ci/run`` on a clean clone of commit 1d025c8. Rows after
+sign-off run of ``.ci/run`` on a clean clone of commit 1a31767. Rows after
 trim use the trim code that the procedure of section 10 chose at 27 C and
 1.20 V on each corner's process, which was 5 at typical, 3 at slow and 6 at
 fast. Comments in this file's source name the run's figure behind every
 number of the tables of sections 4, 6 and 10 and behind the run's figures in
 the text, and ``make datasheet-check`` compares them with that run's figures
-file. That file waits for the next sign-off run, since the logs of
-the run of commit 1d025c8 are not kept.
+file, doc/run/figures.csv.
 
 .. figures in the paragraph above
    was 5 at typical = tuning.trim_code@typical
@@ -343,38 +342,51 @@ trim row at typical alone (section 10).
 
 The curve below gives the frequency of codes 0, 5, 10 and 15 at fine input
 0.2, 0.6 and 1.0 V after trim, from the typical tuning run of the sign-off run
-on commit f1781ab (extracted).
+that section 4 names (extracted, trim 4).
 
 .. image:: tuning_curve.png
 
+The benches measure frequency over 17 to 25 ns after the enable edge. VVAR
+then still sits a few mV above its steady value and relaxes with about
+100 ns, so the steady frequency lies slightly below the curve. ``make
+vvar-offset`` runs codes 0 and 15 at trim 4 and fine input 0.6 V for 500 ns
+and gives the offset in the table below.
+
+.. figures: outside the run, make vvar-offset on commit 1a31767
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Code 0
+     - Code 15
+   * - VVAR above its steady value at 17 to 25 ns
+     - 0 mV
+     - 0 mV
+   * - Frequency above its steady value at 17 to 25 ns
+     - 0 MHz, 0 %
+     - 0 MHz, 0 %
+
 The curves below give all 16 codes at three corners from the model, each at
-the trim that the model chose at that corner's own supply and temperature,
-with the transistor points of the tuning bench at its trim on them. Both come
-from the sign-off run of ``.ci/run`` on a clean clone of commit 1d025c8, and
-``make model-curve`` draws them from a sign-off run's folder.
+the trim that production chooses for the corner's process, with the
+transistor points of the tuning bench at its trim on them. Both come from
+the sign-off run that section 4 names, and ``make model-curve`` draws them
+from a sign-off run's folder. ``make curve16`` runs all 16 codes on the
+transistors at typical beside the model (section 12.3).
 
 .. image:: model_curve.png
-
-At typical both trims are code 5, and the model lies within 0.35 % of the
-transistor points (code 10 at fine input 0.2 V). At slow the model trims to
-code 1 and the tuning bench to code 3, and at fast to code 7 and code 6, so
-there the curves and the points differ by the trim steps between them. The
-model's 16 codes show the larger steps of codes 0 to 3, where the ladder's
-three long segments sit.
-
-.. figures in the paragraph above
-   model trims to code 1 = model_curve.trim_code@slow
-   tuning bench to code 3 = tuning.trim_code@slow
-   at fast to code 7 = model_curve.trim_code@fast
-   and code 6 = tuning.trim_code@fast
 
 6. Tuning gain and fine path
 ============================
 
 The tuning gain is negative. A rising fine input takes current out of the
-ladder, so VVAR falls and the varactors' capacitance rises. The gain changes
-with the band code and over the fine range, so a synthesizer loop must be
-sized from the table below and not from one value. The ratio of the largest
+ladder, so VVAR falls and the varactors' capacitance rises. The gain is the
+ladder's resistance times the fine input's transconductance times the
+varactors' slope, which peaks mid-band, so the ladder's resistance falls from
+code 0 to code 9 and rises again to code 15 to hold the gain level. The gain
+still changes with the band code, the corner and over the fine range, so a
+synthesizer loop must be sized from the tables below and not from one
+value. The ratio of the largest
 to the smallest gain over 0.2 to 1.0 V, over codes 0, 5, 10 and 15, is the
 gain ratio of section 4.
 
@@ -382,12 +394,7 @@ The table below gives the gain of every code that the tuning bench measures,
 at every corner after trim, from the sign-off run that section 4 names. Each
 entry gives the gain over 0.2 to 1.0 V, which follows from the frequencies at
 the two ends of the range, and then the gains over 0.2 to 0.6 V and over 0.6
-to 1.0 V that the bench prints. The logs of the run of commit 1d025c8 are not
-kept with this release, so the entries wait for the next sign-off run, whose
-figures ``make run-figures`` and ``make datasheet-fill`` write into them. In
-the run of commit 1d025c8 the tuning bench measured -302 MHz/V at code 0 and
--230 MHz/V at code 15 over 0.2 to 1.0 V at typical, and -218 to -358 MHz/V
-over each half of the range (design review, row F16).
+to 1.0 V that the bench prints.
 
 .. figures: run
    columns label, typical, slow, fast
@@ -505,12 +512,12 @@ codes at typical (section 12.3).
 
 The fine input reaches VVAR through a pole set by R(code) against VVAR's
 capacitance, 21 to 23 pF. A synthesizer loop must take this pole's phase
-into account, 30 degrees at 1 MHz at code 0. The table below gives the pole
-at every code and corner at trim 4, from an .ac run of the extracted blocks
-from vfine to VVAR and from the same run of the model, in the model_curve
-bench of the sign-off run of commit 1d025c8. The fine_pole row holds the lowest pole
-at or above 1 MHz at every corner, and the model_pole row holds the model
-within 5 % of the blocks.
+into account, about 40 degrees at 1 MHz at code 0 at typical. The table
+below gives the pole at every code and corner at trim 4, from an .ac run of
+the extracted blocks from vfine to VVAR and from the same run of the model,
+in the model_curve bench of the sign-off run of commit 1a31767. The
+fine_pole row holds the lowest pole at or above 1 MHz at every corner, and
+the model_pole row holds the model within 5 % of the blocks.
 
 Each entry gives the blocks' pole and then the model's.
 
@@ -796,8 +803,9 @@ model's equations are given below.
 * Each side of the tank holds a capacitance C(u), where u is the tank's
   common level less VVAR, so the supply's pull on the varactors is kept. A
   term in the band code, a quadratic in u times the code's distance from
-  7.5, carries the change of the varactors' mean capacitance with the tail's
-  swing, which the tail's step of 260 uA a code makes large.
+  the code whose own VVAR lies at that level, carries the change of the
+  varactors' mean capacitance with the tail's swing off that path, which
+  the tail's step of 260 uA a code makes large.
 * The swing moves varactor charge onto VVAR. A mean part, k_swing(u) times
   vd\ :sup:`2` low-passed with 0.3 ns, lifts VVAR by 1 to 3 mV while the
   ladder lets it relax, and an in-cycle part, k_ripple(u) times the rest of
@@ -829,13 +837,13 @@ took 8 to 9 s against 24 to 27 s.
 
 The model's largest frequency error against the transistors at the 12 points
 of the model_agreement row (codes 0, 5, 10, 15 at fine input 0.2, 0.6 and
-1.0 V, trim 4, typical) is 0.150 %, with errors from -0.137 to +0.150 %, in
-the sign-off run of commit 1d025c8. At trim 5 the model lies within 0.35 % of
-the tuning bench's points (section 5). Its fine-path pole lies within 0.30 %,
-0.21 % and 0.52 % of the extracted blocks' at typical, slow and fast over all
-16 codes (section 6). Its amplitude is matched to the transistors' with VVAR
-held, where the transistors' smallest swing is 488, 476 and 459 mV at
-typical, slow and fast.
+1.0 V, trim 4, typical) is 0.150 % in the sign-off run that section 4 names.
+``make curve16`` compares the model with the transistors at all 16 codes and
+the three fine inputs at typical, at the trim that production chooses
+(design notes, section 14.10). The model's fine-path pole lies within
+0.30 %, 0.21 % and 0.52 % of the extracted blocks' at typical, slow and fast
+over all 16 codes (section 6). Its amplitude is matched to the transistors'
+with VVAR held, by a drive factor that is a line in the code.
 
 .. figures in the paragraph above
    is 0.150 % = model.freq_error_pct@typical
@@ -843,9 +851,10 @@ typical, slow and fast.
    0.21 % and = model_curve.pole_error_pct@slow
    0.52 % of = model_curve.pole_error_pct@fast
 
-The plot below, from ``make model-step``, gives VVAR after a 0.1 V fine-input
-step at codes 0 and 15 and after the enable edge at code 15, with the tank
-held at vdd. The pole from the step is 1.222 MHz in the model against
+The plot below, from ``make model-step`` on release 3's circuit and model,
+gives VVAR after a 0.1 V fine-input step at codes 0 and 15 and after the
+enable edge at code 15, with the tank held at vdd. It was not run again for
+this release. The pole from the step is 1.222 MHz in the model against
 1.213 MHz in the transistors at code 0, and 1.936 against 1.868 MHz at code
 15. After the enable edge the model settles within 1 mV in 234 ns against
 the transistors' 252 ns.

@@ -2303,6 +2303,8 @@ hot as well (section 13.5).
 13.5 Figures before and after
 -----------------------------
 
+These figures are on release 3's arrays, before the arrays of section 14,
+and the sign-off run of the release gives the figures of the whole macro.
 The after column was measured on the tree of commit fc8a299, each bench run
 alone with ``signoff sim signoff/dahlo.toml BENCH --corner CORNER --out
 build/dev/NAME``, and the startup bench with ``--at temp=125`` and ``--at

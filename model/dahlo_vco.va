@@ -90,10 +90,16 @@ module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
     parameter real c_tank_3     = 0.0;
     parameter real c_tank_4     = 0.0;
     parameter real u_centre     = 0.8;
-    parameter real c_code_0     = 0.0;                     // change a side per band code at one u, from the tail's swing,
-    parameter real c_code_1     = 0.0;                     // a quadratic about u_centre (F, F/V, F/V2)
+    parameter real c_code_0     = 0.0;                     // change a side per band code off the path at one u, from the
+    parameter real c_code_1     = 0.0;                     // tail's swing, a quadratic about u_centre (F, F/V, F/V2)
     parameter real c_code_2     = 0.0;
-    parameter real code_centre  = 7.5;
+
+    // The path, the code whose vvar at fine input 0.6 V and trim 4 lies at vvar, a cubic
+    parameter real path_centre  = 0.35;                    // V
+    parameter real path_0       = 7.5;
+    parameter real path_1       = 0.0;                     // 1/V
+    parameter real path_2       = 0.0;                     // 1/V2
+    parameter real path_3       = 0.0;                     // 1/V3
     parameter real c_common     = 0.2e-12  from (0:inf);   // part of it to vss, for the common mode (F)
 
     // Varactor charge moved onto vvar by the swing, k_swing(u) * vd^2, a quadratic about u_centre (F/V^n)
@@ -131,7 +137,7 @@ module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
     real half, w1, w2, w3, w4, w5, w6, w7, w8, w9, w10, w11, w12, w13, w14, w15;
     real band, code, enable, scale, iref_ratio;
     real i_array, i_dump, r_ladder, x_fine, i_fine;
-    real u, du, c_side, k_swing, k_ripple, vd, tail, v_limit;
+    real u, du, dv, path, c_side, k_swing, k_ripple, vd, tail, v_limit;
 
     analog function real level;
         input v, threshold, width;
@@ -230,8 +236,10 @@ module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
         vd = V(tankp, tankn);
         u  = 0.5 * (V(tankp, vss) + V(tankn, vss)) - V(vvar, vss);
         du = u - u_centre;
+        dv = V(vvar, vss) - path_centre;
+        path = path_0 + dv * (path_1 + dv * (path_2 + dv * path_3));
         c_side = c_tank_0 + du * (c_tank_1 + du * (c_tank_2 + du * (c_tank_3 + du * c_tank_4)))
-               + (code - code_centre) * (c_code_0 + du * (c_code_1 + du * c_code_2));
+               + (code - path) * (c_code_0 + du * (c_code_1 + du * c_code_2));
         I(tankp, tankn) <+ ddt(0.5 * (c_side - c_common) * vd);
         I(tankp, vss)   <+ ddt(c_common * V(tankp, vss));
         I(tankn, vss)   <+ ddt(c_common * V(tankn, vss));

@@ -2,6 +2,7 @@
 # curve16.py    All 16 band codes on transistors and model
 # ==============================================================================
 
+import csv
 import os
 import sys
 import threading
@@ -114,11 +115,30 @@ def print_table(trim, grids, errors) -> None:
 # Main
 # ------------------------------------------------------------------------------
 
+def read_transistors(path) -> tuple[int, dict]:
+    """The trim and the 48 transistor points of an earlier run's curve16.csv."""
+    with open(path) as table:
+        rows = list(csv.DictReader(table))
+    trims = {int(row["trim"]) for row in rows}
+    points = {(int(row["band_code"]), float(row["fine_v"])): float(row["transistor_hz"]) for row in rows}
+    expected = {(band, fine) for band in CODES for fine in FINE_V}
+    if len(trims) != 1 or set(points) != expected or len(rows) != len(expected):
+        sys.exit(f"curve16: {path} does not hold the 48 points of one trim")
+    return trims.pop(), points
+
+
 def main() -> None:
-    # A trim code given on the command line replaces the production search
-    if len(sys.argv) > 2 or (len(sys.argv) == 2 and sys.argv[1] not in map(str, range(8))):
-        sys.exit("usage: curve16.py [TRIM]")
-    fixed_trim = int(sys.argv[1]) if len(sys.argv) == 2 else None
+    # A trim code given on the command line replaces the production search.
+    # --transistors CSV takes the transistor points of an earlier run of the
+    # same circuit and runs the model alone.
+    arguments = sys.argv[1:]
+    reused = None
+    if arguments[:1] == ["--transistors"] and len(arguments) == 2:
+        reused = read_transistors(ROOT / arguments[1])
+        arguments = []
+    if len(arguments) > 1 or (len(arguments) == 1 and arguments[0] not in map(str, range(8))):
+        sys.exit("usage: curve16.py [TRIM | --transistors CSV]")
+    fixed_trim = int(arguments[0]) if arguments else (reused[0] if reused else None)
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -150,14 +170,16 @@ def main() -> None:
             trim_code = trimmed.code
         else:
             trim_code = fixed_trim
-        transistors = {(band, fine): runs.point(band, fine, trim_code) for band in CODES for fine in FINE_V}
+        transistors = ({} if reused else
+                       {(band, fine): runs.point(band, fine, trim_code) for band in CODES for fine in FINE_V})
 
         # Model fit at the corner, then the same 48 points
         table, parameters, levels, held_bands = characterised.result()
         card, fitted = model.fit_tank(folder, header, corner, vdd, runs, parameters, levels, held_bands,
                                       held["runs"])
         models = {(band, fine): runs.point(band, fine, trim_code, card=card) for band in CODES for fine in FINE_V}
-        grids = {"transistors": {key: run.result().frequency for key, run in transistors.items()},
+        grids = {"transistors": reused[1] if reused else {key: run.result().frequency
+                                                          for key, run in transistors.items()},
                  "model": {key: run.result().frequency for key, run in models.items()}}
     finally:
         runs.close()
