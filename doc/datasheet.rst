@@ -2,7 +2,7 @@
 .. datasheet.rst    DAHLO LC VCO macro datasheet
 .. ==============================================================================
 
-.. run figures: run/figures.csv of commit 1d025c8
+.. run figures: run/figures.csv of commit 327aca9
 
 =================================================
 DAHLO 5.2 to 6.0 GHz LC VCO with production trim
@@ -115,16 +115,16 @@ bcs). Unless marked otherwise, each figure comes from the transistors with
 the core simulated from its capacitance extraction (extracted), in the
 sign-off run of ``.ci/run`` on a clean clone of commit 1a31767. Rows after
 trim use the trim code that the procedure of section 10 chose at 27 C and
-1.20 V on each corner's process, which was 5 at typical, 3 at slow and 6 at
+1.20 V on each corner's process, which was 4 at typical, 2 at slow and 5 at
 fast. Comments in this file's source name the run's figure behind every
 number of the tables of sections 4, 6 and 10 and behind the run's figures in
 the text, and ``make datasheet-check`` compares them with that run's figures
 file, doc/run/figures.csv.
 
 .. figures in the paragraph above
-   was 5 at typical = tuning.trim_code@typical
-   3 at slow = tuning.trim_code@slow
-   6 at fast = tuning.trim_code@fast
+   was 4 at typical = tuning.trim_code@typical
+   2 at slow = tuning.trim_code@slow
+   5 at fast = tuning.trim_code@fast
 
 .. figures: run
    columns label, specification, typical, slow, fast
@@ -156,62 +156,62 @@ file, doc/run/figures.csv.
      - Fast
    * - Frequency, code 8, fine 0.6 V, trim 4
      - 5.2 to 6.0 GHz
-     - 5.611 GHz
+     - 5.665 GHz
      - not run
      - not run
    * - Amplitude at the divider input, lower of codes 0 and 15
      - at least 300 mV
-     - 368 mV
-     - 352 mV
-     - 357 mV
+     - 416 mV
+     - 350 mV
+     - 359 mV
    * - Lowest frequency reached, code 0
      - at most 5.2 GHz
-     - 4.832 GHz
-     - 5.021 GHz
-     - 4.664 GHz
+     - 4.861 GHz
+     - 5.093 GHz
+     - 4.649 GHz
    * - Highest frequency reached, code 15
      - at least 6.0 GHz
-     - 6.435 GHz
-     - 6.462 GHz
-     - 6.278 GHz
+     - 6.414 GHz
+     - 6.408 GHz
+     - 6.280 GHz
    * - Fine span of codes 0, 5, 10, 15
      - at least 1.5 steps
-     - 1.96 steps
-     - 1.93 steps
-     - 1.91 steps
+     - 2.52 steps
+     - 2.48 steps
+     - 2.02 steps
    * - Step deviation, codes 0, 5, 10, 15
      - at most 20 %
-     - 5.8 %
-     - 11.1 %
-     - 5.6 %
+     - 1.7 %
+     - 2.2 %
+     - 9.1 %
    * - Step deviation before trim, stretch
      - reported
-     - 1.0 %
-     - 15.8 %
-     - 13.5 %
+     - 1.7 %
+     - 8.1 %
+     - 12.6 %
    * - Gain ratio, codes 0, 5, 10, 15
      - at most 1.5
-     - 1.313
-     - 1.518 (missed)
-     - 1.254
+     - 1.066
+     - 1.177
+     - 1.286
    * - Varactor-bias step deviation, 10 mismatch samples (schematic DC)
      - at most 15 %
-     - 2.84 %
+     - 2.32 %
      - not run
      - not run
    * - Start-up to 300 mV, slow at -40 and 125 C
      - at most 15 ns
      - not run
-     - 2.66 ns, 3.63 ns
+     - 2.34 ns, 4.11 ns
      - not run
    * - Supply current
      - at most 10 mA
-     - 8.01 mA
+     - 9.41 mA
      - not run
      - not run
    * - Model frequency error, codes 0, 5, 10, 15 at 0.2, 0.6, 1.0 V (model)
      - at most 0.2 %
-     - 0.150 %
+     - 0.174 %
      - not run
      - not run
    * - Decoder outputs against the reference model (Icarus)
@@ -236,7 +236,7 @@ file, doc/run/figures.csv.
      - 0.327 ns
    * - Phase noise at 1 MHz from 5.6 GHz, stretch (estimate)
      - at most -105 dBc/Hz
-     - -85.1 dBc/Hz
+     - -85.9 dBc/Hz
      - not run
      - not run
 
@@ -275,7 +275,7 @@ trim row at typical alone (section 10).
      - at least 0.25 V
      - not run
      - not run
-     - 0.352 V (1.14 V)
+     - 0.334 V (1.14 V)
    * - Smallest source Vsd at 125 C, the same point
      - at least 0.25 V
      - not run
@@ -283,19 +283,19 @@ trim row at typical alone (section 10).
      - not run
    * - Largest single-ended swing, codes 0 and 15, and code 8 at typical
      - at most 500 mV
-     - 360 mV
-     - 337 mV
-     - 344 mV
+     - 433 mV
+     - 482 mV
+     - 319 mV
    * - Highest tank voltage, oscillation runs, the same codes
      - at most 1.6 V
-     - 1.454 V
-     - 1.395 V
-     - 1.506 V
+     - 1.487 V
+     - 1.444 V
+     - 1.511 V
    * - Highest tank voltage, tuning runs
      - at most 1.6 V
+     - 1.500 V
      - 1.489 V
-     - 1.473 V
-     - 1.550 V
+     - 1.537 V
    * - Tail reference start after a supply ramp
      - at most 10 us
      - 0 us
@@ -303,34 +303,34 @@ trim row at typical alone (section 10).
      - 0 us
    * - Tail reference return from start high and sense_d low
      - at most 10 us
-     - 0.017 us
-     - 0.026 us
+     - 0.008 us
      - 0.016 us
+     - 0.005 us
    * - Lowest fine-path pole, 16 codes (extracted blocks)
      - at least 1 MHz
-     - 1.251 MHz
-     - 1.131 MHz
-     - 1.404 MHz
+     - 1.194 MHz
+     - 1.080 MHz
+     - 1.339 MHz
    * - Model's pole error, 16 codes (model)
      - at most 5 %
-     - 0.30 %
-     - 0.21 %
-     - 0.52 %
+     - 0.44 %
+     - 0.42 %
+     - 0.43 %
    * - Smallest overlap of neighbouring codes, 16 codes (model)
      - at least 0.5 steps
-     - 1.12 steps
-     - 1.65 steps
-     - 0.63 steps
+     - 1.51 steps
+     - 1.44 steps
+     - 1.31 steps
    * - Model's step error, 15 single-code steps at 0.6 V (model)
      - at most 20 %
-     - 30.6 %
-     - 34.8 %
-     - 42.8 %
+     - 12.7 %
+     - 11.6 %
+     - 22.1 % (missed)
    * - Model's gain ratio, 16 codes (model)
      - at most 1.5
-     - 1.342
-     - 1.245
-     - 2.803
+     - 1.235
+     - 1.301
+     - 1.294
    * - Model's trim at an end code (model)
      - 0
      - 0
@@ -348,11 +348,12 @@ that section 4 names (extracted, trim 4).
 
 The benches measure frequency over 17 to 25 ns after the enable edge. VVAR
 then still sits a few mV above its steady value and relaxes with about
-100 ns, so the steady frequency lies slightly below the curve. ``make
+100 ns, so the steady frequency lies up to 0.25 % below the curve, most at
+code 0, whose tail and swing are largest. ``make
 vvar-offset`` runs codes 0 and 15 at trim 4 and fine input 0.6 V for 500 ns
 and gives the offset in the table below.
 
-.. figures: outside the run, make vvar-offset on commit 1a31767
+.. figures: outside the run, make vvar-offset on the circuit of commit 1a31767
 
 .. list-table::
    :header-rows: 1
@@ -361,11 +362,14 @@ and gives the offset in the table below.
      - Code 0
      - Code 15
    * - VVAR above its steady value at 17 to 25 ns
-     - 0 mV
-     - 0 mV
+     - 4.62 mV
+     - 2.50 mV
    * - Frequency above its steady value at 17 to 25 ns
-     - 0 MHz, 0 %
-     - 0 MHz, 0 %
+     - 12.2 MHz, 0.25 %
+     - 6.8 MHz, 0.11 %
+   * - Time for the offset to fall to 1/e after 25 ns
+     - 124 ns
+     - 98 ns
 
 The curves below give all 16 codes at three corners from the model, each at
 the trim that production chooses for the corner's process, with the
@@ -409,21 +413,21 @@ to 1.0 V that the bench prints.
      - Slow (MHz/V)
      - Fast (MHz/V)
    * - 0
-     - next run
-     - next run
-     - next run
+     - -297, -345, -250
+     - -271, -325, -218
+     - -241, -276, -206
    * - 5
-     - next run
-     - next run
-     - next run
+     - -294, -323, -265
+     - -244, -280, -209
+     - -298, -317, -280
    * - 10
-     - next run
-     - next run
-     - next run
+     - -279, -299, -259
+     - -231, -257, -204
+     - -300, -307, -293
    * - 15
-     - next run
-     - next run
-     - next run
+     - -297, -310, -285
+     - -255, -277, -234
+     - -310, -294, -327
 
 
 The table below gives the model's gain over 0.2 to 1.0 V at all 16 codes and
@@ -446,69 +450,69 @@ codes at typical (section 12.3).
      - Slow (MHz/V)
      - Fast (MHz/V)
    * - 0
-     - 0
-     - 0
-     - 0
+     - -302
+     - -276
+     - -250
    * - 1
-     - 0
-     - 0
-     - 0
+     - -317
+     - -282
+     - -278
    * - 2
-     - 0
-     - 0
-     - 0
+     - -329
+     - -286
+     - -302
    * - 3
-     - 0
-     - 0
-     - 0
+     - -338
+     - -288
+     - -323
    * - 4
-     - 0
-     - 0
-     - 0
+     - -318
+     - -266
+     - -314
    * - 5
-     - 0
-     - 0
-     - 0
+     - -296
+     - -244
+     - -302
    * - 6
-     - 0
-     - 0
-     - 0
+     - -274
+     - -224
+     - -286
    * - 7
-     - 0
-     - 0
-     - 0
+     - -276
+     - -224
+     - -294
    * - 8
-     - 0
-     - 0
-     - 0
+     - -277
+     - -223
+     - -298
    * - 9
-     - 0
-     - 0
-     - 0
+     - -276
+     - -221
+     - -299
    * - 10
-     - 0
-     - 0
-     - 0
+     - -284
+     - -228
+     - -308
    * - 11
-     - 0
-     - 0
-     - 0
+     - -290
+     - -233
+     - -313
    * - 12
-     - 0
-     - 0
-     - 0
+     - -295
+     - -238
+     - -314
    * - 13
-     - 0
-     - 0
-     - 0
+     - -299
+     - -244
+     - -312
    * - 14
-     - 0
-     - 0
-     - 0
+     - -300
+     - -249
+     - -302
    * - 15
-     - 0
-     - 0
-     - 0
+     - -296
+     - -252
+     - -279
 
 The fine input reaches VVAR through a pole set by R(code) against VVAR's
 capacitance, 21 to 23 pF. A synthesizer loop must take this pole's phase
@@ -533,69 +537,69 @@ Each entry gives the blocks' pole and then the model's.
      - Slow (MHz)
      - Fast (MHz)
    * - 0
-     - 1.251, 1.247
-     - 1.131, 1.132
-     - 1.404, 1.398
+     - 1.194, 1.192
+     - 1.080, 1.082
+     - 1.339, 1.333
    * - 1
-     - 1.412, 1.411
-     - 1.281, 1.284
-     - 1.573, 1.571
+     - 1.223, 1.225
+     - 1.110, 1.113
+     - 1.364, 1.363
    * - 2
-     - 1.553, 1.555
-     - 1.412, 1.415
-     - 1.724, 1.725
+     - 1.254, 1.258
+     - 1.140, 1.144
+     - 1.394, 1.397
    * - 3
-     - 1.767, 1.770
-     - 1.610, 1.611
-     - 1.956, 1.958
+     - 1.287, 1.293
+     - 1.172, 1.176
+     - 1.427, 1.433
    * - 4
-     - 1.782, 1.786
-     - 1.626, 1.627
-     - 1.970, 1.975
+     - 1.436, 1.441
+     - 1.310, 1.311
+     - 1.588, 1.593
    * - 5
-     - 1.799, 1.803
-     - 1.642, 1.642
-     - 1.985, 1.991
+     - 1.604, 1.605
+     - 1.464, 1.462
+     - 1.770, 1.773
    * - 6
-     - 1.815, 1.819
-     - 1.657, 1.656
-     - 2.001, 2.007
+     - 1.791, 1.790
+     - 1.636, 1.631
+     - 1.973, 1.974
    * - 7
-     - 1.832, 1.835
-     - 1.672, 1.671
-     - 2.018, 2.024
+     - 1.822, 1.819
+     - 1.663, 1.657
+     - 2.006, 2.007
    * - 8
-     - 1.849, 1.851
-     - 1.687, 1.685
-     - 2.037, 2.043
+     - 1.853, 1.849
+     - 1.690, 1.684
+     - 2.042, 2.042
    * - 9
-     - 1.867, 1.867
-     - 1.701, 1.700
-     - 2.057, 2.062
+     - 1.885, 1.879
+     - 1.717, 1.713
+     - 2.079, 2.078
    * - 10
-     - 1.884, 1.883
-     - 1.715, 1.715
-     - 2.080, 2.082
+     - 1.845, 1.838
+     - 1.677, 1.674
+     - 2.039, 2.037
    * - 11
-     - 1.903, 1.901
-     - 1.729, 1.731
-     - 2.104, 2.104
+     - 1.805, 1.799
+     - 1.638, 1.637
+     - 1.999, 1.996
    * - 12
-     - 1.922, 1.920
-     - 1.744, 1.746
-     - 2.129, 2.127
+     - 1.766, 1.762
+     - 1.600, 1.601
+     - 1.961, 1.957
    * - 13
-     - 1.942, 1.941
-     - 1.759, 1.763
-     - 2.157, 2.152
+     - 1.712, 1.711
+     - 1.547, 1.551
+     - 1.903, 1.899
    * - 14
-     - 1.965, 1.964
-     - 1.776, 1.780
-     - 2.185, 2.178
+     - 1.661, 1.665
+     - 1.496, 1.502
+     - 1.847, 1.845
    * - 15
-     - 1.992, 1.990
-     - 1.797, 1.798
-     - 2.218, 2.206
+     - 1.615, 1.622
+     - 1.451, 1.457
+     - 1.796, 1.795
 
 7. Settling
 ===========
@@ -640,16 +644,16 @@ long after a code change before it counts.
 The arrays stay biased while en is low, so VVAR sits at its code's value at
 the enable edge, and the tail's reference is a Vgs/R loop with its own
 start-up. The slow corner's start-up to 300 mV at the divider input is
-2.66 ns at -40 C and 3.63 ns at 125 C (extracted, with the tank loss
+2.34 ns at -40 C and 4.11 ns at 125 C (extracted, with the tank loss
 estimate), and the tail reference starts within 10 us of a 1 us supply ramp
 at every corner. Its start-up senses the reference's own current, so the
 reference has one operating point. Held for 1 us with its start-up engaged
-and then released, it returns to that point within 0.03 us at every corner.
+and then released, it returns to that point within 0.02 us at every corner.
 
 .. figures in the paragraph above
-   is 2.66 ns = startup.time_ns@slow_temp_-40
-   and 3.63 ns = startup.time_ns@slow_temp_125
-   within 0.03 us = max(bias_startup.restart_time_us@*)
+   is 2.34 ns = startup.time_ns@slow_temp_-40
+   and 4.11 ns = startup.time_ns@slow_temp_125
+   within 0.02 us = max(bias_startup.restart_time_us@*)
 
 9. Supply pushing
 =================
@@ -735,37 +739,37 @@ gain, overlap and span over 0.2 to 1.0 V.
      - Slow
      - Fast
    * - Trim code
+     - 4
+     - 2
      - 5
-     - 1
-     - 7
    * - Residual (MHz)
-     - +34.7
-     - -26.8
-     - -82.4
+     - +31.4
+     - -38.6
+     - -29.1
    * - Lowest frequency, code 0 at 1.0 V (GHz)
-     - 4.834
-     - 4.963
-     - 4.680
+     - 4.865
+     - 5.101
+     - 4.651
    * - Highest frequency, code 15 at 0.2 V (GHz)
-     - 6.434
-     - 6.210
-     - 6.305
+     - 6.416
+     - 6.406
+     - 6.273
    * - Largest step error, 16 codes (%)
-     - 30.6
-     - 34.8
-     - 42.8
+     - 12.7
+     - 11.6
+     - 22.1
    * - Smallest overlap of neighbours (steps)
-     - 1.12
-     - 1.65
-     - 0.63
+     - 1.51
+     - 1.44
+     - 1.31
    * - Smallest fine span (steps)
-     - 1.12
-     - 1.65
-     - 0.63
+     - 2.47
+     - 2.40
+     - 2.08
    * - Gain ratio, 16 codes
-     - 1.342
-     - 1.245
-     - 2.803
+     - 1.235
+     - 1.301
+     - 1.294
 
 11. Layout
 ==========
@@ -837,19 +841,19 @@ took 8 to 9 s against 24 to 27 s.
 
 The model's largest frequency error against the transistors at the 12 points
 of the model_agreement row (codes 0, 5, 10, 15 at fine input 0.2, 0.6 and
-1.0 V, trim 4, typical) is 0.150 % in the sign-off run that section 4 names.
+1.0 V, trim 4, typical) is 0.174 % in the sign-off run that section 4 names.
 ``make curve16`` compares the model with the transistors at all 16 codes and
 the three fine inputs at typical, at the trim that production chooses
 (design notes, section 14.10). The model's fine-path pole lies within
-0.30 %, 0.21 % and 0.52 % of the extracted blocks' at typical, slow and fast
+0.44 %, 0.42 % and 0.43 % of the extracted blocks' at typical, slow and fast
 over all 16 codes (section 6). Its amplitude is matched to the transistors'
 with VVAR held, by a drive factor that is a line in the code.
 
 .. figures in the paragraph above
-   is 0.150 % = model.freq_error_pct@typical
-   within 0.30 % = model_curve.pole_error_pct@typical
-   0.21 % and = model_curve.pole_error_pct@slow
-   0.52 % of = model_curve.pole_error_pct@fast
+   is 0.174 % = model.freq_error_pct@typical
+   within 0.44 % = model_curve.pole_error_pct@typical
+   0.42 % and = model_curve.pole_error_pct@slow
+   0.43 % of = model_curve.pole_error_pct@fast
 
 The plot below, from ``make model-step`` on release 3's circuit and model,
 gives VVAR after a 0.1 V fine-input step at codes 0 and 15 and after the
@@ -867,7 +871,7 @@ the transistors' 252 ns.
 The items below are open in this release, each with its reason. signoff/pending
 lists them, and CI prints that list.
 
-* The phase noise stretch row stays open at -85.1 dBc/Hz. The noise of the
+* The phase noise stretch row stays open at -85.9 dBc/Hz. The noise of the
   unit sources and of the ladder on VVAR sets the phase noise (design notes,
   section 4.8).
 * At ss, 125 C and 1.14 V, band code 15, trim 7 and fine input 0.2 V, the
@@ -877,7 +881,7 @@ lists them, and CI prints that list.
 * The kick capacitors do not follow the array's current, so VVAR settles
   within 1 mV in up to 585 ns at slow (section 7), against the 500 ns that
   the review of release 3 asked for.
-* The supply current is 8.01 mA at typical, the specification's only
+* The supply current is 9.41 mA at typical, the specification's only
   corner for it. The supply bench gave 11.29 mA at fast on the circuit of
   commit fc8a299, before the arrays of this release, since the tail that
   holds the hot tank loss at slow grows further when hot (design notes,
@@ -885,6 +889,6 @@ lists them, and CI prints that list.
 * The band-select state machine and its five rows are not built yet.
 
 .. figures in the paragraph above
-   open at -85.1 dBc/Hz = noise.phase_noise_dbc@typical
+   open at -85.9 dBc/Hz = noise.phase_noise_dbc@typical
    Vsd is 0.238 V = headroom.smallest_vsd_v@slow_temp_125
-   is 8.01 mA at = supply.current_ma@typical
+   is 9.41 mA at = supply.current_ma@typical

@@ -2675,8 +2675,26 @@ model --corner typical``.
    place of one mean: 0.203 %, at the same point, with the model's swing
    there 3.6 % high.
 6. Four held runs at another code, at levels 1, 3, 5 and 7 of nine:
-   0.172 %, at code 5 and fine input 0.2 V. This is the model of the
-   release.
+   0.172 %, at code 5 and fine input 0.2 V.
+7. The code's distance taken from the path, the code whose own vvar at
+   fine input 0.6 V and trim 4 lies at that level (a cubic in vvar from the
+   characterisation), in place of its distance from code 7.5: 0.174 %. The
+   term then acts only off the path, at the fine input's ends and at other
+   trims. This is the model of the release.
+
+The term brought the model within 0.2 % of the transistors at all 48 points
+of ``make curve16`` at typical (section 14.10), where the model without it
+was above 0.2 % at nine of them. Its 16-code step error rose, though: at
+typical it reads 12.7 % against the transistors' 6.2 %, since its frequency
+errors, within 0.18 %, run from +0.13 % at code 0 through -0.15 % mid-band
+to +0.09 % at code 15, and a bow of 8 MHz across the band moves single
+steps by a few MHz. At fast the same model gives 22.1 % against the 20 % of
+model_step_error (``signoff sim signoff/dahlo.toml model_curve --corner
+fast`` on the working tree before commit 327aca9). The model without the
+term gave 19.0 % (``.ci/run`` on a clean clone of commit 6dc0388), and the
+term from three held runs with the drive's line gave 17.6 % (the working
+tree before commit e34bdae). The row stays listed in signoff/pending. No
+transistor run of all 16 codes was made at fast.
 
 The model bench now makes 13 held runs where it made 7, which costs about
 3 CPU-minutes more at each of its five fits in the sign-off run (model at
@@ -2684,3 +2702,84 @@ typical, model_curve at three corners and the planted fault at typical).
 The production fits of model_curve at slow and fast make nine held runs and
 no term in the code, since their trim reads codes 0 and 15 at fine input
 0.6 V, which lie on the held runs' own path.
+
+14.10 Sixteen codes on the transistors
+--------------------------------------
+
+``make curve16`` ran once on commit 6dc0388, whose circuit the release keeps
+(``signoff sim sweeps/sweeps.toml curve16 --corner typical -j 1``, 51 min of
+wall time and 66 CPU-minutes beside the first clean-clone run). The trim
+search measured trim 3 (4.9296 and 6.1663 GHz) and trim 4 (4.9607 and
+6.2902 GHz) and chose trim 4, 25.5 MHz above the 5.60 GHz target.
+doc/curve16_release4.csv is a copy of that run's curve16.csv, written by
+sweeps/curve16.py. Its model column is that of release 3's model law.
+``make curve16-model`` then runs the release's model alone against those
+transistor points, with the model fitted afresh at typical. The table below
+gives the 16-code figures at trim 4. Steps are taken at fine input 0.6 V, the
+gain over 0.2 to 1.0 V, and overlap and span in mean steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors
+     - Model
+   * - Mean step (MHz)
+     - 88.63
+     - 88.57
+   * - Step error (%)
+     - 6.19
+     - 12.72
+   * - Largest and smallest step (MHz)
+     - 94.12 and 85.67
+     - 99.84 and 82.61
+   * - Gain ratio
+     - 1.244
+     - 1.235
+   * - Smallest overlap (steps)
+     - 1.47
+     - 1.51
+   * - Smallest span (steps)
+     - 2.45
+     - 2.47
+   * - Edges (GHz)
+     - 4.8609 and 6.4142
+     - 4.8648 and 6.4165
+
+The model's largest error over the 48 points is -0.177 % (code 9, fine input 1.0 V),
+and every point lies within the 0.2 % of model_agreement
+(``make curve16-model`` on commit 327aca9, its log in
+build/sweeps/curve16_model). Release 3's model law, without the term in the
+code, was above 0.2 % at nine of the 48 points, at most 0.350 % at code 11
+and fine input 0.2 V, in the run of commit 6dc0388.
+
+14.11 Sign-off run of the release
+---------------------------------
+
+``.ci/run`` on a clean clone of commit 327aca9 with an empty HOME exited 0
+in 32 min 49 s and used 215.2 CPU-minutes (``/usr/bin/time -f "%U %S %e"``),
+with the sweeps of sections 14.10 and 12.2 running beside it for part of the
+time. signoff/dahlo.toml ended SIGNOFF OPEN and signoff/dahlo_core.toml
+SIGNOFF PASS, and all four planted faults failed their checks. That is over the 200 CPU-minutes of the budget (architecture,
+section 6). The clean-clone run of commit 6dc0388 used 217 CPU-minutes and
+that of commit 1a31767 249, the first beside two sweeps and the second alone
+for most of its time. Against release 3's 136 CPU-minutes the release adds
+the weak point's trim search and runs in the oscillation and startup benches,
+the production fits of model_curve at slow and fast, and the held runs of
+the model's term in the code, 13 where there were 7 at each of four fits.
+The planted bias fault now reruns the headroom bench's one operating point
+in place of the whole model_curve bench at typical. The budget is left
+open in signoff/pending, and the next cuts are the weak point's trim search,
+which the oscillation and startup benches both run, and the held runs.
+
+14.12 VVAR offset of the release
+--------------------------------
+
+``make vvar-offset`` ran again on the circuit of commit 1a31767, which the
+release keeps, beside the release's sign-off run. Against the end of the
+500 ns runs, vvar in the benches' window of 17 to 25 ns sits 4.62 mV high at
+code 0 and 2.50 mV high at code 15, and the frequency 12.2 MHz (0.246 %) and
+6.8 MHz (0.108 %) high. The offset falls to 1/e in 124 and 98 ns. Code 0's
+offset grew from release 3's 2.56 mV (section 12.2) with its tail and swing.
+The datasheet gives these figures beside the tuning curve. The model's own
+500 ns runs of that target were not read for this release.

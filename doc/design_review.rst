@@ -297,7 +297,7 @@ and the band-select rows stand in signoff/pending until then.
      - low
      - The offset is stated beside the tuning curve in the datasheet, from
        one 500 ns run at codes 0 and 15 (design notes, section 12.2).
-     - ``make vvar-offset``, recorded.
+     - ``make vvar-offset``, recorded (design notes, sections 12.2 and 14.12).
    * - F13
      - The units and segments placed codes 0, 5, 10 and 15 only, and the
        model's 16-code step error was 30.6 to 41.1 % with a gain ratio up to
@@ -357,10 +357,10 @@ and the band-select rows stand in signoff/pending until then.
        sign-off run to doc/run/figures.csv, and ``make datasheet-check``
        compares them at the printed precision (design notes, section 11).
        The -180 MHz/V statement gave way to a table of the gain of codes 0,
-       5, 10 and 15 at every corner, which waits for the next sign-off run,
-       since the logs of the run of commit 1d025c8 are not kept.
-     - ``make test``, which checks the markup of every table and, once
-       doc/run/figures.csv exists, every marked figure.
+       5, 10 and 15 at every corner and one of the model's 16 codes, filled
+       from the release run of commit 327aca9.
+     - ``make test``, which checks the markup of every table and every
+       marked figure against doc/run/figures.csv.
    * - F15
      - The carrier model takes about 2.5 s of CPU for 25 ns, so a lock-time
        study of tens of microseconds is too slow on it.
@@ -414,8 +414,9 @@ lists them with the configuration that holds them.
    * - base_mirror_length.patch
      - The bias mirror's base units drawn 4 um long for 8 um, which doubles
        their current
-     - model_trim_range, in signoff/dahlo.toml, through the model_curve bench
-       at typical, which runs no free-running transistor transient
+     - source_headroom, in signoff/dahlo.toml, through the headroom bench's
+       one operating point at fast, since the model_curve bench that it
+       reran before now costs more held runs
 
 The items below remain open. Each stands in signoff/pending with its reason.
 
@@ -425,25 +426,24 @@ The items below remain open. Each stands in signoff/pending with its reason.
 
    * - Item
      - Reason
-   * - gain_ratio at slow
-     - 1.517 against 1.5 after three recorded attempts on the extraction, and
-       1.518 in the clean-clone run of commit 1d025c8. A ladder segment 2 near
-       420 ohm is the remaining lever and was not tried in this release
    * - The five band-select rows
      - Not built yet. The band-select state machine, its benches and its flow
-       come in a later release
+       come in the next release
    * - A failing trim test case
      - With a flat pair of trim codes outside the codes that the search from
        code 4 measures, the search cannot raise. The case stays in as a strict
        expected failure, and a tester's table is checked whole when it is read
    * - phase_noise stretch row
-     - -85.1 dBc/Hz, set by the sources' and the ladder's noise on vvar
-   * - gain_ratio stretch row
-     - 1.517 at slow against 1.3, since the varactor's slope peaks mid-band
-   * - Source headroom at ss, 125 C, 1.14 V
-     - 0.245 V against 0.25 V, not mended
-
-The model's trim at the fast corner's own supply and temperature ends at
-trim code 7, 81 MHz below the target (section 9.1 of the design notes). This
-is not a row, since production trims at 27 C and 1.20 V, and the datasheet
-states it.
+     - Set by the sources' and the ladder's noise on vvar
+   * - model_step_error at fast
+     - The model's 16-code steps at fast miss 20 %. Its small frequency
+       errors grow in the steps, and the varactor's curve at fast lies higher
+       than trim can follow (design notes, sections 14.2 and 14.9)
+   * - source_headroom_hot
+     - 0.238 V against 0.25 V at ss, 125 C and trim 7, which a trimmed part
+       of the slow process does not reach (design notes, section 14.7)
+   * - Kick that follows I * R (F10)
+     - Not built. Settling at slow takes up to 585 ns against 500 ns
+   * - CPU budget of the sign-off run
+     - 215.2 CPU-minutes against 200 in the release run (design notes,
+       section 14.11)

@@ -5,6 +5,8 @@
 import dataclasses
 from pathlib import Path
 
+import re
+
 import pytest
 
 from dahlo import datasheet_check, run_figures
@@ -179,7 +181,8 @@ def run_of_printed_numbers(shift):
         point = item.point.replace("*", "1") if item.reduction else item.where(column)
         value = float(number.text) + shift * 10 ** -datasheet_check.decimals_of(number.text)
         figures.append(run_figures.Figure("dahlo", item.bench, point, item.figure, repr(value)))
-    return run_figures.RunFigures("1d025c8" + COMMIT[7:], "case", {"dahlo": "SIGNOFF OPEN"}, figures)
+    named = re.search(r"of commit ([0-9a-f]{7,40})", DATASHEET.read_text())[1]
+    return run_figures.RunFigures(named + COMMIT[len(named):], "case", {"dahlo": "SIGNOFF OPEN"}, figures)
 
 
 def test_datasheet_holds_its_own_numbers():

@@ -53,7 +53,8 @@ make test
 
 `make curve` took 5 min 28 s of wall time and 13.3 CPU-minutes on a fresh
 clone of commit 1d025c8 with an empty HOME on an 8-core machine, most of it
-the tuning bench's 16 transients on three workers. A 2-core machine runs
+the tuning bench's 16 transients on three workers. It was not timed again
+for this release, whose tuning bench at typical runs 14 transients. A 2-core machine runs
 those transients two at a time.
 
 CI runs `.ci/run`, which installs what it uses, builds the decoder netlist
@@ -72,74 +73,71 @@ The table below gives every row of signoff/dahlo.limits.toml and
 signoff/dahlo_core.limits.toml and the rows that the project adds, each with
 its limit, its figure at typical, its worst figure over the corners that it
 runs at, and its status. All figures come from the sign-off runs of `.ci/run`
-on a clean clone of commit 1d025c8 with an empty HOME (exit 0, 20 min 37 s,
-136 CPU-minutes), with the core simulated from its capacitance extraction
-(fingers off the tank joined by `make extract`) and the bias, buffer, coil and
-decoder as schematics. Runs whose band code never changes drive the
-thermometer lines from static levels through kit inverters (design notes,
-section 10). In that run signoff/dahlo.toml ended SIGNOFF OPEN, with
-gain_ratio at slow and the five band-select rows, which are not built yet,
+on a clean clone of commit 327aca9 with an empty HOME (exit 0, 32 min 49 s, 215 CPU-minutes), with the
+core simulated from its capacitance extraction (fingers off the tank joined
+by `make extract`) and the bias, buffer, coil and decoder as schematics. Runs
+whose band code never changes drive the thermometer lines from static levels
+through kit inverters (design notes, section 10). In that run
+signoff/dahlo.toml ended SIGNOFF OPEN, with model_step_error at fast,
+source_headroom_hot and the five band-select rows, which are not built yet,
 open in signoff/pending, and signoff/dahlo_core.toml ended SIGNOFF PASS, with
 DRC, LVS, extraction and core_oscillation at every corner. All four planted
 faults failed the check that they aim at: the varactor's tie gap failed DRC,
 the coupling capacitor failed core_oscillation, the decoder's off-by-one
 compare failed decoder_function, and the bias mirror's base length failed
-model_trim_range. Rows marked stretch gate nothing, and rows marked model are
+source_headroom. Rows marked stretch gate nothing, and rows marked model are
 judged on the Verilog-A model.
 
 | Row | Limit | Typical | Worst, where | Status |
 |---|---|---|---|---|
-| oscillates_typical | 5.2 to 6.0 GHz | 5.611 GHz | typical only | met |
-| oscillation_amplitude | at least 300 mV | 368 mV | 352 mV, slow | met |
-| coverage_low | at most 5.2 GHz | 4.832 GHz | 5.021 GHz, slow | met |
-| coverage_high | at least 6.0 GHz | 6.435 GHz | 6.278 GHz, fast | met |
-| band_span | at least 1.5 steps | 1.96 steps | 1.91 steps, fast | met |
-| step_uniformity | at most 20 % | 5.8 % | 11.1 %, slow | met |
-| step_uniformity_untrimmed (stretch) | reported | 1.0 % | 15.8 %, slow | reported |
-| gain_ratio | at most 1.5 | 1.313 | 1.518, slow | missed at slow, pending |
-| gain_ratio_stretch (stretch) | at most 1.3 | 1.313 | 1.518, slow | missed |
-| vbias_mismatch | at most 15 % | 2.84 %, worst of 10 samples | typical only | met |
-| startup | at most 15 ns | not run there | 3.63 ns, slow at 125 C | met |
-| supply_current | at most 10 mA | 8.01 mA | typical only | met |
-| model_agreement (model) | at most 0.2 % | 0.150 % | typical only | met |
+| oscillates_typical | 5.2 to 6.0 GHz | 5.665 GHz | typical only | met |
+| oscillation_amplitude | at least 300 mV | 416 mV | 350 mV, slow (the weak point at 125 C) | met |
+| coverage_low | at most 5.2 GHz | 4.861 GHz | 5.093 GHz, slow | met |
+| coverage_high | at least 6.0 GHz | 6.414 GHz | 6.280 GHz, fast | met |
+| band_span | at least 1.5 steps | 2.52 steps | 2.02 steps, fast | met |
+| step_uniformity | at most 20 % | 1.7 % | 9.1 %, fast | met |
+| step_uniformity_untrimmed (stretch) | reported | 1.7 % | 12.6 %, fast | reported |
+| gain_ratio | at most 1.5 | 1.066 | 1.286, fast | met |
+| gain_ratio_stretch (stretch) | at most 1.3 | 1.066 | 1.286, fast | met |
+| vbias_mismatch | at most 15 % | 2.32 %, worst of 10 samples | typical only | met |
+| startup | at most 15 ns | not run there | 4.11 ns, slow at 125 C | met |
+| supply_current | at most 10 mA | 9.41 mA | typical only | met |
+| model_agreement (model) | at most 0.2 % | 0.174 % | typical only | met |
 | decoder_function, decoder_reset (Icarus) | 0 | 0 and 0 | no corner | met |
 | decoder_routing (OpenROAD flow) | 0 | 0 | no corner | met |
 | decoder_slack_slow, decoder_slack_fast | at least 0 ns | 0.802 ns, 0.327 ns | no corner | met |
 | band_select_function, band_select_reset, band_select_routing, band_select_slack_slow, band_select_slack_fast | 0, 0, 0, at least 0 ns | not built yet | not built yet | pending |
-| phase_noise (stretch) | at most -105 dBc/Hz | -85.1 dBc/Hz | typical only | missed |
-| core_oscillation (drawn core) | at least 300 mV | 368 mV | 352 mV, slow | met |
-| source_headroom (project) | at least 0.25 V | not run there | 0.352 V, fast at 1.14 V | met |
-| swing_stress (project) | at most 500 mV | 360 mV | 360 mV, typical | met |
-| tank_peak_oscillation (project) | at most 1.6 V | 1.454 V | 1.506 V, fast | met |
-| tank_peak_tuning (project) | at most 1.6 V | 1.489 V | 1.550 V, fast | met |
-| bias_startup (project) | at most 10 us | 0 us | 0 us | met |
-| bias_restart (project) | at most 10 us | 0.017 us | 0.026 us, slow | met |
-| fine_pole (project, extracted blocks) | at least 1 MHz | 1.251 MHz | 1.131 MHz, slow | met |
-| model_pole (project, model) | at most 5 % | 0.30 % | 0.52 %, fast | met |
-| model_overlap (project, model) | at least 0.5 steps | 1.12 steps | 0.63 steps, fast | met |
+| phase_noise (stretch) | at most -105 dBc/Hz | -85.9 dBc/Hz | typical only | missed |
+| core_oscillation (drawn core) | at least 300 mV | 416 mV | 359 mV, fast | met |
+| source_headroom (project) | at least 0.25 V | not run there | 0.334 V, fast at 1.14 V | met |
+| source_headroom_hot (project) | at least 0.25 V | not run there | 0.238 V, slow at 125 C | missed, pending |
+| swing_stress (project) | at most 500 mV | 433 mV | 482 mV, slow | met |
+| tank_peak_oscillation (project) | at most 1.6 V | 1.487 V | 1.511 V, fast | met |
+| tank_peak_tuning (project) | at most 1.6 V | 1.500 V | 1.537 V, fast | met |
+| bias_startup (project) | at most 10 us | 0 us | 0.015 us, fast | met |
+| bias_restart (project) | at most 10 us | 0.008 us | 0.016 us, slow | met |
+| fine_pole (project, extracted blocks) | at least 1 MHz | 1.194 MHz | 1.080 MHz, slow | met |
+| model_pole (project, model) | at most 5 % | 0.44 % | 0.44 %, typical | met |
+| model_overlap (project, model) | at least 0.5 steps | 1.51 steps | 1.31 steps, fast | met |
+| model_step_error (project, model) | at most 20 % | 12.7 % | 22.1 %, fast | missed at fast, pending |
+| model_gain_ratio (project, model) | at most 1.5 | 1.235 | 1.301, slow | met |
 | model_trim_range (project, model) | 0 | 0 | typical only | met |
 
-Against release 3's run of commit 38b44f4, every row gives the same verdict,
-and the design notes (section 10.4) compare each figure. The static lines
-move no frequency by more than 0.0084 % at codes 0, 8 and 15 at any corner.
-The figures that moved more are these. The model's agreement is 0.150 %
-against 0.141 %, since its held runs are shorter, and the fast corner's model
-overlap is 0.63 against 0.65 steps for the same reason. The mismatch samples
-draw other numbers, since the tank's fingers are now fewer instances, and
-give 2.84 % against 3.57 %. The tank peak of the tuning runs at typical is
-1.489 V against 1.505 V, since the trim no longer runs code 7 there. The gain
-ratio at slow reads 1.518 against 1.517 and the highest frequency at fast
-6.278 GHz against 6.277 GHz, the frequency changes seen through a ratio and
-through rounding.
+Against release 3's run of commit 1d025c8, gain_ratio now holds at every
+corner, with the stretch of 1.3 too, the steps are more even, the weak hot
+point is run and met, and the supply current rose from 8.01 to 9.41 mA with
+the tail that the hot tank loss needs (design notes, sections 13 and 14). The
+design notes give the run's CPU time against its budget (section 14.11).
 
 The drawn core is clean in the kit's DRC and matches its schematic in LVS
-(183 devices, 39 ports), and the project's own rule script finds no LU.b or
-wide-line spacing violation on it. Its area is 21,690 um2.
+(netgen matches both circuits uniquely, 222 devices each), and the project's
+own rule script finds no LU.b or wide-line spacing violation on it. Its area
+is 21,690 um2.
 
-The tuning curve below comes from the typical tuning run of the sign-off run
-on commit f1781ab, at trim code 5, whose figures the run on d8b65c1 repeated.
-`make curve` draws it again from a fresh run into build/, and `make curve-png`
-copies that run's picture here.
+The tuning curve below comes from the typical tuning run of the same
+sign-off run, at trim code 4, drawn by `python -m dahlo.curve` from that
+run's log. `make curve` draws it again from a fresh run into build/, and
+`make curve-png` copies that run's picture here.
 
 ![Tuning curve at typical](doc/tuning_curve.png)
 
@@ -151,9 +149,8 @@ The datasheet's tables name the run's figure of each of their numbers.
 sign-off run to doc/run/figures.csv, `make datasheet-check` compares the
 datasheet with it at the precision that the datasheet prints, and
 `make datasheet-fill` writes the run's values into the marked numbers
-(design notes, section 11). The logs of the run of commit 1d025c8 are not
-kept, so that file and the datasheet's table of the tuning gain at every
-code and corner wait for the next sign-off run.
+(design notes, section 11). doc/run/figures.csv holds the figures of the run
+above, and the datasheet's tables are filled from it.
 
 Every row not met, and every part of the specification not built yet, stands
 in signoff/pending with its reason.
