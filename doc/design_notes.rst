@@ -487,6 +487,28 @@ bench's trim search, the carrier model's 36 s runs and the planted bias
 fault's rerun of the whole model bench used most of the run. Section 10 gives
 the cost of one transient, the cuts and the run that now measures them.
 
+3.22 A figure line split by ngspice's notes
+-------------------------------------------
+
+Cause. The model bench's characterisation at ss, 27 C and 1.20 V failed with
+a missing fine_vvar entry at code 15 (``signoff sim signoff/dahlo.toml
+model_curve --corner slow`` on commit 11611bf). ngspice buffers its output
+but not its notes, and both went to one file, so a note of gmin stepping
+from the next analysis landed in the middle of the long echoed line.
+
+Fix. dahlo/deck.py writes ngspice's output to NAME.log and its notes to
+NAME.err, and reads both for the failure patterns.
+
+3.23 Extraction that never finished
+-----------------------------------
+
+Cause. With unit 6 of the current array drawn as one finger of 5.7 um, the
+units' row grew taller than the row's neighbours allowed, and Magic's
+ext2spice ran for 11 min on the flattened core without finishing.
+
+Fix. A unit wider than 4.8 um is drawn with two fingers, and the row keeps
+its height (section 14.4).
+
 4. Measurements for the plan
 ============================
 
