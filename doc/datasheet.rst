@@ -886,9 +886,15 @@ lists them, and CI prints that list.
   commit fc8a299, before the arrays of this release, since the tail that
   holds the hot tank loss at slow grows further when hot (design notes,
   section 13.5).
+* The model's 16-code step error at fast reads 22.1 % against the 20 % of
+  the project row model_step_error (section 10). The model holds the
+  transistors within 0.2 % at all 16 codes at typical, where its step error
+  reads twice the transistors', so the row is a strict test of the model's
+  small errors (design notes, section 14.9).
 * The band-select state machine and its five rows are not built yet.
 
 .. figures in the paragraph above
    open at -85.9 dBc/Hz = noise.phase_noise_dbc@typical
    Vsd is 0.238 V = headroom.smallest_vsd_v@slow_temp_125
+   reads 22.1 % against = model_curve.step_error_pct@fast
    is 9.41 mA at = supply.current_ma@typical
