@@ -304,9 +304,8 @@ def fit_blocks(table, vdd, iref) -> dict[str, float]:
     currents = np.array([parameters["i_base"]]
                         + [parameters[f"i_unit{unit}"] for unit in range(1, 16)]).cumsum()
 
-    # Fine law from four codes. The U-shaped ladder puts codes 5 and 10 at
-    # vvar levels between the end codes' sweeps, where a law from the end
-    # codes alone was 0.3 % off in frequency.
+    # Fine law from four codes, since the U-shaped ladder puts codes 5 and
+    # 10 at vvar levels between the end codes' sweeps
     vfine, level, fine = [], [], []
     for band in BANDS:
         sweep = table[f"code{band}", "fine_vfine"]
@@ -415,8 +414,9 @@ def fit_tank(folder, header, corner, vdd, runs, parameters, levels, held_bands, 
     susceptance = np.array([model_fit.one(network, f"point{index}", "susceptance") for index in range(len(levels))])
     capacitance = model_fit.side_capacitance(frequency, susceptance)
     u = vdd - levels
+    # A level held twice means runs at a far code, which the code's term needs
     distances = (np.array(held_bands) - model_fit.path_value(parameters, levels)
-                 if len(set(zip(levels, held_bands))) > len(set(levels)) else None)
+                 if len(set(levels)) < len(levels) else None)
     parameters |= model_fit.tank_law(u, capacitance, distances=distances)
     parameters |= model_fit.swing_law(u, swing, parameters["u_centre"])
     parameters |= model_fit.line_law(u - parameters["u_centre"], ripple, ("k_ripple_0", "k_ripple_1"))

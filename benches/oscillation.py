@@ -49,8 +49,7 @@ def main() -> None:
         runs = {band: pool.submit(run_band, folder, header, netlist, band) for band in bands}
         if os.environ.get("SIGNOFF_PROCESS") == weak_point.PROCESS:
             chosen = weak_point.production_trim(pool, folder, header, netlist)
-            hot_header = weak_point.write_header(header, folder, "hot",
-                                                 deck.Conditions(vdd=weak_point.VDD, temp=weak_point.TEMP))
+            hot_header = weak_point.write_header(header, folder, "hot", weak_point.CONDITIONS)
             runs["hot"] = pool.submit(run_band, folder, hot_header, netlist, weak_point.BAND,
                                       chosen.code, weak_point.FINE_V, "hot")
         results = {key: run.result() for key, run in runs.items()}

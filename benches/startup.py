@@ -74,8 +74,7 @@ def main() -> None:
                 for band in BANDS for sign in SIGNS}
         if hot:
             chosen = weak_point.production_trim(pool, folder, header, netlist)
-            hot_header = weak_point.write_header(header, folder, "hot",
-                                                 deck.Conditions(vdd=weak_point.VDD, temp=weak_point.TEMP))
+            hot_header = weak_point.write_header(header, folder, "hot", weak_point.CONDITIONS)
             runs["hot"] = pool.submit(run_enable, folder, hot_header, netlist, "hot", weak_point.BAND,
                                       chosen.code, weak_point.FINE_V, SIGNS[0])
         times = {key: run.result() for key, run in runs.items()}

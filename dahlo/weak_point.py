@@ -14,10 +14,7 @@ TEMP           = 125.0
 VDD            = 1.14
 BAND           = 0
 FINE_V         = 1.0
-
-# Production trims from band codes 0 and 15
-TRIM_BANDS     = (0, 15)
-TRIM_FINE_V    = 0.6
+CONDITIONS     = deck.Conditions(vdd=VDD, temp=TEMP)
 
 # Shorter than the 25 ns of the tuning bench. The design notes record that
 # the chosen code is the same (section 13).
@@ -41,13 +38,13 @@ def production_trim(pool: Executor, folder: Path, header: Path, netlist: Path) -
 
     def run(code: int, band: int) -> float:
         title = (f"trim: dahlo_vco at {deck.PRODUCTION.temp:g} C and {deck.PRODUCTION.vdd:g} V, trim {code}, "
-                 f"band code {band}, fine input {TRIM_FINE_V:g} V")
+                 f"band code {band}, fine input {trim.FINE_V:g} V")
         return model_run.oscillation(folder / "trim" / f"trim{code}_code{band}", title, trim_header, netlist,
-                                     band, code, TRIM_FINE_V, top=deck.STATIC_TOP, kick_ua=deck.KICK_UA,
+                                     band, code, trim.FINE_V, top=deck.STATIC_TOP, kick_ua=deck.KICK_UA,
                                      stop_s=TRIM_STOP_S, window_s=TRIM_WINDOW_S).frequency
 
     def source(code: int) -> tuple[float, float]:
-        low, high = (pool.submit(run, code, band) for band in TRIM_BANDS)
+        low, high = (pool.submit(run, code, band) for band in trim.BANDS)
         return low.result(), high.result()
 
     result, _ = trim.choose(source)
