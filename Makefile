@@ -101,15 +101,15 @@ $(BENCHES): venv extract model
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 model-bench: venv extract model
-	signoff sim $(CONFIG) model model_curve --corner $(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # Parameter sets for users who run the model alone, each from the
-# model_curve bench's characterisation at its corner. The cards are committed.
+# model bench's characterisation at its corner. The cards are committed.
 model-params: venv extract model
 	mkdir -p model/params
 	for corner in typical slow fast; do \
-	  signoff sim $(CONFIG) model_curve --corner $$corner -j 1 --out $(SWEEP_OUT)/model_$$corner || exit 1; \
-	  cp $(SWEEP_OUT)/model_$$corner/spec/model_curve/$$corner/dahlo_vco_$$corner.sp model/params/ || exit 1; \
+	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out $(SWEEP_OUT)/model_$$corner || exit 1; \
+	  cp $(SWEEP_OUT)/model_$$corner/spec/model/$$corner/dahlo_vco_$$corner.sp model/params/ || exit 1; \
 	done
 
 # Fine-input steps and an enable edge with the model and the transistors
@@ -161,10 +161,11 @@ datasheet-fill: venv
 SWEEPS    := sweeps/sweeps.toml
 SWEEP_OUT := build/sweeps
 
-.PHONY: pushing fine-path noise-budget crossings static-lines curve16 curve16-model vvar-offset vbp-filter
+.PHONY: pushing fine-path noise-budget crossings static-lines curve16 curve16-model vvar-offset vbp-filter \
+        weak-trims search-length
 
 sweeps: dc-table varactor drift settling buffer-slew kick pushing fine-path noise-budget crossings static-lines \
-        curve16 vvar-offset vbp-filter
+        curve16 vvar-offset vbp-filter weak-trims search-length
 
 dc-table: venv
 	signoff sim $(SWEEPS) dc_table --corner typical
@@ -212,6 +213,17 @@ vvar-offset: venv extract model
 	cat $(SWEEP_OUT)/vvar_offset/spec/vvar_offset/typical/command.log
 	signoff sim $(SWEEPS) vvar_offset_model --corner typical -j 1 --out $(SWEEP_OUT)/vvar_offset_model
 	cat $(SWEEP_OUT)/vvar_offset_model/spec/vvar_offset_model/typical/command.log
+
+# The weakest point at all eight trim codes, ss, 125 C and 1.14 V
+weak-trims: venv extract model
+	signoff sim $(SWEEPS) weak_trims --corner slow -j 1 --out $(SWEEP_OUT)/weak_trims
+	cat $(SWEEP_OUT)/weak_trims/spec/weak_trims/slow/command.log
+
+# The tuning bench's trim search from 12 ns runs against 25 ns runs, at each
+# corner's process at 27 C and 1.20 V
+search-length: venv extract model
+	signoff sim $(SWEEPS) search_length --corner typical,slow,fast -j 3 --out $(SWEEP_OUT)/search_length
+	cat $(SWEEP_OUT)/search_length/spec/search_length/*/command.log
 
 # The vbp filter's PMOS resistor at its operating point at three corners
 vbp-filter: venv extract

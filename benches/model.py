@@ -471,8 +471,8 @@ def curve(folder, runs, card, table, fitted, production) -> None:
     # production sets it, then every code and fine input at that trim
     trim_runs, trim_card = production
     trimmed, asked = trim_tool.choose(trim_runs.trim_source(trim_card))
-    grid = {(band, fine): runs.oscillation(f"model_code{band}_fine{fine:g}", band, fine, model=card,
-                                           trim=trimmed.code)
+    grid = {(band, fine): runs.oscillation(f"model_trim{trimmed.code}_code{band}_fine{fine:g}", band, fine,
+                                           model=card, trim=trimmed.code)
             for band in CODES for fine in FINE_V}
     poles = runs.pool.submit(runs.model_poles, card, TRIM)
     grid = {key: run.result().frequency for key, run in grid.items()}
@@ -524,8 +524,6 @@ def curve(folder, runs, card, table, fitted, production) -> None:
 # ------------------------------------------------------------------------------
 
 def main() -> None:
-    if len(sys.argv) != 2 or sys.argv[1] not in ("agreement", "curve"):
-        sys.exit("usage: model.py agreement|curve")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -539,21 +537,20 @@ def main() -> None:
         # The held runs come first, since the fit waits on them
         table, parameters, levels, held_bands = characterise(folder, header, netlist, vdd, iref)
         held = start_held(runs, levels, held_bands)
-        if sys.argv[1] == "agreement":
+
+        # The specification compares the model with the transistors at
+        # typical alone, where the 12 reference runs share the corner's fit
+        compared = corner == "typical"
+        if compared:
             reference = start_references(runs)
-            card, _ = fit_tank(folder, header, corner, vdd, runs, parameters, levels, held_bands, held)
-            agreement(runs, card, reference)
-            return
 
         # A second fit at 27 C and 1.20 V gives production's trim at corners
         # that lie elsewhere. Its held runs share the pool with the corner's.
-        text = header.read_text()
-        elsewhere = deck.header_conditions(text) != deck.PRODUCTION
+        elsewhere = deck.header_conditions(header.read_text()) != deck.PRODUCTION
         if elsewhere:
             trim_folder = folder / "production"
             trim_folder.mkdir(parents=True, exist_ok=True)
-            trim_header = trim_folder / "header.spice"
-            trim_header.write_text(deck.header_at(text, deck.PRODUCTION))
+            trim_header = deck.write_header_at(header, trim_folder / "header.spice", deck.PRODUCTION)
             trim_runs = Runs(trim_folder, trim_header, netlist, pool=runs.pool)
             # The trim reads codes 0 and 15 at fine input 0.6 V alone, which lie
             # on the held runs' own path, so this fit needs no code term and
@@ -563,6 +560,8 @@ def main() -> None:
                                                                        points=TRIM_POINTS, code_points=())
             trim_held = start_held(trim_runs, trim_levels, trim_bands)
         card, fitted = fit_tank(folder, header, corner, vdd, runs, parameters, levels, held_bands, held)
+        if compared:
+            agreement(runs, card, reference)
         production = (runs, card)
         if elsewhere:
             trim_card, _ = fit_tank(trim_folder, trim_header, f"{corner}_production", deck.PRODUCTION.vdd,

@@ -43,15 +43,13 @@ def main() -> None:
     corner = os.environ.get("SIGNOFF_CORNER")
     bands = TYPICAL_BANDS if corner == "typical" else CORNER_BANDS
 
-    # The slow process adds the weakest point, hot at the trim that
-    # production chooses for that process.
+    # The slow process adds the weakest point, hot at the weakest trim code
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = {band: pool.submit(run_band, folder, header, netlist, band) for band in bands}
         if os.environ.get("SIGNOFF_PROCESS") == weak_point.PROCESS:
-            chosen = weak_point.production_trim(pool, folder, header, netlist)
-            hot_header = weak_point.write_header(header, folder, "hot", weak_point.CONDITIONS)
+            hot_header = weak_point.write_header(header, folder)
             runs["hot"] = pool.submit(run_band, folder, hot_header, netlist, weak_point.BAND,
-                                      chosen.code, weak_point.FINE_V, "hot")
+                                      weak_point.TRIM, weak_point.FINE_V, "hot")
         results = {key: run.result() for key, run in runs.items()}
 
     # Locked figures
@@ -67,9 +65,7 @@ def main() -> None:
         measure.figure(f"freq_{name}_ghz", result["frequency"] / 1e9)
         measure.figure(f"amplitude_{name}_mv", result["amplitude"] * 1e3)
     if "hot" in results:
-        measure.figure("hot_trim_code", chosen.code)
-        for code, midpoint in chosen.measured.items():
-            measure.figure(f"trim{code}_midpoint_ghz", midpoint / 1e9)
+        measure.figure("hot_trim_code", weak_point.TRIM)
     measure.figure("largest_swing_mv", measure.worst({band: result["swing"] for band, result in results.items()},
                                                      "max")[1] * 1e3)
     measure.figure("tank_peak_v", measure.worst({band: result["peak"] for band, result in results.items()},

@@ -17,10 +17,13 @@ SIGNS          = (1, -1)
 TRIM_CODE      = 4
 FINE_V         = 0.6
 EN_DELAY_S     = 2e-9
-STOP_S         = 20e-9
+STOP_S         = 18e-9
 THRESHOLD      = 0.300
 WORKERS        = 2
 SAVED          = "v(outp) v(outn) v(en)"
+
+# The run ends 16 ns after the edge, past the 15 ns limit of the row, so a
+# start-up too slow for the row still crosses the threshold or fails the run.
 
 # The operating point has en low, with the reference branches on, so the
 # biases have settled before the edge. The kick comes 0.1 ns after it.
@@ -66,17 +69,16 @@ def main() -> None:
     conditions = deck.header_conditions(header.read_text())
     hot = os.environ.get("SIGNOFF_PROCESS") == weak_point.PROCESS and conditions.temp == weak_point.TEMP
 
-    # The hot run of the slow process adds the weakest point at the trim that
-    # production chooses, with one kick polarity to hold its cost.
+    # The hot run of the slow process adds the weakest point at the weakest
+    # trim code, with one kick polarity to hold its cost.
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = {(band, sign): pool.submit(run_enable, folder, header, netlist, f"code{band}_kick{sign:+d}",
                                           band, TRIM_CODE, FINE_V, sign)
                 for band in BANDS for sign in SIGNS}
         if hot:
-            chosen = weak_point.production_trim(pool, folder, header, netlist)
-            hot_header = weak_point.write_header(header, folder, "hot", weak_point.CONDITIONS)
+            hot_header = weak_point.write_header(header, folder)
             runs["hot"] = pool.submit(run_enable, folder, hot_header, netlist, "hot", weak_point.BAND,
-                                      chosen.code, weak_point.FINE_V, SIGNS[0])
+                                      weak_point.TRIM, weak_point.FINE_V, SIGNS[0])
         times = {key: run.result() for key, run in runs.items()}
 
     measure.figure("time_ns", measure.worst(times, "max")[1] * 1e9)
@@ -88,9 +90,7 @@ def main() -> None:
         polarity = "plus" if sign > 0 else "minus"
         measure.figure(f"time_code{band}_{polarity}_ns", value * 1e9)
     if hot:
-        measure.figure("hot_trim_code", chosen.code)
-        for code, midpoint in chosen.measured.items():
-            measure.figure(f"trim{code}_midpoint_ghz", midpoint / 1e9)
+        measure.figure("hot_trim_code", weak_point.TRIM)
 
 
 if __name__ == "__main__":

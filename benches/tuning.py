@@ -24,6 +24,11 @@ STOP_S         = 25e-9
 WINDOW_S       = 8e-9
 WORKERS        = 3
 
+# The trim search runs as the model bench's held runs do. Its choice is the
+# same as with full runs (design notes, section 15).
+SEARCH_STOP_S   = 12e-9
+SEARCH_WINDOW_S = 6e-9
+
 # The base source drains straight into vvar, the units through their steering
 # pairs. The core is simulated flat from its extraction, where x1/n is x1_n.
 DRAINS         = ("v(xvco.vvar)", *(f"v(xvco.xcore.xcurrent_s{unit})" for unit in range(1, 16)))
@@ -36,11 +41,17 @@ class Point:
     trim:       int
     band:       int
     fine:       float
+    stop:       float = STOP_S
 
     @property
     def label(self) -> str:
-        return (f"vdd{self.conditions.vdd:g}_temp{self.conditions.temp:g}"
-                f"_trim{self.trim}_code{self.band}_fine{self.fine:g}")
+        label = (f"vdd{self.conditions.vdd:g}_temp{self.conditions.temp:g}"
+                 f"_trim{self.trim}_code{self.band}_fine{self.fine:g}")
+        return label if self.stop == STOP_S else f"{label}_stop{self.stop * 1e9:g}ns"
+
+    @property
+    def window(self) -> float:
+        return WINDOW_S if self.stop == STOP_S else SEARCH_WINDOW_S
 
 
 @dataclass(frozen=True)
@@ -92,16 +103,17 @@ class Simulator:
         title = f"tuning: dahlo_vco at trim {point.trim}, band code {point.band}, fine input {point.fine:g} V"
         head = deck.vco_head(title, self.headers[point.conditions], self.netlist,
                              point.band, point.trim, point.fine, top=deck.STATIC_TOP)
-        deck.run(folder, "tuning", head + CONTROL.format(saved=" ".join(SAVED), stop_ns=STOP_S * 1e9))
+        deck.run(folder, "tuning", head + CONTROL.format(saved=" ".join(SAVED), stop_ns=point.stop * 1e9))
 
         # Frequency and source headroom
         time, outp, outn, tankp, tankn, *drains = measure.vectors(raw, ["time", "v(outp)", "v(outn)", *TANK, *DRAINS])
-        if time[-1] < STOP_S * (1 - 1e-9):
+        if time[-1] < point.stop * (1 - 1e-9):
             raise deck.SimulationError(f"transient in {folder} ends at {time[-1]:g} s")
-        frequency = measure.frequency(time, outp - outn, WINDOW_S)
+        frequency = measure.frequency(time, outp - outn, point.window)
         # The base source and units 1 to the band code are on
         switched_on = drains[:point.band + 1]
-        smallest_vsd = min(point.conditions.vdd - measure.window_mean(time, drain, WINDOW_S) for drain in switched_on)
+        smallest_vsd = min(point.conditions.vdd - measure.window_mean(time, drain, point.window)
+                           for drain in switched_on)
         return Result(frequency, smallest_vsd, float(max(tankp.max(), tankn.max())))
 
 
@@ -110,7 +122,7 @@ class Simulator:
 # ------------------------------------------------------------------------------
 
 def trim_frequency(simulator, conditions, code) -> float:
-    runs = [simulator.start(Point(conditions, code, band, CENTRE_V)) for band in TRIM_BANDS]
+    runs = [simulator.start(Point(conditions, code, band, CENTRE_V, SEARCH_STOP_S)) for band in TRIM_BANDS]
     return sum(run.result().frequency for run in runs) / len(runs)
 
 
@@ -119,7 +131,7 @@ def search_trim(simulator, conditions, corner) -> trim.TrimResult:
     # grid needs whatever trim is chosen, so that all workers are busy while
     # the search waits on its answers.
     for band in TRIM_BANDS:
-        simulator.start(Point(conditions, trim.START_CODE, band, CENTRE_V))
+        simulator.start(Point(conditions, trim.START_CODE, band, CENTRE_V, SEARCH_STOP_S))
     for band in BANDS:
         simulator.start(Point(corner, UNTRIMMED, band, CENTRE_V))
     return trim.search(lambda code: trim_frequency(simulator, conditions, code))
@@ -226,13 +238,11 @@ def main() -> None:
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
 
     # Headers for the corner and for the trim search
-    text = header.read_text()
-    corner = deck.header_conditions(text)
+    corner = deck.header_conditions(header.read_text())
     search_conditions = deck.PRODUCTION
     headers = {corner: header}
     if search_conditions != corner:
-        headers[search_conditions] = folder / "header_trim.spice"
-        headers[search_conditions].write_text(deck.header_at(text, search_conditions))
+        headers[search_conditions] = deck.write_header_at(header, folder / "header_trim.spice", search_conditions)
 
     simulator = Simulator(folder, netlist, headers)
     try:

@@ -73,6 +73,12 @@ def header_at(text, conditions) -> str:
     return VDD_LINE.sub(f".param vdd={conditions.vdd:g}", text)
 
 
+def write_header_at(header: Path, path: Path, conditions) -> Path:
+    """A copy of a corner's header at other conditions, written to path."""
+    path.write_text(header_at(header.read_text(), conditions))
+    return path
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------

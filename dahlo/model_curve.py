@@ -205,7 +205,7 @@ def read_run(run: Path) -> dict[str, tuple[Curve, Curve]]:
         raise CurveError(run, "the run folder is missing")
     curves = {}
     for corner in CORNERS:
-        model = read_model(_corner_file(run, "model_curve", corner, "curve.csv"))
+        model = read_model(_corner_file(run, "model", corner, "curve.csv"))
         transistors = read_log(_corner_file(run, "tuning", corner, "command.log"))
         curves[corner] = (model, transistors)
     return curves

@@ -30,10 +30,10 @@ GATE_P      = dict(w=4.0,    l=0.13, ng=1)
 
 # Current array
 UNIT_L      = 1.0
-BASE_UNIT   = dict(w=10.57,  ng=3)
-UNIT_WIDTHS = [2.50, 2.50, 2.51, 4.41, 4.89, 5.67, 3.00, 3.00, 3.01, 1.23, 1.11, 1.02, 0.51, 0.51, 0.56]
+BASE_UNIT   = dict(w=11.14,  ng=3)
+UNIT_WIDTHS = [2.60, 2.58, 2.58, 4.53, 5.00, 5.77, 2.96, 2.92, 2.89, 1.03, 0.87, 0.74, 0.30, 0.30, 0.30]
 UNIT_FINGER = 4.8                      # the row's height; a wider unit takes two fingers
-STEER       = dict(w=4.0,    l=0.13, ng=1)
+STEER       = dict(w=16.0,   l=0.13, ng=4)
 DUMP        = dict(w=2.0,    l=0.13, ng=1)
 KICK_P      = dict(w=4.0,    l=0.13, ng=2)
 KICK_N      = dict(w=2.0,    l=0.13, ng=1)
@@ -700,7 +700,7 @@ def line(slice_x, name, y1, y2):
 for k, piece in enumerate(slices):
     x = piece["x"]
     dump   = Mos("p", DUMP["w"], DUMP["l"], 1, x + 0.6, PMOS_Y)
-    steer  = Mos("p", STEER["w"], STEER["l"], 1, x + 1.8, PMOS_Y)
+    steer  = Mos("p", STEER["w"], STEER["l"], STEER["ng"], x + 1.8, PMOS_Y)
     kick_p = Mos("p", KICK_P["w"], KICK_P["l"], KICK_P["ng"], x + 5.0, PMOS_Y)
     gate_p = Mos("p", GATE_P["w"], GATE_P["l"], 1, x + 7.3, PMOS_Y)
     kick_n = Mos("n", KICK_N["w"], KICK_N["l"], 1, x + 4.0, KICK_N_Y)
@@ -743,8 +743,17 @@ for k, piece in enumerate(slices):
     box("Metal1", dump.strip(1) - 0.08, y - 0.2, steer.strip(0) + 0.08, y + 0.2)
     pad(x + TRACK["SOURCE"], y)
     cut("Via2", x + TRACK["SOURCE"], y)
-    tap(steer.strip(1), y)
-    box("Metal2", steer.strip(1) - 0.105, y - 0.19, x + TRACK["VVAR"] + 0.19, y + 0.19)
+    for strip in range(1, STEER["ng"] + 1, 2):
+        tap(steer.strip(strip), y)
+    box("Metal2", steer.strip(1) - 0.105, y - 0.19,
+        max(x + TRACK["VVAR"] + 0.19, steer.strip(STEER["ng"] - 1 + STEER["ng"] % 2) + 0.105), y + 0.19)
+
+    # Steer's inner sources to its first, above the drains' bar
+    if STEER["ng"] > 1:
+        high = PMOS_Y + 3.0
+        for strip in range(0, STEER["ng"] + 1, 2):
+            tap(steer.strip(strip), high)
+        box("Metal2", steer.strip(0) - 0.105, high - 0.19, steer.strip(2 * (STEER["ng"] // 2)) + 0.105, high + 0.19)
     cut("Via2", x + TRACK["VVAR"], y)
     line(x, "VVAR", y - 0.19, y + 0.19)
 
@@ -874,6 +883,10 @@ for k, (mos, piece) in enumerate(zip(sources[1:], slices)):
     fan = FAN_Y + k * FAN_PITCH
     y = UNITS_Y + min(1.0, mos.finger / 2)
     pad(drain, y)
+    # A finger under 0.6 um leaves the pad short of Metal1's least area, so
+    # the pad runs on above the finger, away from the bias bar below it
+    if mos.finger < 0.6:
+        box("Metal1", drain - 0.105, y - 0.145, drain + 0.105, y + 0.3)
     cut("Via2", drain, y)
     box("Metal3", drain - 0.15, fan - 0.15, drain + 0.15, y + 0.19)
     box("Metal3", piece["source"] - 0.15, piece["tap_y"] - 0.19, piece["source"] + 0.15, fan + 0.15)

@@ -12,7 +12,8 @@
 * Unit k adds the current that code k needs above code k-1, so that
 * VVAR(k) = R(k) * I(k) meets the frequency plan with R(k) from the resistor
 * array. Above code 9 the ladder's resistance rises again, which carries most
-* of each step, so units 10 to 15 are small. The array stays biased while en
+* of each step, so units 10 to 15 are small. Units 13 to 15 sit at 0.3 um,
+* where a narrow finger carries about 1.4 uA. The array stays biased while en
 * is low, with the decoder holding code 0, so that vvar sits at VVAR(0) at
 * the enable edge.
 
@@ -20,27 +21,27 @@
 * Base source
 * ------------------------------------------------------------------------------
 
-Xbase       vvar      vbp       vdd       vdd       sg13_lv_pmos w=10.57u l=1u    ng=3  $ 25.0 uA, VVAR(0) with the fine current at 0.6 V
+Xbase       vvar      vbp       vdd       vdd       sg13_lv_pmos w=11.14u l=1u    ng=3  $ 26.4 uA, VVAR(0) with the fine current at 0.6 V
 
 * ------------------------------------------------------------------------------
 * Unit sources
 * ------------------------------------------------------------------------------
 
-Xunit1      s1        vbp       vdd       vdd       sg13_lv_pmos w=2.50u  l=1u    ng=1  $ 6.51 uA
-Xunit2      s2        vbp       vdd       vdd       sg13_lv_pmos w=2.50u  l=1u    ng=1  $ 6.52 uA
-Xunit3      s3        vbp       vdd       vdd       sg13_lv_pmos w=2.51u  l=1u    ng=1  $ 6.55 uA
-Xunit4      s4        vbp       vdd       vdd       sg13_lv_pmos w=4.41u  l=1u    ng=1  $ 11.07 uA
-Xunit5      s5        vbp       vdd       vdd       sg13_lv_pmos w=4.89u  l=1u    ng=2  $ 12.70 uA
-Xunit6      s6        vbp       vdd       vdd       sg13_lv_pmos w=5.67u  l=1u    ng=2  $ 14.58 uA
-Xunit7      s7        vbp       vdd       vdd       sg13_lv_pmos w=3.00u  l=1u    ng=1  $ 7.74 uA
-Xunit8      s8        vbp       vdd       vdd       sg13_lv_pmos w=3.00u  l=1u    ng=1  $ 7.74 uA
-Xunit9      s9        vbp       vdd       vdd       sg13_lv_pmos w=3.01u  l=1u    ng=1  $ 7.78 uA
-Xunit10     s10       vbp       vdd       vdd       sg13_lv_pmos w=1.23u  l=1u    ng=1  $ 3.46 uA
-Xunit11     s11       vbp       vdd       vdd       sg13_lv_pmos w=1.11u  l=1u    ng=1  $ 3.20 uA
-Xunit12     s12       vbp       vdd       vdd       sg13_lv_pmos w=1.02u  l=1u    ng=1  $ 3.07 uA
-Xunit13     s13       vbp       vdd       vdd       sg13_lv_pmos w=0.51u  l=1u    ng=1  $ 1.84 uA
-Xunit14     s14       vbp       vdd       vdd       sg13_lv_pmos w=0.51u  l=1u    ng=1  $ 1.91 uA
-Xunit15     s15       vbp       vdd       vdd       sg13_lv_pmos w=0.56u  l=1u    ng=1  $ 2.11 uA
+Xunit1      s1        vbp       vdd       vdd       sg13_lv_pmos w=2.60u  l=1u    ng=1  $ 6.75 uA
+Xunit2      s2        vbp       vdd       vdd       sg13_lv_pmos w=2.58u  l=1u    ng=1  $ 6.72 uA
+Xunit3      s3        vbp       vdd       vdd       sg13_lv_pmos w=2.58u  l=1u    ng=1  $ 6.72 uA
+Xunit4      s4        vbp       vdd       vdd       sg13_lv_pmos w=4.53u  l=1u    ng=1  $ 11.37 uA
+Xunit5      s5        vbp       vdd       vdd       sg13_lv_pmos w=5.00u  l=1u    ng=2  $ 12.98 uA
+Xunit6      s6        vbp       vdd       vdd       sg13_lv_pmos w=5.77u  l=1u    ng=2  $ 14.81 uA
+Xunit7      s7        vbp       vdd       vdd       sg13_lv_pmos w=2.96u  l=1u    ng=1  $ 7.64 uA
+Xunit8      s8        vbp       vdd       vdd       sg13_lv_pmos w=2.92u  l=1u    ng=1  $ 7.54 uA
+Xunit9      s9        vbp       vdd       vdd       sg13_lv_pmos w=2.89u  l=1u    ng=1  $ 7.48 uA
+Xunit10     s10       vbp       vdd       vdd       sg13_lv_pmos w=1.03u  l=1u    ng=1  $ 2.97 uA
+Xunit11     s11       vbp       vdd       vdd       sg13_lv_pmos w=0.87u  l=1u    ng=1  $ 2.62 uA
+Xunit12     s12       vbp       vdd       vdd       sg13_lv_pmos w=0.74u  l=1u    ng=1  $ 2.39 uA
+Xunit13     s13       vbp       vdd       vdd       sg13_lv_pmos w=0.30u  l=1u    ng=1  $ 1.33 uA
+Xunit14     s14       vbp       vdd       vdd       sg13_lv_pmos w=0.30u  l=1u    ng=1  $ 1.40 uA
+Xunit15     s15       vbp       vdd       vdd       sg13_lv_pmos w=0.30u  l=1u    ng=1  $ 1.48 uA
 
 * ------------------------------------------------------------------------------
 * Steering pairs
@@ -49,37 +50,38 @@ Xunit15     s15       vbp       vdd       vdd       sg13_lv_pmos w=0.56u  l=1u  
 * Every unit conducts always, into vvar or into vss. The dump switch stops
 * its source near |Vtp| above vss, close to vvar, so the unit stays saturated
 * and its gate charge, which vbp holds, barely moves when the code changes.
-* The steering switch is 4 um at minimum length, which drops under 20 mV at
-* unit 6's 21 uA at ss, 125 C and trim 7, where vvar is highest.
-Xsteer1     vvar      therm_b0  s1        vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+* The steering switch is four fingers of 4 um at minimum length, which drop
+* under 6 mV at unit 6's 22 uA at ss, 125 C and trim 7, where vvar is highest
+* and leaves the sources only 0.26 V.
+Xsteer1     vvar      therm_b0  s1        vdd       sg13_lv_pmos w=16u    l=0.13u ng=4
 Xdump1      vss       therm0    s1        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
-Xsteer2     vvar      therm_b1  s2        vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xsteer2     vvar      therm_b1  s2        vdd       sg13_lv_pmos w=16u    l=0.13u ng=4
 Xdump2      vss       therm1    s2        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
-Xsteer3     vvar      therm_b2  s3        vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xsteer3     vvar      therm_b2  s3        vdd       sg13_lv_pmos w=16u    l=0.13u ng=4
 Xdump3      vss       therm2    s3        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
-Xsteer4     vvar      therm_b3  s4        vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xsteer4     vvar      therm_b3  s4        vdd       sg13_lv_pmos w=16u    l=0.13u ng=4
 Xdump4      vss       therm3    s4        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
-Xsteer5     vvar      therm_b4  s5        vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xsteer5     vvar      therm_b4  s5        vdd       sg13_lv_pmos w=16u    l=0.13u ng=4
 Xdump5      vss       therm4    s5        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
-Xsteer6     vvar      therm_b5  s6        vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xsteer6     vvar      therm_b5  s6        vdd       sg13_lv_pmos w=16u    l=0.13u ng=4
 Xdump6      vss       therm5    s6        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
-Xsteer7     vvar      therm_b6  s7        vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xsteer7     vvar      therm_b6  s7        vdd       sg13_lv_pmos w=16u    l=0.13u ng=4
 Xdump7      vss       therm6    s7        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
-Xsteer8     vvar      therm_b7  s8        vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xsteer8     vvar      therm_b7  s8        vdd       sg13_lv_pmos w=16u    l=0.13u ng=4
 Xdump8      vss       therm7    s8        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
-Xsteer9     vvar      therm_b8  s9        vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xsteer9     vvar      therm_b8  s9        vdd       sg13_lv_pmos w=16u    l=0.13u ng=4
 Xdump9      vss       therm8    s9        vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
-Xsteer10    vvar      therm_b9  s10       vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xsteer10    vvar      therm_b9  s10       vdd       sg13_lv_pmos w=16u    l=0.13u ng=4
 Xdump10     vss       therm9    s10       vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
-Xsteer11    vvar      therm_b10 s11       vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xsteer11    vvar      therm_b10 s11       vdd       sg13_lv_pmos w=16u    l=0.13u ng=4
 Xdump11     vss       therm10   s11       vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
-Xsteer12    vvar      therm_b11 s12       vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xsteer12    vvar      therm_b11 s12       vdd       sg13_lv_pmos w=16u    l=0.13u ng=4
 Xdump12     vss       therm11   s12       vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
-Xsteer13    vvar      therm_b12 s13       vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xsteer13    vvar      therm_b12 s13       vdd       sg13_lv_pmos w=16u    l=0.13u ng=4
 Xdump13     vss       therm12   s13       vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
-Xsteer14    vvar      therm_b13 s14       vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xsteer14    vvar      therm_b13 s14       vdd       sg13_lv_pmos w=16u    l=0.13u ng=4
 Xdump14     vss       therm13   s14       vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
-Xsteer15    vvar      therm_b14 s15       vdd       sg13_lv_pmos w=4u     l=0.13u ng=1
+Xsteer15    vvar      therm_b14 s15       vdd       sg13_lv_pmos w=16u    l=0.13u ng=4
 Xdump15     vss       therm14   s15       vdd       sg13_lv_pmos w=2u     l=0.13u ng=1
 
 * ------------------------------------------------------------------------------

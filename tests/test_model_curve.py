@@ -24,13 +24,13 @@ SAME_TRIM   = "The model sits at trim code"
 def make_run(tmp_path):
     run = tmp_path / "dahlo"
     for corner in model_curve.CORNERS:
-        (run / "spec" / "model_curve" / corner).mkdir(parents=True)
+        (run / "spec" / "model" / corner).mkdir(parents=True)
         (run / "spec" / "tuning" / corner).mkdir(parents=True)
-        shutil.copy(MODEL_CASE, run / "spec" / "model_curve" / corner / "curve.csv")
+        shutil.copy(MODEL_CASE, run / "spec" / "model" / corner / "curve.csv")
         shutil.copy(TUNING_CASE, run / "spec" / "tuning" / corner / "command.log")
 
     # The fast corner's model trims to the transistors' code 5
-    fast = run / "spec" / "model_curve" / "fast" / "curve.csv"
+    fast = run / "spec" / "model" / "fast" / "curve.csv"
     lines = fast.read_text().splitlines()
     rows = [line.replace(",4,", ",5,") for line in lines[1:]]
     assert all(",5," in row for row in rows)
@@ -131,7 +131,7 @@ BAD_CASES = {
 
 def slow_file(run, name):
     if name.endswith(".csv"):
-        return run / "spec" / "model_curve" / "slow" / "curve.csv"
+        return run / "spec" / "model" / "slow" / "curve.csv"
     return run / "spec" / "tuning" / "slow" / "command.log"
 
 
@@ -151,7 +151,7 @@ def test_rejects_a_malformed_file(capsys, tmp_path, name):
     assert_rejected(capsys, run, tmp_path / "model_curve.png", f"{path}: {BAD_CASES[name]}")
 
 
-@pytest.mark.parametrize("bench, name", [("model_curve", "curve.csv"), ("tuning", "command.log")])
+@pytest.mark.parametrize("bench, name", [("model", "curve.csv"), ("tuning", "command.log")])
 def test_rejects_a_missing_file(capsys, tmp_path, bench, name):
     run = make_run(tmp_path)
     path = run / "spec" / bench / "fast" / name
@@ -159,7 +159,7 @@ def test_rejects_a_missing_file(capsys, tmp_path, bench, name):
     assert_rejected(capsys, run, tmp_path / "model_curve.png", f"{path}: the file is missing")
 
 
-@pytest.mark.parametrize("bench", ["model_curve", "tuning"])
+@pytest.mark.parametrize("bench", ["model", "tuning"])
 def test_rejects_a_missing_corner(capsys, tmp_path, bench):
     run = make_run(tmp_path)
     folder = run / "spec" / bench / "slow"
