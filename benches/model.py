@@ -31,6 +31,7 @@ HELD_KICK_UA   = 20
 HELD_POINTS    = 9
 TRIM_POINTS    = 7
 CODE_POINTS    = ((1, 7), (3, 7), (5, -7), (7, -7))
+DRIVE_CENTRE   = 7.5                    # the drive line's centre code in model/dahlo_vco.va
 MODEL_TOP      = ROOT / "model/dahlo_vco_model.sp"
 
 # ------------------------------------------------------------------------------
@@ -433,9 +434,9 @@ def fit_tank(folder, header, corner, vdd, runs, parameters, levels, held_bands, 
         capacitance = capacitance * (np.array([run.frequency for run in check]) / frequency) ** 2
         parameters |= model_fit.tank_law(u, capacitance, distances=distances)
         # The drive follows the amplitude's ratio as a line in the code
-        drive = parameters["drive"] + parameters["drive_slope"] * (np.array(held_bands) - 7.5)
+        drive = parameters["drive"] + parameters["drive_slope"] * (np.array(held_bands) - DRIVE_CENTRE)
         drive = drive * amplitude / np.array([run.amplitude for run in check])
-        slope, level = np.polyfit(np.array(held_bands) - 7.5, drive, 1)
+        slope, level = np.polyfit(np.array(held_bands) - DRIVE_CENTRE, drive, 1)
         parameters["drive"], parameters["drive_slope"] = float(level), float(slope)
     card = folder / f"dahlo_vco_{corner or 'corner'}.sp"
     card.write_text(model_fit.model_card(parameters, f"DAHLO model parameters at {corner}, "

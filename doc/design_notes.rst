@@ -2620,8 +2620,7 @@ at 21 uA, where the switch's source sits 0.9 V above vss with its well at
 vdd, or a lower vvar. vvar there is set by trim 7, which is 23 % above
 nominal as the specification's range needs, by the hot iref and by the wcs
 ladder. The slow process's production trim is 2, so trim 7 is not reached
-by a trimmed part. The row stays listed in signoff/pending with its best
-figure.
+by a trimmed part. Section 15.2 continues the attempts to the fix.
 
 14.8 Settling figures
 ---------------------
@@ -2715,8 +2714,8 @@ model_step_error (``signoff sim signoff/dahlo.toml model_curve --corner
 fast`` on the working tree before commit 327aca9). The model without the
 term gave 19.0 % (``.ci/run`` on a clean clone of commit 6dc0388), and the
 term from three held runs with the drive's line gave 17.6 % (the working
-tree before commit e34bdae). The row stays listed in signoff/pending. No
-transistor run of all 16 codes was made at fast.
+tree before commit e34bdae). No transistor run of all 16 codes was made at
+fast. Section 15.1 gives the fix.
 
 The model bench now makes 13 held runs where it made 7, which costs about
 3 CPU-minutes more at each of its five fits in the sign-off run (model at
@@ -2805,3 +2804,229 @@ code 0 and 2.50 mV high at code 15, and the frequency 12.2 MHz (0.246 %) and
 offset grew from release 3's 2.56 mV (section 12.2) with its tail and swing.
 The datasheet gives these figures beside the tuning curve. The model's own
 500 ns runs of that target were not read for this release.
+
+15. Equal steps at every corner and the CPU budget
+==================================================
+
+15.1 Step error at fast
+-----------------------
+
+The model bench's step error at fast was 22.1 % against the 20 % of
+model_step_error (section 14.9). Its steps rose from 74.7 MHz at code 1 to
+111.7 MHz at code 15. The same tilt, smaller, showed at every corner and on
+the transistors: the top three steps ran 6 to 18 % above the mean at
+typical, slow and fast in the model, and on the transistors at typical
+code 15's step was 6.2 % above the mean and code 1's 3.3 % below
+(doc/curve16_release4.csv). At fast the varactor's curve lies higher, so
+the low codes sit on the flatter part of the slope and the tilt is largest.
+
+The units were tilted to share the error between the corners. Each step was
+scaled by a factor that falls smoothly from code 1 to code 15, the factor
+that best evens out all three corners raised to the power 0.7, which leaves
+typical and the transistors near their old figures. From the model's steps
+of the clean-clone run of commit 327aca9 and the transistor steps of make
+curve16, the scaling predicted step errors of 4.8 % at typical, 7.8 % at
+slow, 15.0 % at fast and 7.0 % on the transistors at typical. The targets
+for vvar followed from the ladder's R(k), and each unit's width moved by its
+change of current at 2.44 uA/um, the slope of the array's own widths
+against their currents. Units 13 to 15 would need 0.25 um. They stop at
+0.30 um, where the drain pad needs a taller Metal1 stub to meet the least
+Metal1 area, and unit 12 takes the difference.
+
+Three attempts are recorded, each with ``signoff sim signoff/dahlo.toml
+model_curve`` or, after the benches merged (section 15.5), ``model`` at the
+corner.
+
+1. The tilt alone, with vvar(0) held: code 15 fell by 6.7 MHz at trim 5 at
+   fast, and the model's production trim at fast moved from 5 to 6, whose
+   midpoint lay 0.2 MHz nearer the target. There the top codes reach the
+   flat end of the varactor's slope, and the gain ratio read 1.58 against
+   1.5 with a step error of 10.5 %. Slow gave 7.3 % and 1.31.
+2. The tilt with vvar(15) held: fast trims to 5 again, but the source
+   headroom at ss and 125 C fell to 0.2486 V (section 15.2).
+3. The tilt with vvar(0) raised by 8 mV and vvar(15) lowered by 6 mV, which
+   holds the trim midpoint within about 1 MHz at fast and typical. vvar(0)
+   rises through the base source, 26.4 uA in place of 25.0, and unit 1
+   takes 1.4 uA less, so code 0's R, gain and pole stay. This is the
+   release's circuit (commit 9a1b3fb).
+
+The table below gives the model bench's 16-code figures of attempt 3 at each
+corner's production trim, beside the clean-clone run of commit 327aca9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim
+     - Step error (%)
+     - Gain ratio
+     - Smallest overlap (steps)
+     - Smallest span (steps)
+   * - Typical
+     - 4
+     - 6.44, was 12.72
+     - 1.254, was 1.235
+     - 1.53, was 1.51
+     - see the run's log
+   * - Slow
+     - 2
+     - 7.44, was 11.57
+     - 1.308, was 1.301
+     - 1.49, was 1.44
+     - 2.45, was 2.40
+   * - Fast
+     - 5
+     - 13.86, was 22.10
+     - 1.279, was 1.294
+     - 1.44, was 1.31
+     - 2.19, was 2.08
+
+The model's production trim at fast now has its midpoint 27.6 MHz below the
+target and trim 6's 38.2 MHz above it. The model at typical agrees with the
+transistors within 0.128 % (model_agreement, the same run). The tuning bench
+at fast on the transistors chose trim 5 too, 27.2 MHz below the target
+against 38.1 MHz above at trim 6, with a gain ratio of 1.268 and a step
+error over codes 0, 5, 10 and 15 of 1.77 % (``signoff sim
+signoff/dahlo.toml tuning --corner fast`` on commit 9a1b3fb).
+
+A part whose production trim at fast came out at 6 would see the top codes
+flatten, with the model's gain ratio at 1.58 (attempt 1). The procedure can
+choose trim 6 at fast if the midpoint moves by about 11 MHz. A wider
+varactor range, from less fixed tank capacitance, would keep the top codes
+on the slope there, but it changes every code's vvar and was not taken in
+this release.
+
+15.2 Source headroom at ss and 125 C, continued
+-----------------------------------------------
+
+The attempts of section 14.7 go on below, each with ``signoff sim
+signoff/dahlo.toml headroom --corner slow --at temp=125``.
+
+4. The tilted units of attempt 1 above with 4 um steering switches:
+   0.2392 V with vvar at 0.8791 V.
+5. Steering switches of three fingers of 4 um: 0.2500 V with vvar at
+   0.8827 V. The switch dropped 7.4 mV, and the wider switch's lower drop
+   lifts the sources' own Vsd and with it their current, so vvar rose by
+   3.5 mV.
+6. Four fingers of 4 um: 0.2513 V with vvar at 0.8831 V. With vvar(15)
+   held (attempt 2 of section 15.1) the same switches gave 0.2486 V.
+7. Four fingers with the units of attempt 3 of section 15.1: 0.2549 V with
+   vvar at 0.8796 V and 5.6 mV across the worst switch. This meets the row
+   (commit 9a1b3fb). At ff, 125 C and 1.14 V, source_headroom reads
+   0.3532 V.
+
+Each steering switch's two drains add junction capacitance on vvar, and the
+planted bias-mirror fault still fails source_headroom, at 0.2084 V
+(``signoff run signoff/dahlo.toml --only faults`` on the tree of commit
+9a1b3fb).
+
+15.3 Weakest trim code
+----------------------
+
+The oscillation and startup benches ran the weak point at the trim that
+production would choose on the slow process, which cost each of them a trim
+search of six 12 ns runs. The swing at the weak point falls steadily with
+the trim code, since a lower trim lowers vvar and the frequency, where the
+varactors' loss is highest. A scratch bench that ran the oscillation bench's
+deck at the weak point on the circuit of commit 327aca9 gave 333.0 mV at
+trim 0, 350.4 mV at trim 2 (the production trim), 377.8 mV at trim 5 and
+396.4 mV at trim 7. Both benches now run trim 0, the first code of the
+range, and ``make weak-trims`` runs all eight codes and fails if another
+code is weaker. The table below gives its run on commit 9a1b3fb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Divider amplitude (mV)
+     - 337.1
+     - 346.3
+     - 355.6
+     - 365.2
+     - 374.9
+     - 384.7
+     - 394.6
+     - 404.0
+
+The oscillation bench at slow on commit 9a1b3fb gives
+337.1 mV at the weak point, with 499.4 mV at code 0 and 440.6 mV at code 15
+(``signoff sim signoff/dahlo.toml oscillation --corner slow``). That meets
+oscillation_amplitude's 300 mV and lies below the target of 340 mV of
+section 13, which was set at the production trim, where the swing is about
+17 mV larger.
+
+15.4 Trim search on short runs
+------------------------------
+
+The tuning bench's trim search measures codes 0 and 15 at fine input 0.6 V
+at 27 C and 1.20 V on each corner's process, at two or three trim codes.
+Those runs now last 12 ns with a 6 ns window, as the model bench's held runs
+do, in place of 25 ns with an 8 ns window. At typical the search's trim 4
+and the grid's trim 4 run at the same conditions: the 12 ns runs gave a
+midpoint of 5.62916 GHz against 5.62762 GHz from the 25 ns runs, 1.5 MHz or
+0.027 % higher, where a shift of both trims' midpoints by 10 MHz would make
+trim 3 the nearer (``signoff sim signoff/dahlo.toml tuning --corner typical`` on commit
+9a1b3fb). ``make search-length`` runs the whole search both ways at each
+corner and fails if the chosen codes differ. On commit 9a1b3fb both ways
+chose trim 4 at typical, 2 at slow and 5 at fast, and every midpoint of the
+12 ns runs lay 1.4 to 1.7 MHz above that of the 25 ns runs.
+
+The table below gives the tuning bench's figures on commit 9a1b3fb, each
+corner from ``signoff sim signoff/dahlo.toml tuning --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim
+     - Step error (%)
+     - Untrimmed step error (%)
+     - Gain ratio
+     - Edges (GHz)
+     - Smallest span (steps)
+   * - Typical
+     - 4
+     - 5.84
+     - 5.84
+     - 1.099
+     - 4.8799 and 6.3986
+     - 2.56
+   * - Slow
+     - 2
+     - 8.38
+     - 14.04
+     - 1.198
+     - 5.1116 and 6.3969
+     - 2.52
+   * - Fast
+     - 5
+     - 1.77
+     - 5.20
+     - 1.268
+     - 4.6643 and 6.2619
+     - 2.16
+
+The startup bench at slow and 125 C gives 4.23 ns, at the weak point at
+trim 0, with 3.26 to 4.02 ns at codes 0 and 15 (``signoff sim
+signoff/dahlo.toml startup --corner slow --at temp=125`` on commit 9a1b3fb).
+
+15.5 One model bench
+--------------------
+
+The model bench and the model_curve bench both characterised the blocks and
+fitted the model at typical, with the same 13 held runs, since benches share
+no results. They are now one bench, model, which runs at every corner. It
+fits the corner's set and, at typical alone, compares it with the 12
+transistor points of model_agreement. At slow and fast it fits a second set
+at the corner's process, 27 C and 1.20 V, for production's trim. It then
+trims and runs the 16 codes at every corner. The project rows on the 16-code
+figures now read model.step_error_pct and the like, and ``make model-params``
+copies each corner's card from the model bench's folder.
