@@ -74,7 +74,10 @@ Xcentre     tankp    tankn    cap_cmim     w=5.8u  l=5.8u                       
 
 * The varactors pump about 4 mA of charge into vvar at twice the oscillation
 * frequency. Shunt it to vdd, which the tank itself sits on, so that the
-* ripple stays small and vdd - vvar holds at high frequency.
-Xdecap      vdd      vvar     vdd      vdd      sg13_lv_pmos w=1000u l=1u    ng=200 $ about 10 pF inverted, 5 um fingers for low channel resistance
+* ripple stays small and vdd - vvar holds at high frequency. The kick
+* capacitors grew by 3 pF when their drive fell from vdd to vkick, and this
+* capacitor gave up as much, so that vvar keeps about 22 pF and the fine path
+* its pole.
+Xdecap      vdd      vvar     vdd      vdd      sg13_lv_pmos w=770u  l=1u    ng=154 $ about 7.7 pF inverted, 5 um fingers for low channel resistance
 
 .ends dahlo_oscillator

@@ -11,6 +11,8 @@
 
 Xbias       iref trim0 trim1 trim2 vbp vbn vbs vdd vss dahlo_bias
 
+Xkick       vkick vbp vdd vss dahlo_kick
+
 Xdecoder    code0 code1 code2 code3 en
 + therm0 therm1 therm2  therm3  therm4  therm5  therm6  therm7
 + therm8 therm9 therm10 therm11 therm12 therm13 therm14
@@ -22,7 +24,7 @@ Xcore       tankp tankn vvar vbp vbn vfine en
 + therm0 therm1 therm2  therm3  therm4  therm5  therm6  therm7
 + therm8 therm9 therm10 therm11 therm12 therm13 therm14
 + therm_b0 therm_b1 therm_b2  therm_b3  therm_b4  therm_b5  therm_b6 therm_b7
-+ therm_b8 therm_b9 therm_b10 therm_b11 therm_b12 therm_b13 therm_b14 vdd vss
++ therm_b8 therm_b9 therm_b10 therm_b11 therm_b12 therm_b13 therm_b14 vkick vdd vss
 + dahlo_core
 
 Xbuffer     tankp tankn outp outn vbs en vdd vss dahlo_buffer
@@ -44,3 +46,4 @@ Cwire_en    en       vss      5f
 
 .include dahlo_tank.sp
 .include dahlo_decoder.sp
+.include dahlo_kick.sp

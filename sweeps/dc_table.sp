@@ -33,7 +33,8 @@ Xdecoder    code0 code1 code2 code3 en
 +           b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vdd 0 dahlo_decoder
 Xcurrent    vvar vbp vfine
 +           t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+           b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vdd 0 dahlo_current_array
++           b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vkick vdd 0 dahlo_current_array
+Xkick       vkick vbp vdd 0 dahlo_kick
 Vprobe      vvar       ladder     0
 Xresistor   ladder
 +           t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
@@ -42,6 +43,7 @@ Xresistor   ladder
 .include $ROOT/spice/dahlo_decoder.sp
 .include $ROOT/spice/dahlo_current_array.sp
 .include $ROOT/spice/dahlo_resistor_array.sp
+.include $ROOT/spice/dahlo_kick.sp
 
 * ------------------------------------------------------------------------------
 * Sweep
