@@ -27,7 +27,8 @@ Rtrim2      trim2_in   trim2      1k
 * ------------------------------------------------------------------------------
 
 Xbias       iref trim0 trim1 trim2 vbp vbn vbs vdd 0 dahlo_bias
-Xkick       vkick vbp vdd 0 dahlo_kick
+Xkick       vkick vbp vdd_kick 0 dahlo_kick
+Vkick_meter vdd        vdd_kick   0
 
 * ------------------------------------------------------------------------------
 * Load at band codes 0 and 15
@@ -40,7 +41,7 @@ Xkick       vkick vbp vdd 0 dahlo_kick
 * 11 pF and the ladder. With load_on at 0 the PMOS is off, as at code 0.
 .param load_on = 1
 Vload_gate  load_gate  0          {load_on > 0 ? 0 : vdd}
-Xload_p     kick_node  load_gate  vkick     vdd       sg13_lv_pmos w=120u l=0.13u ng=30
+Xload_p     kick_node  load_gate  vkick     vkick     sg13_lv_pmos w=180u l=0.13u ng=90
 Xload_n     kick_node  load_gate  0         0         sg13_lv_nmos w=30u  l=0.13u ng=15
 Xload_c     kick_node  vvar_load                cap_cmim     w=84.8u l=84.8u
 Cload_vvar  vvar_load  0          11p
@@ -61,13 +62,13 @@ let rep_v      = v(xkick.rep)
 let gate_v     = v(xkick.gate)
 let headroom_v = v(vdd) - v(vkick)
 let ratio_error_pct = 100 * (v(vkick) / (2 * v(xkick.rep)) - 1)
-let supply_ua  = -i(vsupply) * 1e6
+let supply_ua  = i(vkick_meter) * 1e6
 echo "kick_supply_v = $&vkick_v"
 echo "kick_replica_v = $&rep_v"
 echo "kick_gate_v = $&gate_v"
 echo "kick_headroom_v = $&headroom_v"
 echo "kick_ratio_error_pct = $&ratio_error_pct"
-echo "kick_bench_supply_ua = $&supply_ua"
+echo "kick_supply_current_ua = $&supply_ua"
 
 * Both loads, the smaller margin, the lower crossover and the lower gain
 foreach load 0 1

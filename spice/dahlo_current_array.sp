@@ -92,53 +92,58 @@ Xdump15     vss       therm14   s15       vdd       sg13_lv_pmos w=2u     l=0.13
 * and after a code change, close to its final value at every corner and trim,
 * and the ladder settles only the rest. Each capacitor is sized for its own
 * step at typical, trim 4 and fine input 0.6 V, from 33.4 mV at line 0 to
-* 25.6 mV at line 10, with vkick at 0.860 V. A local inverter on the
+* 25.6 mV at line 10, with vkick at 0.860 V against 22 pF. vkick was then
+* set 7 % lower, to 0.80 V, which centres the kick between slow and fast,
+* where vvar's capacitance is not all MIM. A local inverter on the
 * complementary line drives each capacitor, since the decoder's cells take
-* 5 to 8 ns to swing it and arrive out of order. Its PMOS keeps its well on
-* vdd, shared with the array.
-Xkick_p0    kick0     therm_b0  vkick     vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+* 5 to 8 ns to swing it and arrive out of order. The inverters' PMOS sit in
+* wells on vkick and are three times release 3's width, since vkick gives
+* them only 0.63 V of drive at slow and trim 2. A kick slower than about
+* 10 ns lets the ladder add charge while vvar is still low, and vvar then
+* overshoots by as much once the kick is complete.
+Xkick_p0    kick0     therm_b0  vkick     vkick     sg13_lv_pmos w=12u    l=0.13u ng=6
 Xkick_n0    kick0     therm_b0  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
 Xkick0      kick0     vvar                cap_cmim     w=23.8u  l=23.8u                $ 0.85 pF, 33.4 mV step
-Xkick_p1    kick1     therm_b1  vkick     vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_p1    kick1     therm_b1  vkick     vkick     sg13_lv_pmos w=12u    l=0.13u ng=6
 Xkick_n1    kick1     therm_b1  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
 Xkick1      kick1     vvar                cap_cmim     w=23.3u  l=23.3u                $ 0.82 pF, 32.0 mV step
-Xkick_p2    kick2     therm_b2  vkick     vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_p2    kick2     therm_b2  vkick     vkick     sg13_lv_pmos w=12u    l=0.13u ng=6
 Xkick_n2    kick2     therm_b2  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
 Xkick2      kick2     vvar                cap_cmim     w=22.9u  l=22.9u                $ 0.79 pF, 30.8 mV step
-Xkick_p3    kick3     therm_b3  vkick     vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_p3    kick3     therm_b3  vkick     vkick     sg13_lv_pmos w=12u    l=0.13u ng=6
 Xkick_n3    kick3     therm_b3  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
 Xkick3      kick3     vvar                cap_cmim     w=22.6u  l=22.6u                $ 0.77 pF, 30.1 mV step
-Xkick_p4    kick4     therm_b4  vkick     vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_p4    kick4     therm_b4  vkick     vkick     sg13_lv_pmos w=12u    l=0.13u ng=6
 Xkick_n4    kick4     therm_b4  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
 Xkick4      kick4     vvar                cap_cmim     w=22.2u  l=22.2u                $ 0.74 pF, 29.0 mV step
-Xkick_p5    kick5     therm_b5  vkick     vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_p5    kick5     therm_b5  vkick     vkick     sg13_lv_pmos w=12u    l=0.13u ng=6
 Xkick_n5    kick5     therm_b5  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
 Xkick5      kick5     vvar                cap_cmim     w=21.9u  l=21.9u                $ 0.72 pF, 28.2 mV step
-Xkick_p6    kick6     therm_b6  vkick     vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_p6    kick6     therm_b6  vkick     vkick     sg13_lv_pmos w=12u    l=0.13u ng=6
 Xkick_n6    kick6     therm_b6  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
 Xkick6      kick6     vvar                cap_cmim     w=21.4u  l=21.4u                $ 0.69 pF, 27.1 mV step
-Xkick_p7    kick7     therm_b7  vkick     vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_p7    kick7     therm_b7  vkick     vkick     sg13_lv_pmos w=12u    l=0.13u ng=6
 Xkick_n7    kick7     therm_b7  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
 Xkick7      kick7     vvar                cap_cmim     w=21.2u  l=21.2u                $ 0.68 pF, 26.6 mV step
-Xkick_p8    kick8     therm_b8  vkick     vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_p8    kick8     therm_b8  vkick     vkick     sg13_lv_pmos w=12u    l=0.13u ng=6
 Xkick_n8    kick8     therm_b8  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
 Xkick8      kick8     vvar                cap_cmim     w=21.0u  l=21.0u                $ 0.66 pF, 26.1 mV step
-Xkick_p9    kick9     therm_b9  vkick     vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_p9    kick9     therm_b9  vkick     vkick     sg13_lv_pmos w=12u    l=0.13u ng=6
 Xkick_n9    kick9     therm_b9  vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
 Xkick9      kick9     vvar                cap_cmim     w=20.9u  l=20.9u                $ 0.66 pF, 25.7 mV step
-Xkick_p10   kick10    therm_b10 vkick     vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_p10   kick10    therm_b10 vkick     vkick     sg13_lv_pmos w=12u    l=0.13u ng=6
 Xkick_n10   kick10    therm_b10 vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
 Xkick10     kick10    vvar                cap_cmim     w=20.8u  l=20.8u                $ 0.65 pF, 25.6 mV step
-Xkick_p11   kick11    therm_b11 vkick     vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_p11   kick11    therm_b11 vkick     vkick     sg13_lv_pmos w=12u    l=0.13u ng=6
 Xkick_n11   kick11    therm_b11 vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
 Xkick11     kick11    vvar                cap_cmim     w=20.9u  l=20.9u                $ 0.66 pF, 25.8 mV step
-Xkick_p12   kick12    therm_b12 vkick     vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_p12   kick12    therm_b12 vkick     vkick     sg13_lv_pmos w=12u    l=0.13u ng=6
 Xkick_n12   kick12    therm_b12 vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
 Xkick12     kick12    vvar                cap_cmim     w=21.1u  l=21.1u                $ 0.67 pF, 26.3 mV step
-Xkick_p13   kick13    therm_b13 vkick     vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_p13   kick13    therm_b13 vkick     vkick     sg13_lv_pmos w=12u    l=0.13u ng=6
 Xkick_n13   kick13    therm_b13 vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
 Xkick13     kick13    vvar                cap_cmim     w=21.6u  l=21.6u                $ 0.70 pF, 27.5 mV step
-Xkick_p14   kick14    therm_b14 vkick     vdd       sg13_lv_pmos w=4u     l=0.13u ng=2
+Xkick_p14   kick14    therm_b14 vkick     vkick     sg13_lv_pmos w=12u    l=0.13u ng=6
 Xkick_n14   kick14    therm_b14 vss       vss       sg13_lv_nmos w=2u     l=0.13u ng=1
 Xkick14     kick14    vvar                cap_cmim     w=22.3u  l=22.3u                $ 0.75 pF, 29.3 mV step
 

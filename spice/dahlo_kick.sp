@@ -4,16 +4,17 @@
 
 .subckt dahlo_kick vkick vbp vdd vss
 
-* vkick is twice the drop of one array unit's current across an rppd,
-* so the kick of every thermometer line follows trim, iref, the PMOS process
-* and the ladder's sheet resistance and temperature as the code steps do.
+* vkick is twice the drop of one array unit's current across an rppd, so
+* the kick of every thermometer line follows trim, iref, the PMOS process and
+* the ladder's sheet resistance and temperature as the code steps do. Every
+* branch stays biased while en is low, so vkick is ready at the enable edge.
 
 * ------------------------------------------------------------------------------
 * Replica
 * ------------------------------------------------------------------------------
 
 Xrep        rep       vbp       vdd       vdd       sg13_lv_pmos w=4u     l=1u    ng=1  $ the bias diode's own size, 10 uA at trim 4
-Xrep_r      rep       vss       vss       rppd         w=1u     l=164.5u b=0           $ 42.5 kOhm, 0.425 V at trim 4, the ladder base segment's width
+Xrep_r      rep       vss       vss       rppd         w=1u     l=152.7u b=0           $ 39.5 kOhm, 0.40 V at trim 4, the ladder base segment's width
 
 * ------------------------------------------------------------------------------
 * Error amplifier
@@ -23,15 +24,15 @@ Xrep_r      rep       vss       vss       rppd         w=1u     l=164.5u b=0    
 * vdd at any supply while its inputs stay near 0.4 V. The pair's wells sit
 * on its tail, so the inputs still work at 0.34 V with the slow process,
 * -40 C and 1.14 V.
-Xtail       tail      vbp       vdd       vdd       sg13_lv_pmos w=8u     l=1u    ng=1  $ 20 uA at trim 4
-Xin_ref     ref_d     rep       tail      tail      sg13_lv_pmos w=8u     l=1u    ng=1
-Xin_fb      fb_d      tap       tail      tail      sg13_lv_pmos w=8u     l=1u    ng=1
-Xref_d      ref_d     ref_d     vss       vss       sg13_lv_nmos w=2u     l=1u    ng=1
-Xfb_d       fb_d      fb_d      vss       vss       sg13_lv_nmos w=2u     l=1u    ng=1
-Xref_m      turn      ref_d     vss       vss       sg13_lv_nmos w=2u     l=1u    ng=1
-Xturn_d     turn      turn      vdd       vdd       sg13_lv_pmos w=2u     l=0.5u  ng=1
+Xtail       tail      vbp       vdd       vdd       sg13_lv_pmos w=8u     l=1u    ng=1  $ 20 uA at trim 4, two array units
+Xin_ref     ref_d     rep       tail      tail      sg13_lv_pmos w=8u     l=1u    ng=1  $ wide and long for a small offset
+Xin_fb      fb_d      tap       tail      tail      sg13_lv_pmos w=8u     l=1u    ng=1  $ as Xin_ref
+Xref_d      ref_d     ref_d     vss       vss       sg13_lv_nmos w=2u     l=1u    ng=1  $ narrow, so the mirrors stay saturated
+Xfb_d       fb_d      fb_d      vss       vss       sg13_lv_nmos w=2u     l=1u    ng=1  $ as Xref_d
+Xref_m      turn      ref_d     vss       vss       sg13_lv_nmos w=2u     l=1u    ng=1  $ 1:1 with Xref_d
+Xturn_d     turn      turn      vdd       vdd       sg13_lv_pmos w=2u     l=0.5u  ng=1  $ the length of Xturn_m, since unequal lengths put vkick 11 to 16 % low
 Xturn_m     gate      turn      vdd       vdd       sg13_lv_pmos w=2u     l=0.5u  ng=1  $ short, so that the output's pole lies above the loop's crossover
-Xfb_m       gate      fb_d      vss       vss       sg13_lv_nmos w=2u     l=1u    ng=1
+Xfb_m       gate      fb_d      vss       vss       sg13_lv_nmos w=2u     l=1u    ng=1  $ 1:1 with Xfb_d
 
 * ------------------------------------------------------------------------------
 * Pass device and divider
@@ -45,5 +46,5 @@ Xdiv_bottom tap       vss       vss       rppd         w=1u     l=34.6u b=0     
 * Decoupling
 * ------------------------------------------------------------------------------
 
-Xdecouple   vss       vkick     vss       vss       sg13_lv_nmos w=400u   l=10u   ng=40 $ about 40 pF inverted
+Xdecouple   vss       vkick     vss       vss       sg13_lv_nmos w=400u   l=10u   ng=40 $ about 40 pF inverted, the loop's main pole, holds a full kick's droop near 8 %
 .ends dahlo_kick

@@ -74,10 +74,11 @@ Xcentre     tankp    tankn    cap_cmim     w=5.8u  l=5.8u                       
 
 * The varactors pump about 4 mA of charge into vvar at twice the oscillation
 * frequency. Shunt it to vdd, which the tank itself sits on, so that the
-* ripple stays small and vdd - vvar holds at high frequency. The kick
-* capacitors grew by 3 pF when their drive fell from vdd to vkick, and this
-* capacitor gave up as much, so that vvar keeps about 22 pF and the fine path
-* its pole.
-Xdecap      vdd      vvar     vdd      vdd      sg13_lv_pmos w=770u  l=1u    ng=154 $ about 7.7 pF inverted, 5 um fingers for low channel resistance
+* ripple stays small and vdd - vvar holds at high frequency. It is a MIM
+* capacitor, as the kick capacitors are, so that the kick's share of vvar's
+* capacitance holds over the capacitor corners. As a PMOS it left the kick
+* about 7 % off at slow and at fast, where the MIM corner moved the kick
+* capacitors and not the PMOS.
+Xdecap      vvar     vdd      cap_cmim     w=71.6u l=71.6u                      $ 7.7 pF, vvar keeps about 22 pF and the fine path its pole
 
 .ends dahlo_oscillator
