@@ -78,13 +78,15 @@ Rvbp        vbp_bias   vbp        {{vbp_off > 0.5 ? 1e12 : 1m}}
 Bvbp_off    vdd        vbp        I = {{vbp_off}} * (v(vdd) - v(vbp))
 Xcore       tankp tankn vvar vbp vbn vfine en
 +           t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+           b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vdd 0 dahlo_core
++           b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vkick vdd 0 dahlo_core
+Xkick       vkick vbp vdd 0 dahlo_kick
 Xbuffer     tankp tankn outp outn vbs en vdd 0 dahlo_buffer
 Xdivider    outp outn vdd_div 0 divider_load
 Itest       0          xbuffer.followp 0
 
 .include "{root}/benches/static_lines.sp"
 .include "{root}/benches/divider_load.sp"
+.include "{root}/spice/dahlo_kick.sp"
 
 .control
 let pi2 = 2 * 3.14159265358979
@@ -102,6 +104,7 @@ while band < 16
   echo "char code$&band supply $&supply"
   echo "char code$&band iref $&v(iref)"
   echo "char code$&band follow $&v(xbuffer.followp)"
+  echo "char code$&band kick $&v(vkick)"
   alter iinject acmag = 1
   ac lin 1 1e3 1e3
   let conductance = real(1 / v(vvar))
@@ -194,24 +197,28 @@ echo "char point{index} susceptance $&susceptance"
 destroy all
 """
 
-# The buffer's coupling capacitor at the oscillation, and one kick capacitor
+# The buffer's coupling capacitor at the oscillation, and each kick capacitor
 CAPACITORS = """model: MIM capacitors of the buffer and the current array
 .include "{header}"
 Vcouple     couple     0          0 ac 1
 Xcouple     couple     0          cap_cmim     w={couple[0]} l={couple[1]}
-Vkick       kick       0          0 ac 1
-Xkick       kick       0          cap_cmim     w={kick[0]} l={kick[1]}
+{kick_lines}
 .control
 ac lin 1 5.6e9 5.6e9
 let capacitance = imag(-i(vcouple)) / (2 * 3.14159265358979 * 5.6e9)
 echo "char buffer capacitance $&capacitance"
 destroy all
 ac lin 1 1e6 1e6
-let capacitance = imag(-i(vkick)) / (2 * 3.14159265358979 * 1e6)
-echo "char kick capacitance $&capacitance"
+{kick_echoes}
 .endc
 .end
 """
+
+KICK_LINE = """Vkick{line}     kick{line}      0          0 ac 1
+Xkick{line}     kick{line}      0          cap_cmim     w={w} l={l}"""
+
+KICK_ECHO = ('let capacitance = imag(-i(vkick{line})) / (2 * 3.14159265358979 * 1e6)\n'
+             'echo "char kick{line} capacitance $&capacitance"')
 
 MODEL_POLES = """
 .control
@@ -353,6 +360,11 @@ def fit_blocks(table, vdd, iref) -> dict[str, float]:
     parameters["buffer_gain"] = (model_fit.one(table, "code0", "follow_split") - follow) / 0.005
     supply = np.array([model_fit.one(table, f"code{band}", "supply") for band in CODES])
     parameters["i_other"] = float(np.mean(supply - tail - currents[-1]))
+
+    # Kick supply against the model's own base current and base resistance
+    kick = np.array([model_fit.one(table, f"code{band}", "kick") for band in CODES])
+    parameters["kick_ratio"] = float(np.mean(kick)) / (parameters["i_base"] * parameters["r_base"])
+    parameters["kick_drop"] = 0.04
     return parameters
 
 
@@ -369,12 +381,16 @@ def characterise(folder, header, netlist, vdd, iref, points=HELD_POINTS,
     text = BLOCKS.format(header=header, netlist=netlist, root=ROOT,
                          iref=f"{iref:.6g}")
     table = model_fit.read_characterisation(deck.run(blocks, "blocks", text))
-    sizes = {"couple": capacitor_size("spice/dahlo_buffer.sp", "Xcouple_p"),
-             "kick": capacitor_size("spice/dahlo_current_array.sp", "Xkick0")}
-    table |= model_fit.read_characterisation(deck.run(blocks, "capacitors", CAPACITORS.format(header=header, **sizes)))
+    kicks = [capacitor_size("spice/dahlo_current_array.sp", f"Xkick{line}") for line in range(15)]
+    kick_lines = "\n".join(KICK_LINE.format(line=line, w=w, l=l) for line, (w, l) in enumerate(kicks))
+    kick_echoes = "\n".join(KICK_ECHO.format(line=line) for line in range(15))
+    text = CAPACITORS.format(header=header, couple=capacitor_size("spice/dahlo_buffer.sp", "Xcouple_p"),
+                             kick_lines=kick_lines, kick_echoes=kick_echoes)
+    table |= model_fit.read_characterisation(deck.run(blocks, "capacitors", text))
     parameters = fit_blocks(table, vdd, iref)
     parameters["c_couple"] = model_fit.one(table, "buffer", "capacitance")
-    parameters["c_kick"] = model_fit.one(table, "kick", "capacitance")
+    for line in range(15):
+        parameters[f"c_kick{line + 1}"] = model_fit.one(table, f"kick{line}", "capacitance")
     parameters["v_logic"] = 0.03
     parameters["c_common"] = 0.2e-12
 

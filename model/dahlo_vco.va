@@ -81,7 +81,26 @@ module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
     // Capacitance from vvar to vdd, c_vvar_0 + c_vvar_1 * vvar (F, F/V)
     parameter real c_vvar_0     = 14e-12   from (0:inf);
     parameter real c_vvar_1     = 0.0;
-    parameter real c_kick       = 0.0      from [0:inf);   // kick capacitor of each thermometer line (F)
+
+    // Kick: each line's capacitor, driven from a supply of kick_ratio * scale * i_base * r_base,
+    // which stays kick_drop below vdd at least
+    parameter real kick_ratio   = 8.0      from [0:inf);
+    parameter real kick_drop    = 0.04     from (0:inf);   // V
+    parameter real c_kick1      = 0.7e-12  from [0:inf);   // F
+    parameter real c_kick2      = 0.7e-12  from [0:inf);
+    parameter real c_kick3      = 0.7e-12  from [0:inf);
+    parameter real c_kick4      = 0.7e-12  from [0:inf);
+    parameter real c_kick5      = 0.7e-12  from [0:inf);
+    parameter real c_kick6      = 0.7e-12  from [0:inf);
+    parameter real c_kick7      = 0.7e-12  from [0:inf);
+    parameter real c_kick8      = 0.7e-12  from [0:inf);
+    parameter real c_kick9      = 0.7e-12  from [0:inf);
+    parameter real c_kick10     = 0.7e-12  from [0:inf);
+    parameter real c_kick11     = 0.7e-12  from [0:inf);
+    parameter real c_kick12     = 0.7e-12  from [0:inf);
+    parameter real c_kick13     = 0.7e-12  from [0:inf);
+    parameter real c_kick14     = 0.7e-12  from [0:inf);
+    parameter real c_kick15     = 0.7e-12  from [0:inf);
 
     // Tank capacitance a side against u = Vtank - vvar, a quartic about 0.8 V (F, F/V^n)
     parameter real c_tank_0     = 1.5e-12  from (0:inf);
@@ -136,7 +155,7 @@ module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
 
     real half, w1, w2, w3, w4, w5, w6, w7, w8, w9, w10, w11, w12, w13, w14, w15;
     real band, code, enable, scale, iref_ratio;
-    real i_array, i_dump, r_ladder, x_fine, i_fine;
+    real i_array, i_dump, r_ladder, x_fine, i_fine, kick_law, kick_top, v_kick;
     real u, du, dv, path, c_side, k_swing, k_ripple, vd, tail, v_limit;
 
     analog function real level;
@@ -221,8 +240,16 @@ module dahlo_vco_model(tankp, tankn, vvar, vfine, en, iref, trim0, trim1, trim2,
         I(vdd, vvar) <+ ddt(c_vvar_0 * V(vdd, vvar) - 0.5 * c_vvar_1 * V(vvar, vss) * V(vvar, vss));
 
         // Each thermometer line that rises lifts its kick capacitor's far
-        // plate to vdd. The capacitors' own load on vvar is in c_vvar.
-        I(vss, vvar) <+ ddt(c_kick * code * V(vdd, vss));
+        // plate to the kick supply, which follows the array's I * R and
+        // saturates kick_drop below vdd. The capacitors' own load on vvar is
+        // in c_vvar. The supply's droop and recovery are left out.
+        kick_law = kick_ratio * scale * i_base * r_base;
+        kick_top = V(vdd, vss) - kick_drop;
+        v_kick   = 0.5 * (kick_law + kick_top - sqrt((kick_law - kick_top) * (kick_law - kick_top) + 1e-4));
+        I(vss, vvar) <+ ddt(v_kick * (w1 * c_kick1 + w2 * c_kick2 + w3 * c_kick3 + w4 * c_kick4
+                                    + w5 * c_kick5 + w6 * c_kick6 + w7 * c_kick7 + w8 * c_kick8
+                                    + w9 * c_kick9 + w10 * c_kick10 + w11 * c_kick11 + w12 * c_kick12
+                                    + w13 * c_kick13 + w14 * c_kick14 + w15 * c_kick15));
 
         // ------------------------------------------------------------------------------
         // Tank
