@@ -364,6 +364,8 @@ def fit_blocks(table, vdd, iref) -> dict[str, float]:
     # Kick supply against the model's own base current and base resistance
     kick = np.array([model_fit.one(table, f"code{band}", "kick") for band in CODES])
     parameters["kick_ratio"] = float(np.mean(kick)) / (parameters["i_base"] * parameters["r_base"])
+    # The pass device's headroom once vkick saturates, 43 mV in the kick_loop
+    # bench at fast, trim 7 and 1.05 V
     parameters["kick_drop"] = 0.04
     return parameters
 

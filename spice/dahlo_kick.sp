@@ -46,5 +46,5 @@ Xdiv_bottom tap       vss       vss       rppd         w=1u     l=34.6u b=0     
 * Decoupling
 * ------------------------------------------------------------------------------
 
-Xdecouple   vss       vkick     vss       vss       sg13_lv_nmos w=400u   l=10u   ng=40 $ about 40 pF inverted, the loop's main pole, holds a full kick's droop near 8 %
+Xdecouple   vss       vkick     vss       vss       sg13_lv_nmos w=400u   l=10u   ng=40 $ about 40 pF inverted, the loop's main pole, holds a full kick's droop near 9 %
 .ends dahlo_kick
