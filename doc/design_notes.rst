@@ -3151,10 +3151,12 @@ a7bd1df. Both runs used two workers in place of the bench's four, to keep to
 two simulations at once, which changes no figure. The error grew at code 0,
 from 0.163 to 0.220 % at fine input 0.2 V and from 0.133 to 0.191 % at
 0.6 V, and fell slightly at codes 5 and 10. No transistor point has a code
-change in it, so the kick law does not enter them. The change lies in the
-circuit around it, the MIM decoupling, the kick inverters' wells on vkick
-or vkick itself, and which of them was not found. The release's 0.174 % is
-on the extraction, which was not run.
+change in it, so the kick law does not enter them. The same command with
+the decoupling put back to a PMOS of 770 um, and the rest of commit 874f376,
+gave 0.191 % (0.191 and 0.162 % at code 0), so the MIM decoupling adds
+about 0.03 % at code 0 and the rest of the change about 0.01 %. That cause
+was not taken further, and the row is missed on this branch. The release's
+0.174 % is on the extraction, which was not run.
 
 15.8 Not run
 ------------
