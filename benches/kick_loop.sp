@@ -102,6 +102,15 @@ let loop_gain_db  = vecmin(gains)
 echo "kick_loop_gain_db = $&loop_gain_db"
 echo "kick_crossover_mhz = $&crossover_mhz"
 echo "kick_phase_margin_deg = $&margin"
+
+* Noise on vkick at 1 MHz with the code 15 load, which the lines that are on
+* pass to vvar in the ratio of their capacitors to vvar's
+noise v(vkick) iinject dec 20 1e5 1e7
+setplot previous
+let noise_nv = onoise_spectrum[20] * 1e9
+let noise_hz = frequency[20]
+echo "kick_noise_frequency_hz = $&noise_hz"
+echo "kick_noise_1mhz_nv = $&noise_nv"
 .endc
 
 .include $ROOT/spice/dahlo_kick.sp

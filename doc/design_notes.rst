@@ -3178,11 +3178,29 @@ The following were not run on this circuit.
    noise, vbias, headroom and core_oscillation benches. The fine_pole row's
    own bench, model_curve, was not run, and the poles above come from the
    fine_path sweep on the schematic only.
-4. The noise that vkick adds to vvar. The capacitors of the lines that are
-   on couple about half of vkick's noise into vvar at code 15, and the OTA,
-   the replica and its rppd were not included in a .noise run.
+4. The noise bench with vkick in it (section 15.9).
 5. Mismatch of the replica and the OTA, which moves vkick and so every
    kick by the same share.
 6. The crossings of section 7, and trims other than those in the tables.
 7. The committed parameter cards in model/params/, which ``make
    model-params`` writes from the extraction. They still hold c_kick.
+
+15.9 Noise of the kick supply
+-----------------------------
+
+The kick_loop bench also prints vkick's noise at 1 MHz with the code 15
+load. ``signoff sim signoff/dahlo.toml kick_loop --corner
+typical,slow,fast`` on commit 33864be with that print added gave 178, 167
+and 195 nV/sqrt(Hz) at typical, slow and fast. A .noise run of the same
+deck with one point per summary put 132 nV/sqrt(Hz) of the 178 on the
+replica PMOS, 52 and 49 on the OTA's PMOS turn-around pair, 49 on the
+replica rppd and 35 on each input device. The lines that are on pass vkick
+to vvar through their capacitors, high-passed by the ladder, about
+0.49 * (f / fp) / sqrt(1 + (f / fp)^2) at code 15 with fp the fine path's
+pole. At 1 MHz and fp of 1.6 MHz that is about 0.26, or about 46 nV/sqrt(Hz)
+on vvar at code 15 by hand against the 57 nV/sqrt(Hz) of vvar's own noise
+there (section 4.8), and nothing at code 0. This would raise the phase noise
+at code 15 by about 2 dB. A capacitor on the replica node, which sets its
+level only at DC, and a quieter OTA would cut it. Neither was built, and the
+noise bench was not run.
+
