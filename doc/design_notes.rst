@@ -3190,8 +3190,8 @@ The following were not run on this circuit.
 
 The kick_loop bench also prints vkick's noise at 1 MHz with the code 15
 load. ``signoff sim signoff/dahlo.toml kick_loop --corner
-typical,slow,fast`` on commit 33864be with that print added gave 178, 167
-and 195 nV/sqrt(Hz) at typical, slow and fast. A .noise run of the same
+typical,slow,fast`` with that print, on the circuit of commit 874f376, gave
+178, 167 and 195 nV/sqrt(Hz) at typical, slow and fast. A .noise run of the same
 deck with one point per summary put 132 nV/sqrt(Hz) of the 178 on the
 replica PMOS, 52 and 49 on the OTA's PMOS turn-around pair, 49 on the
 replica rppd and 35 on each input device. The lines that are on pass vkick
