@@ -2867,10 +2867,11 @@ on the schematic of the same commit gave 136 and 276 ns at typical, 534 and
 ----------------
 
 dahlo_kick (spice/dahlo_kick.sp) holds the kick inverters' supply, vkick,
-at twice the voltage of a replica. The replica is a PMOS on vbp of the bias
-diode's own size, 10 uA at trim 4, into an rppd of the ladder base
+at twice the voltage of a replica. The replica is a PMOS on vbp of four
+array units, 40 uA at trim 4, into an rppd of 9.87 kOhm of the ladder base
 segment's width, so it follows trim, iref, the PMOS process and the
-ladder's sheet resistance and temperature. A symmetrical OTA with a PMOS
+ladder's sheet resistance and temperature. It was first one unit into
+39.5 kOhm, and section 15.9 gives the reason for four. A symmetrical OTA with a PMOS
 pair compares half of vkick, from two equal rppd units, with the replica and
 drives a PMOS pass device from vdd. The symmetrical form lets the pass
 device's gate sit a Vsg below vdd at any supply while the inputs stay near
@@ -2960,8 +2961,10 @@ The trim 7 row was run with ``--at trim=7 --at vdd=1.14`` at fast. There the
 pass device nears the edge of saturation with 80 mV of headroom, the loop
 gain falls to 8.9 dB and vkick sits 1.2 % below twice the replica, which is
 still regulation. Production never sets trim 7 at the fast process, whose
-trim is 5. The block draws 94 uA at typical (kick_supply_current_ua), 68 to
-131 uA over the cases above.
+trim is 5. The table was run with the one-unit replica. With four units the
+same command gave the same vkick, errors and margins within 0.01 % and
+0.1 degree, and the block draws 124 uA at typical (kick_supply_current_ua),
+90 to 160 uA over the production cases.
 
 15.3 Kick capacitors and the vvar decoupling
 --------------------------------------------
@@ -3108,8 +3111,10 @@ The aim of 10 mV after 100 ns and 1 mV by 500 ns is met at every case run.
 
 ``signoff sim signoff/dahlo.toml supply --corner typical --schematic``
 gave a supply current of 9.512 mA on commit 874f376 against 9.418 mA on the
-schematic of commit a7bd1df. The kick block's 94 uA makes the difference,
-and the current stays within the specification's 10 mA.
+schematic of commit a7bd1df. The kick block's 94 uA with the one-unit
+replica makes the difference. The four-unit replica adds 30 uA, about
+9.54 mA by the kick_loop bench's current, which the supply bench did not
+measure. Both stay within the specification's 10 mA.
 
 ``signoff sim signoff/dahlo.toml startup --corner slow --schematic`` on the
 circuit of commit 874f376 gave 2.77 ns at -40 C (2.23 ns at code 0). The 125 C
@@ -3200,7 +3205,15 @@ to vvar through their capacitors, high-passed by the ladder, about
 pole. At 1 MHz and fp of 1.6 MHz that is about 0.26, or about 46 nV/sqrt(Hz)
 on vvar at code 15 by hand against the 57 nV/sqrt(Hz) of vvar's own noise
 there (section 4.8), and nothing at code 0. This would raise the phase noise
-at code 15 by about 2 dB. A capacitor on the replica node, which sets its
-level only at DC, and a quieter OTA would cut it. Neither was built, and the
-noise bench was not run.
+at code 15 by about 2 dB.
+
+The replica then took four units' width and a quarter of the resistance,
+which halves its share of the noise for 30 uA more. The same command gave
+130, 118 and 146 nV/sqrt(Hz) at typical, slow and fast, about 34 nV/sqrt(Hz)
+on vvar at code 15 by the same hand estimate, with vkick unchanged. The
+settling deck at typical and trim 4 and at slow and trim 2 moved by under
+3 ns and 0.3 mV. The OTA's turn-around pair and input devices are the next
+contributors, and a quieter OTA or a capacitor on the replica node, which
+sets vkick's level only at DC, would cut the rest. Neither was built, and
+the noise bench was not run.
 

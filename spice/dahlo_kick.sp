@@ -13,8 +13,8 @@
 * Replica
 * ------------------------------------------------------------------------------
 
-Xrep        rep       vbp       vdd       vdd       sg13_lv_pmos w=4u     l=1u    ng=1  $ the bias diode's own size, 10 uA at trim 4
-Xrep_r      rep       vss       vss       rppd         w=1u     l=152.7u b=0           $ 39.5 kOhm, 0.40 V at trim 4, the ladder base segment's width
+Xrep        rep       vbp       vdd       vdd       sg13_lv_pmos w=16u    l=1u    ng=4  $ four bias units, 40 uA at trim 4, for half the noise on vkick
+Xrep_r      rep       vss       vss       rppd         w=1u     l=38.0u b=0            $ 9.87 kOhm, 0.40 V at trim 4, the ladder base segment's width
 
 * ------------------------------------------------------------------------------
 * Error amplifier
