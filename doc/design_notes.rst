@@ -2866,24 +2866,24 @@ on the schematic of the same commit gave 136 and 276 ns at typical, 534 and
 15.2 Kick supply
 ----------------
 
-dahlo_kick (spice/dahlo_kick.sp) holds the kick inverters' supply, vkick,
-at twice the voltage of a replica. The replica is a PMOS on vbp of four
-array units, 40 uA at trim 4, into an rppd of 9.87 kOhm of the ladder base
-segment's width, so it follows trim, iref, the PMOS process and the
-ladder's sheet resistance and temperature. It was first one unit into
-39.5 kOhm, and section 15.9 gives the reason for four. A symmetrical OTA with a PMOS
-pair compares half of vkick, from two equal rppd units, with the replica and
-drives a PMOS pass device from vdd. The symmetrical form lets the pass
-device's gate sit a Vsg below vdd at any supply while the inputs stay near
-0.4 V. A first OTA with a plain NMOS mirror load could not lift the gate
-high enough at fast and 1.26 V, where vkick was 4.5 % high. The pair's
-wells sit on its tail, so the inputs work down to the replica's 0.32 V at
-slow and trim 2. An NMOS capacitor of about 40 pF on vkick sets the loop's
-main pole and holds the droop of a kick of all 15 lines to about 9 %, which
-the loop recovers within about 20 ns. Every branch takes its bias from vbp,
-which stays on while en is low, so vkick is ready at the enable edge. The
-block has no layout in this release and is simulated from its schematic,
-as dahlo_bias is. spice/dahlo_vco.sp and the static-line top include it.
+dahlo_kick (spice/dahlo_kick.sp) holds the kick inverters' supply, vkick, at
+twice the voltage of a replica. The replica is a PMOS on vbp of four bias
+units' width, 40 uA at trim 4, into an rppd of 9.87 kOhm of the ladder base
+segment's width, so it follows trim, iref, the PMOS process and the ladder's
+sheet resistance and temperature. It was first one unit into 39.5 kOhm, and
+section 15.9 gives the reason for four. A symmetrical OTA with a PMOS pair
+compares half of vkick, from two equal rppd units, with the replica and drives
+a PMOS pass device from vdd. The symmetrical form lets the pass device's gate
+sit a Vsg below vdd at any supply while the inputs stay near 0.4 V. A first OTA
+with a plain NMOS mirror load could not lift the gate high enough at fast and
+1.26 V, where vkick was 4.5 % high. The pair's wells sit on its tail, so the
+inputs work down to the replica's 0.32 V at slow and trim 2. An NMOS capacitor
+of about 40 pF on vkick sets the loop's main pole and holds the droop of a kick
+of all 15 lines to about 9 %, which the loop recovers within about 20 ns. Every
+branch takes its bias from vbp, which stays on while en is low, so vkick is
+ready at the enable edge. The block has no layout in this release and is
+simulated from its schematic, as dahlo_bias is. spice/dahlo_vco.sp and the
+static-line top include it.
 
 The kick_loop bench (benches/kick_loop.sp, project rows kick_phase_margin
 and kick_regulation_*) prints vkick against twice the replica's voltage, the
@@ -3193,27 +3193,29 @@ The following were not run on this circuit.
 15.9 Noise of the kick supply
 -----------------------------
 
-The kick_loop bench also prints vkick's noise at 1 MHz with the code 15
-load. ``signoff sim signoff/dahlo.toml kick_loop --corner
-typical,slow,fast`` with that print, on the circuit of commit 874f376, gave
-178, 167 and 195 nV/sqrt(Hz) at typical, slow and fast. A .noise run of the same
-deck with one point per summary put 132 nV/sqrt(Hz) of the 178 on the
-replica PMOS, 52 and 49 on the OTA's PMOS turn-around pair, 49 on the
-replica rppd and 35 on each input device. The lines that are on pass vkick
-to vvar through their capacitors, high-passed by the ladder, about
-0.49 * (f / fp) / sqrt(1 + (f / fp)^2) at code 15 with fp the fine path's
-pole. At 1 MHz and fp of 1.6 MHz that is about 0.26, or about 46 nV/sqrt(Hz)
-on vvar at code 15 by hand against the 57 nV/sqrt(Hz) of vvar's own noise
-there (section 4.8), and nothing at code 0. This would raise the phase noise
-at code 15 by about 2 dB.
+The kick_loop bench also prints vkick's noise at 1 MHz with the code 15 load.
+``signoff sim signoff/dahlo.toml kick_loop --corner typical,slow,fast`` with
+that print, on the circuit of commit 874f376, gave 178, 167 and 195 nV/sqrt(Hz)
+at typical, slow and fast. A .noise run of the same deck with one point per
+summary put 132 nV/sqrt(Hz) of the 178 on the replica PMOS, 52 and 49 on the
+OTA's PMOS turn-around pair, 49 on the replica rppd and 35 on each input
+device. The lines that are on pass vkick to vvar through their capacitors,
+high-passed by the ladder, about 0.49 * (f / fp) / sqrt(1 + (f / fp)^2) at code
+15 with fp the fine path's pole. At 1 MHz and fp of 1.6 MHz that is about 0.26,
+or about 46 nV/sqrt(Hz) on vvar at code 15 by hand, against the 26.6
+nV/sqrt(Hz) of vvar's own noise there (section 4.8), and nothing at code 0.
+That would raise the phase noise at code 15 by about 6 dB.
 
 The replica then took four units' width and a quarter of the resistance,
 which halves its share of the noise for 30 uA more. The same command gave
 130, 118 and 146 nV/sqrt(Hz) at typical, slow and fast, about 34 nV/sqrt(Hz)
-on vvar at code 15 by the same hand estimate, with vkick unchanged. The
+on vvar at code 15 by the same hand estimate and 4 dB more phase noise
+there, with vkick unchanged. The
 settling deck at typical and trim 4 and at slow and trim 2 moved by under
 3 ns and 0.3 mV. The OTA's turn-around pair and input devices are the next
 contributors, and a quieter OTA or a capacitor on the replica node, which
 sets vkick's level only at DC, would cut the rest. Neither was built, and
-the noise bench was not run.
+the noise bench was not run. vkick's noise must come down to about
+20 nV/sqrt(Hz) at 1 MHz before the kick costs under 0.2 dB at code 15, and
+this is the largest open item of the kick.
 

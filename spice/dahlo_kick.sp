@@ -4,7 +4,7 @@
 
 .subckt dahlo_kick vkick vbp vdd vss
 
-* vkick is twice the drop of one array unit's current across an rppd, so
+* vkick is twice the drop of four bias units' current across an rppd, so
 * the kick of every thermometer line follows trim, iref, the PMOS process and
 * the ladder's sheet resistance and temperature as the code steps do. Every
 * branch stays biased while en is low, so vkick is ready at the enable edge.
@@ -22,9 +22,9 @@ Xrep_r      rep       vss       vss       rppd         w=1u     l=38.0u b=0     
 
 * A symmetrical OTA, so that its output can sit a pass device's Vsg below
 * vdd at any supply while its inputs stay near 0.4 V. The pair's wells sit
-* on its tail, so the inputs still work at 0.34 V with the slow process,
+* on its tail, so the inputs still work at 0.32 V with the slow process,
 * -40 C and 1.14 V.
-Xtail       tail      vbp       vdd       vdd       sg13_lv_pmos w=8u     l=1u    ng=1  $ 20 uA at trim 4, two array units
+Xtail       tail      vbp       vdd       vdd       sg13_lv_pmos w=8u     l=1u    ng=1  $ 20 uA at trim 4, two bias units
 Xin_ref     ref_d     rep       tail      tail      sg13_lv_pmos w=8u     l=1u    ng=1  $ wide and long for a small offset
 Xin_fb      fb_d      tap       tail      tail      sg13_lv_pmos w=8u     l=1u    ng=1  $ as Xin_ref
 Xref_d      ref_d     ref_d     vss       vss       sg13_lv_nmos w=2u     l=1u    ng=1  $ narrow, so the mirrors stay saturated
