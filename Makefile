@@ -180,9 +180,12 @@ drift: venv
 
 # signoff sim shortens its line of figures, so these targets type out the
 # post script's whole output after the run.
+# Trim 4 at every corner, then production's trims of 2 at slow and 5 at fast
 settling: venv extract
-	signoff sim $(SWEEPS) settling --corner typical -j 1 --out $(SWEEP_OUT)/settling
-	cat $(SWEEP_OUT)/settling/spec/settling/typical/post.log
+	signoff sim $(SWEEPS) settling --corner typical,slow,fast -j 2 --out $(SWEEP_OUT)/settling
+	signoff sim $(SWEEPS) settling --corner slow --at trim_code=2 -j 1 --out $(SWEEP_OUT)/settling_slow_trim2
+	signoff sim $(SWEEPS) settling --corner fast --at trim_code=5 -j 1 --out $(SWEEP_OUT)/settling_fast_trim5
+	cat $(SWEEP_OUT)/settling/spec/settling/*/post.log $(SWEEP_OUT)/settling_*/spec/settling/*/post.log
 
 # Ten oscillating transients, about half an hour
 pushing: venv extract

@@ -25,7 +25,7 @@ WINDOW_S       = 8e-9
 WORKERS        = 3
 
 # The trim search runs as the model bench's held runs do. Its choice is the
-# same as with full runs (design notes, section 15).
+# same as with full runs (design notes, section 15.4).
 SEARCH_STOP_S   = 12e-9
 SEARCH_WINDOW_S = 6e-9
 

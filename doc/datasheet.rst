@@ -2,7 +2,7 @@
 .. datasheet.rst    DAHLO LC VCO macro datasheet
 .. ==============================================================================
 
-.. run figures: run/figures.csv of commit 327aca9
+.. run figures: run/figures.csv of commit ab7e243
 
 =================================================
 DAHLO 5.2 to 6.0 GHz LC VCO with production trim
@@ -113,10 +113,12 @@ figure at typical, slow and fast. The corners are typical (tt, 1.20 V, 27 C),
 slow (ss, 1.14 V, -40 C, passives wcs) and fast (ff, 1.26 V, 125 C, passives
 bcs). Unless marked otherwise, each figure comes from the transistors with
 the core simulated from its capacitance extraction (extracted), in the
-sign-off run of ``.ci/run`` on a clean clone of commit 1a31767. Rows after
+sign-off run of ``.ci/run`` on a clean clone of commit ab7e243. Rows after
 trim use the trim code that the procedure of section 10 chose at 27 C and
 1.20 V on each corner's process, which was 4 at typical, 2 at slow and 5 at
-fast. Comments in this file's source name the run's figure behind every
+fast. The amplitude at slow is that of the weakest point, ss at 125 C and
+1.14 V, band code 0 and fine input 1.0 V, at trim 0, the weakest code of the
+trim range. Comments in this file's source name the run's figure behind every
 number of the tables of sections 4, 6 and 10 and behind the run's figures in
 the text, and ``make datasheet-check`` compares them with that run's figures
 file, doc/run/figures.csv.
@@ -156,62 +158,62 @@ file, doc/run/figures.csv.
      - Fast
    * - Frequency, code 8, fine 0.6 V, trim 4
      - 5.2 to 6.0 GHz
-     - 5.665 GHz
+     - 5.699 GHz
      - not run
      - not run
    * - Amplitude at the divider input, lower of codes 0 and 15
      - at least 300 mV
-     - 416 mV
-     - 350 mV
-     - 359 mV
+     - 413 mV
+     - 337 mV
+     - 356 mV
    * - Lowest frequency reached, code 0
      - at most 5.2 GHz
-     - 4.861 GHz
-     - 5.093 GHz
-     - 4.649 GHz
+     - 4.880 GHz
+     - 5.112 GHz
+     - 4.664 GHz
    * - Highest frequency reached, code 15
      - at least 6.0 GHz
-     - 6.414 GHz
-     - 6.408 GHz
-     - 6.280 GHz
+     - 6.399 GHz
+     - 6.397 GHz
+     - 6.262 GHz
    * - Fine span of codes 0, 5, 10, 15
      - at least 1.5 steps
+     - 2.56 steps
      - 2.52 steps
-     - 2.48 steps
-     - 2.02 steps
+     - 2.16 steps
    * - Step deviation, codes 0, 5, 10, 15
      - at most 20 %
-     - 1.7 %
-     - 2.2 %
-     - 9.1 %
+     - 5.8 %
+     - 8.4 %
+     - 1.8 %
    * - Step deviation before trim, stretch
      - reported
-     - 1.7 %
-     - 8.1 %
-     - 12.6 %
+     - 5.8 %
+     - 14.0 %
+     - 5.2 %
    * - Gain ratio, codes 0, 5, 10, 15
      - at most 1.5
-     - 1.066
-     - 1.177
-     - 1.286
+     - 1.099
+     - 1.198
+     - 1.268
    * - Varactor-bias step deviation, 10 mismatch samples (schematic DC)
      - at most 15 %
-     - 2.32 %
+     - 2.49 %
      - not run
      - not run
    * - Start-up to 300 mV, slow at -40 and 125 C
      - at most 15 ns
      - not run
-     - 2.34 ns, 4.11 ns
+     - 2.26 ns, 4.23 ns
      - not run
    * - Supply current
      - at most 10 mA
-     - 9.41 mA
+     - 9.40 mA
      - not run
      - not run
    * - Model frequency error, codes 0, 5, 10, 15 at 0.2, 0.6, 1.0 V (model)
      - at most 0.2 %
-     - 0.174 %
+     - 0.128 %
      - not run
      - not run
    * - Decoder outputs against the reference model (Icarus)
@@ -256,12 +258,12 @@ trim row at typical alone (section 10).
    row Highest tank voltage, tuning runs = tuning.tank_peak_v
    row Tail reference start = bias_startup.start_time_us
    row Tail reference return = bias_startup.restart_time_us
-   row Lowest fine-path pole = model_curve.transistor_pole_lowest_mhz
-   row Model's pole error = model_curve.pole_error_pct
-   row Smallest overlap = model_curve.overlap_steps
-   row Model's step error = model_curve.step_error_pct
-   row Model's gain ratio = model_curve.gain_ratio
-   row Model's trim at an end code = model_curve.trim_at_end | - | -
+   row Lowest fine-path pole = model.transistor_pole_lowest_mhz
+   row Model's pole error = model.pole_error_pct
+   row Smallest overlap = model.overlap_steps
+   row Model's step error = model.step_error_pct
+   row Model's gain ratio = model.gain_ratio
+   row Model's trim at an end code = model.trim_at_end | - | -
 
 .. list-table::
    :header-rows: 1
@@ -275,27 +277,27 @@ trim row at typical alone (section 10).
      - at least 0.25 V
      - not run
      - not run
-     - 0.334 V (1.14 V)
+     - 0.353 V (1.14 V)
    * - Smallest source Vsd at 125 C, the same point
      - at least 0.25 V
      - not run
-     - 0.238 V (125 C, missed)
+     - 0.255 V (125 C, missed)
      - not run
    * - Largest single-ended swing, codes 0 and 15, and code 8 at typical
      - at most 500 mV
-     - 433 mV
-     - 482 mV
-     - 319 mV
+     - 440 mV
+     - 487 mV
+     - 325 mV
    * - Highest tank voltage, oscillation runs, the same codes
      - at most 1.6 V
-     - 1.487 V
-     - 1.444 V
-     - 1.511 V
+     - 1.489 V
+     - 1.446 V
+     - 1.514 V
    * - Highest tank voltage, tuning runs
      - at most 1.6 V
-     - 1.500 V
-     - 1.489 V
-     - 1.537 V
+     - 1.502 V
+     - 1.491 V
+     - 1.542 V
    * - Tail reference start after a supply ramp
      - at most 10 us
      - 0 us
@@ -308,29 +310,29 @@ trim row at typical alone (section 10).
      - 0.005 us
    * - Lowest fine-path pole, 16 codes (extracted blocks)
      - at least 1 MHz
-     - 1.194 MHz
-     - 1.080 MHz
-     - 1.339 MHz
+     - 1.192 MHz
+     - 1.079 MHz
+     - 1.334 MHz
    * - Model's pole error, 16 codes (model)
      - at most 5 %
-     - 0.44 %
-     - 0.42 %
-     - 0.43 %
+     - 0.59 %
+     - 0.52 %
+     - 0.36 %
    * - Smallest overlap of neighbouring codes, 16 codes (model)
      - at least 0.5 steps
-     - 1.51 steps
+     - 1.53 steps
+     - 1.49 steps
      - 1.44 steps
-     - 1.31 steps
    * - Model's step error, 15 single-code steps at 0.6 V (model)
      - at most 20 %
-     - 12.7 %
-     - 11.6 %
-     - 22.1 % (missed)
+     - 6.4 %
+     - 7.4 %
+     - 13.9 % (missed)
    * - Model's gain ratio, 16 codes (model)
      - at most 1.5
-     - 1.235
-     - 1.301
-     - 1.294
+     - 1.254
+     - 1.308
+     - 1.279
    * - Model's trim at an end code (model)
      - 0
      - 0
@@ -413,26 +415,26 @@ to 1.0 V that the bench prints.
      - Slow (MHz/V)
      - Fast (MHz/V)
    * - 0
-     - -297, -345, -250
-     - -271, -325, -218
-     - -241, -276, -206
+     - -302, -349, -256
+     - -273, -325, -221
+     - -250, -285, -215
    * - 5
-     - -294, -323, -265
-     - -244, -280, -209
-     - -298, -317, -280
+     - -293, -321, -264
+     - -243, -277, -208
+     - -300, -317, -284
    * - 10
-     - -279, -299, -259
-     - -231, -257, -204
-     - -300, -307, -293
+     - -275, -294, -256
+     - -228, -254, -202
+     - -296, -302, -290
    * - 15
-     - -297, -310, -285
-     - -255, -277, -234
-     - -310, -294, -327
+     - -301, -314, -288
+     - -258, -280, -237
+     - -317, -302, -332
 
 
 The table below gives the model's gain over 0.2 to 1.0 V at all 16 codes and
 every corner, at the trim that production chooses for each corner's process,
-from the model_curve bench of the same run. The model agrees with the
+from the model bench of the same run. The model agrees with the
 transistors within 0.2 % in frequency at codes 0, 5, 10 and 15 at typical
 (section 4), and ``make curve16`` compares it with the transistors at all 16
 codes at typical (section 12.3).
@@ -440,7 +442,7 @@ codes at typical (section 12.3).
 .. figures: run
    columns label, typical, slow, fast
    decimals 0
-   row * = model_curve.gain_code{label}_mhz_per_v
+   row * = model.gain_code{label}_mhz_per_v
 
 .. list-table::
    :header-rows: 1
@@ -450,76 +452,76 @@ codes at typical (section 12.3).
      - Slow (MHz/V)
      - Fast (MHz/V)
    * - 0
-     - -302
-     - -276
-     - -250
-   * - 1
-     - -317
-     - -282
-     - -278
-   * - 2
-     - -329
-     - -286
-     - -302
-   * - 3
-     - -338
-     - -288
-     - -323
-   * - 4
-     - -318
-     - -266
-     - -314
-   * - 5
-     - -296
-     - -244
-     - -302
-   * - 6
-     - -274
-     - -224
-     - -286
-   * - 7
-     - -276
-     - -224
-     - -294
-   * - 8
+     - -305
      - -277
-     - -223
-     - -298
-   * - 9
-     - -276
-     - -221
-     - -299
-   * - 10
-     - -284
-     - -228
-     - -308
-   * - 11
-     - -290
-     - -233
-     - -313
-   * - 12
-     - -295
-     - -238
-     - -314
-   * - 13
-     - -299
-     - -244
-     - -312
-   * - 14
+     - -255
+   * - 1
+     - -320
+     - -282
+     - -283
+   * - 2
+     - -331
+     - -286
+     - -307
+   * - 3
+     - -339
+     - -287
+     - -326
+   * - 4
+     - -317
+     - -265
+     - -315
+   * - 5
+     - -294
+     - -243
      - -300
-     - -249
-     - -302
+   * - 6
+     - -271
+     - -223
+     - -283
+   * - 7
+     - -272
+     - -222
+     - -288
+   * - 8
+     - -272
+     - -221
+     - -290
+   * - 9
+     - -270
+     - -220
+     - -290
+   * - 10
+     - -277
+     - -226
+     - -298
+   * - 11
+     - -283
+     - -232
+     - -305
+   * - 12
+     - -288
+     - -237
+     - -309
+   * - 13
+     - -293
+     - -244
+     - -311
+   * - 14
+     - -296
+     - -250
+     - -308
    * - 15
      - -296
-     - -252
-     - -279
+     - -254
+     - -298
 
 The fine input reaches VVAR through a pole set by R(code) against VVAR's
 capacitance, 21 to 23 pF. A synthesizer loop must take this pole's phase
 into account, about 40 degrees at 1 MHz at code 0 at typical. The table
 below gives the pole at every code and corner at trim 4, from an .ac run of
 the extracted blocks from vfine to VVAR and from the same run of the model,
-in the model_curve bench of the sign-off run of commit 1a31767. The
+in the model bench of the sign-off run that section 4 names. The
 fine_pole row holds the lowest pole at or above 1 MHz at every corner, and
 the model_pole row holds the model within 5 % of the blocks.
 
@@ -527,7 +529,7 @@ Each entry gives the blocks' pole and then the model's.
 
 .. figures: run
    columns label, typical, slow, fast
-   row * = model_curve.transistor_pole_code{label}_mhz, model_curve.pole_code{label}_mhz
+   row * = model.transistor_pole_code{label}_mhz, model.pole_code{label}_mhz
 
 .. list-table::
    :header-rows: 1
@@ -537,69 +539,69 @@ Each entry gives the blocks' pole and then the model's.
      - Slow (MHz)
      - Fast (MHz)
    * - 0
-     - 1.194, 1.192
-     - 1.080, 1.082
-     - 1.339, 1.333
+     - 1.192, 1.192
+     - 1.079, 1.081
+     - 1.334, 1.330
    * - 1
-     - 1.223, 1.225
-     - 1.110, 1.113
-     - 1.364, 1.363
+     - 1.222, 1.225
+     - 1.109, 1.112
+     - 1.361, 1.361
    * - 2
-     - 1.254, 1.258
+     - 1.253, 1.258
      - 1.140, 1.144
-     - 1.394, 1.397
+     - 1.392, 1.395
    * - 3
-     - 1.287, 1.293
+     - 1.287, 1.292
      - 1.172, 1.176
-     - 1.427, 1.433
+     - 1.425, 1.431
    * - 4
-     - 1.436, 1.441
+     - 1.436, 1.440
      - 1.310, 1.311
-     - 1.588, 1.593
+     - 1.587, 1.591
    * - 5
-     - 1.604, 1.605
-     - 1.464, 1.462
-     - 1.770, 1.773
+     - 1.604, 1.604
+     - 1.465, 1.462
+     - 1.770, 1.771
    * - 6
-     - 1.791, 1.790
-     - 1.636, 1.631
-     - 1.973, 1.974
+     - 1.791, 1.787
+     - 1.636, 1.630
+     - 1.974, 1.973
    * - 7
-     - 1.822, 1.819
-     - 1.663, 1.657
-     - 2.006, 2.007
+     - 1.822, 1.816
+     - 1.662, 1.657
+     - 2.008, 2.007
    * - 8
-     - 1.853, 1.849
-     - 1.690, 1.684
-     - 2.042, 2.042
+     - 1.853, 1.845
+     - 1.688, 1.683
+     - 2.043, 2.042
    * - 9
-     - 1.885, 1.879
-     - 1.717, 1.713
-     - 2.079, 2.078
+     - 1.884, 1.875
+     - 1.715, 1.711
+     - 2.079, 2.077
    * - 10
-     - 1.845, 1.838
-     - 1.677, 1.674
-     - 2.039, 2.037
+     - 1.844, 1.834
+     - 1.674, 1.672
+     - 2.036, 2.032
    * - 11
-     - 1.805, 1.799
-     - 1.638, 1.637
-     - 1.999, 1.996
+     - 1.803, 1.796
+     - 1.635, 1.634
+     - 1.992, 1.988
    * - 12
-     - 1.766, 1.762
-     - 1.600, 1.601
-     - 1.961, 1.957
+     - 1.764, 1.760
+     - 1.595, 1.596
+     - 1.950, 1.946
    * - 13
-     - 1.712, 1.711
-     - 1.547, 1.551
-     - 1.903, 1.899
+     - 1.709, 1.709
+     - 1.541, 1.545
+     - 1.888, 1.885
    * - 14
-     - 1.661, 1.665
-     - 1.496, 1.502
-     - 1.847, 1.845
+     - 1.655, 1.661
+     - 1.489, 1.495
+     - 1.829, 1.828
    * - 15
-     - 1.615, 1.622
-     - 1.451, 1.457
-     - 1.796, 1.795
+     - 1.605, 1.614
+     - 1.442, 1.450
+     - 1.774, 1.774
 
 7. Settling
 ===========
@@ -608,35 +610,43 @@ Every unit source conducts always, into VVAR or into a dump, and a kick
 capacitor on each thermometer line moves VVAR by about one mean code step
 when the line switches. The kick does not follow the array's current, so
 the rest settles through the ladder. The table below gives the time for VVAR
-to stay within 1 mV of its final value, from ``make settling`` at three
-corners on commit 6dc0388 (extracted, trim 4). A band select must wait this
-long after a code change before it counts.
+to stay within 1 mV of its final value and VVAR's largest error from 100 ns
+after the event on, from ``make settling`` on the circuit of commit ab7e243
+(extracted). Each corner runs at its production trim, 4 at typical, 2 at
+slow and 5 at fast. A band select must wait this long after a code change
+before it counts.
 
-.. figures: outside the run, make settling at typical, slow and fast on commit 6dc0388
+.. figures: outside the run, make settling at typical, slow and fast on the circuit of commit ab7e243
 
 .. list-table::
    :header-rows: 1
 
    * - Event
-     - Typical
-     - Slow
-     - Fast
+     - Typical, trim 4
+     - Slow, trim 2
+     - Fast, trim 5
    * - en rises at code 0
      - 0 ns
      - 0 ns
      - 0 ns
    * - en rises at code 15
-     - 138 ns
-     - 440 ns
-     - 387 ns
+     - 251 ns, 4.6 mV
+     - 538 ns, 48.2 mV
+     - 408 ns, -29.8 mV
    * - Code 0 to 15
-     - 134 ns
-     - 439 ns
-     - 387 ns
+     - 249 ns, 4.6 mV
+     - 538 ns, 48.0 mV
+     - 408 ns, -30.0 mV
    * - Code 15 to 0
-     - 279 ns
-     - 585 ns
-     - 479 ns
+     - 382 ns, -8.2 mV
+     - 697 ns, -55.2 mV
+     - 511 ns, 31.4 mV
+
+At trim 4 the same sweep gives 457 and 607 ns at slow and 377 and 455 ns at
+fast for the changes from code 0 to 15 and back. Against the circuit of
+commit 6dc0388 at typical, 134 and 279 ns, the kick now overshoots a little,
+since this release's steps from code 0 to 15 add up to about 3 % less while
+the kick capacitors stayed.
 
 8. Start-up
 ===========
@@ -644,15 +654,15 @@ long after a code change before it counts.
 The arrays stay biased while en is low, so VVAR sits at its code's value at
 the enable edge, and the tail's reference is a Vgs/R loop with its own
 start-up. The slow corner's start-up to 300 mV at the divider input is
-2.34 ns at -40 C and 4.11 ns at 125 C (extracted, with the tank loss
+2.26 ns at -40 C and 4.23 ns at 125 C (extracted, with the tank loss
 estimate), and the tail reference starts within 10 us of a 1 us supply ramp
 at every corner. Its start-up senses the reference's own current, so the
 reference has one operating point. Held for 1 us with its start-up engaged
 and then released, it returns to that point within 0.02 us at every corner.
 
 .. figures in the paragraph above
-   is 2.34 ns = startup.time_ns@slow_temp_-40
-   and 4.11 ns = startup.time_ns@slow_temp_125
+   is 2.26 ns = startup.time_ns@slow_temp_-40
+   and 4.23 ns = startup.time_ns@slow_temp_125
    within 0.02 us = max(bias_startup.restart_time_us@*)
 
 9. Supply pushing
@@ -712,7 +722,7 @@ prints the same report.
 
 One trim step scales the array current by about 8 % and moves the midpoint
 by about 80 MHz at typical. The table below gives the model's curve of all 16
-codes at each corner from the model_curve bench of the sign-off run that
+codes at each corner from the model bench of the sign-off run that
 section 4 names. The bench fits a second parameter set at each corner's
 process at 27 C and 1.20 V, finds the trim on it as production would, and
 then runs the corner's own set at that trim, so every column is at the
@@ -722,14 +732,14 @@ gain, overlap and span over 0.2 to 1.0 V.
 
 .. figures: run
    columns label, typical, slow, fast
-   row Trim code = model_curve.trim_code
-   row Residual = model_curve.trim_error_mhz
-   row Lowest frequency = model_curve.low_edge_ghz
-   row Highest frequency = model_curve.high_edge_ghz
-   row Largest step error = model_curve.step_error_pct
-   row Smallest overlap = model_curve.overlap_steps
-   row Smallest fine span = model_curve.span_steps
-   row Gain ratio = model_curve.gain_ratio
+   row Trim code = model.trim_code
+   row Residual = model.trim_error_mhz
+   row Lowest frequency = model.low_edge_ghz
+   row Highest frequency = model.high_edge_ghz
+   row Largest step error = model.step_error_pct
+   row Smallest overlap = model.overlap_steps
+   row Smallest fine span = model.span_steps
+   row Gain ratio = model.gain_ratio
 
 .. list-table::
    :header-rows: 1
@@ -743,33 +753,33 @@ gain, overlap and span over 0.2 to 1.0 V.
      - 2
      - 5
    * - Residual (MHz)
-     - +31.4
-     - -38.6
-     - -29.1
+     - +33.1
+     - -39.3
+     - -27.6
    * - Lowest frequency, code 0 at 1.0 V (GHz)
-     - 4.865
-     - 5.101
-     - 4.651
+     - 4.884
+     - 5.119
+     - 4.666
    * - Highest frequency, code 15 at 0.2 V (GHz)
-     - 6.416
-     - 6.406
-     - 6.273
+     - 6.400
+     - 6.396
+     - 6.261
    * - Largest step error, 16 codes (%)
-     - 12.7
-     - 11.6
-     - 22.1
+     - 6.4
+     - 7.4
+     - 13.9
    * - Smallest overlap of neighbours (steps)
-     - 1.51
+     - 1.53
+     - 1.49
      - 1.44
-     - 1.31
    * - Smallest fine span (steps)
-     - 2.47
-     - 2.40
-     - 2.08
+     - 2.51
+     - 2.45
+     - 2.19
    * - Gain ratio, 16 codes
-     - 1.235
-     - 1.301
-     - 1.294
+     - 1.254
+     - 1.308
+     - 1.279
 
 11. Layout
 ==========
@@ -823,8 +833,8 @@ model's equations are given below.
 12.2 Parameters and use
 -----------------------
 
-The parameters come from the model_curve bench (``signoff sim
-signoff/dahlo.toml model_curve``), which runs at every corner in CI and is
+The parameters come from the model bench (``signoff sim
+signoff/dahlo.toml model``), which runs at every corner in CI and is
 described in section 9 of the design notes. ``make model-params`` writes a parameter set for typical,
 slow and fast into model/params/. A deck that runs the model alone compiles
 it with ``make model``, loads build/model/dahlo_vco.osdi in its .spiceinit,
@@ -841,19 +851,21 @@ took 8 to 9 s against 24 to 27 s.
 
 The model's largest frequency error against the transistors at the 12 points
 of the model_agreement row (codes 0, 5, 10, 15 at fine input 0.2, 0.6 and
-1.0 V, trim 4, typical) is 0.174 % in the sign-off run that section 4 names.
+1.0 V, trim 4, typical) is 0.128 % in the sign-off run that section 4 names.
 ``make curve16`` compares the model with the transistors at all 16 codes and
-the three fine inputs at typical, at the trim that production chooses
-(design notes, section 14.10). The model's fine-path pole lies within
-0.44 %, 0.42 % and 0.43 % of the extracted blocks' at typical, slow and fast
+the three fine inputs at typical, at the trim that production chooses. On
+the circuit of commit 9a1b3fb, which this release keeps, the model lies
+within 0.142 % of the transistors at all 48 points (design notes, section
+15.7). The model's fine-path pole lies within
+0.59 %, 0.52 % and 0.36 % of the extracted blocks' at typical, slow and fast
 over all 16 codes (section 6). Its amplitude is matched to the transistors'
 with VVAR held, by a drive factor that is a line in the code.
 
 .. figures in the paragraph above
-   is 0.174 % = model.freq_error_pct@typical
-   within 0.44 % = model_curve.pole_error_pct@typical
-   0.42 % and = model_curve.pole_error_pct@slow
-   0.43 % of = model_curve.pole_error_pct@fast
+   is 0.128 % = model.freq_error_pct@typical
+   within 0.59 % = model.pole_error_pct@typical
+   0.52 % and = model.pole_error_pct@slow
+   0.36 % of = model.pole_error_pct@fast
 
 The plot below, from ``make model-step`` on release 3's circuit and model,
 gives VVAR after a 0.1 V fine-input step at codes 0 and 15 and after the
@@ -874,27 +886,23 @@ lists them, and CI prints that list.
 * The phase noise stretch row stays open at -85.9 dBc/Hz. The noise of the
   unit sources and of the ladder on VVAR sets the phase noise (design notes,
   section 4.8).
-* At ss, 125 C and 1.14 V, band code 15, trim 7 and fine input 0.2 V, the
-  smallest source Vsd is 0.238 V against the 0.25 V of the project row
-  source_headroom_hot. The slow process's production trim is 2, so a
-  trimmed part does not reach trim 7 there (design notes, section 14.7).
 * The kick capacitors do not follow the array's current, so VVAR settles
-  within 1 mV in up to 585 ns at slow (section 7), against the 500 ns that
-  the review of release 3 asked for.
-* The supply current is 9.41 mA at typical, the specification's only
-  corner for it. The supply bench gave 11.29 mA at fast on the circuit of
-  commit fc8a299, before the arrays of this release, since the tail that
-  holds the hot tank loss at slow grows further when hot (design notes,
-  section 13.5).
-* The model's 16-code step error at fast reads 22.1 % against the 20 % of
-  the project row model_step_error (section 10). The model holds the
-  transistors within 0.2 % at all 16 codes at typical, where its step error
-  reads twice the transistors', so the row is a strict test of the model's
-  small errors (design notes, section 14.9).
+  more slowly at slow and fast than the 1 mV within 500 ns that the review
+  of release 3 asked for (section 7). A kick supply that follows the array's
+  I * R met that aim on the schematic at every corner, but it has no layout
+  yet, its model law missed model_agreement and its noise would raise the
+  phase noise at code 15 (design notes, section 16).
+* The supply current is 9.40 mA at typical, the specification's only
+  corner for it. The supply bench gives 11.26 mA at fast on commit 9a1b3fb,
+  whose circuit this release keeps, since the tail that holds the hot tank
+  loss at slow grows further when hot (design notes, section 13.5).
+* At fast the production trim is 5, with its midpoint about 27 MHz below
+  5.60 GHz and trim 6's about 38 MHz above. A part whose midpoint lay 11 MHz
+  lower would trim to 6, where the top codes reach the flat end of the
+  varactor's slope and the model's 16-code gain ratio reads 1.58 against
+  1.5 (design notes, section 15.1).
 * The band-select state machine and its five rows are not built yet.
 
 .. figures in the paragraph above
    open at -85.9 dBc/Hz = noise.phase_noise_dbc@typical
-   Vsd is 0.238 V = headroom.smallest_vsd_v@slow_temp_125
-   reads 22.1 % against = model_curve.step_error_pct@fast
-   is 9.41 mA at = supply.current_ma@typical
+   is 9.40 mA at = supply.current_ma@typical

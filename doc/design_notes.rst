@@ -2732,8 +2732,8 @@ no term in the code, since their trim reads codes 0 and 15 at fine input
 wall time and 66 CPU-minutes beside the first clean-clone run). The trim
 search measured trim 3 (4.9296 and 6.1663 GHz) and trim 4 (4.9607 and
 6.2902 GHz) and chose trim 4, 25.5 MHz above the 5.60 GHz target.
-doc/curve16_release4.csv is a copy of that run's curve16.csv, written by
-sweeps/curve16.py. Its model column is that of release 3's model law.
+doc/curve16_release4.csv was a copy of that run's curve16.csv, written by
+sweeps/curve16.py, until section 15.7 replaced it. Its model column is that of release 3's model law.
 ``make curve16-model`` then runs the release's model alone against those
 transistor points, with the model fitted afresh at typical. The table below
 gives the 16-code figures at trim 4. Steps are taken at fine input 0.6 V, the
@@ -2817,7 +2817,7 @@ model_step_error (section 14.9). Its steps rose from 74.7 MHz at code 1 to
 the transistors: the top three steps ran 6 to 18 % above the mean at
 typical, slow and fast in the model, and on the transistors at typical
 code 15's step was 6.2 % above the mean and code 1's 3.3 % below
-(doc/curve16_release4.csv). At fast the varactor's curve lies higher, so
+(``make curve16`` on commit 6dc0388, section 14.10). At fast the varactor's curve lies higher, so
 the low codes sit on the flatter part of the slope and the tilt is largest.
 
 The units were tilted to share the error between the corners. Each step was
@@ -2826,7 +2826,8 @@ that best evens out all three corners raised to the power 0.7, which leaves
 typical and the transistors near their old figures. From the model's steps
 of the clean-clone run of commit 327aca9 and the transistor steps of make
 curve16, the scaling predicted step errors of 4.8 % at typical, 7.8 % at
-slow, 15.0 % at fast and 7.0 % on the transistors at typical. The targets
+slow, 15.0 % at fast and 7.0 % on the transistors at typical, and with the
+end levels of attempt 3 below 5.6, 7.3, 16.3 and 7.5 %. The targets
 for vvar followed from the ladder's R(k), and each unit's width moved by its
 change of current at 2.44 uA/um, the slope of the array's own widths
 against their currents. Units 13 to 15 would need 0.25 um. They stop at
@@ -3030,3 +3031,567 @@ at the corner's process, 27 C and 1.20 V, for production's trim. It then
 trims and runs the 16 codes at every corner. The project rows on the 16-code
 figures now read model.step_error_pct and the like, and ``make model-params``
 copies each corner's card from the model bench's folder.
+
+15.6 Sign-off run of the release
+--------------------------------
+
+``.ci/run`` on a clean clone of commit ab7e243 with an empty HOME and
+CI=true exited 0 in 24 min 44 s and used 147.6 CPU-minutes (user 146.5,
+system 1.1, ``/usr/bin/time -f "%U %S %e"``). signoff/dahlo.toml ended
+SIGNOFF OPEN with only the five band-select rows open, and
+signoff/dahlo_core.toml ended SIGNOFF PASS. All four planted faults failed
+their checks. Two other simulations ran beside it the whole time, ``make
+curve16`` on two workers (section 15.7) and the schematic runs of section
+16 on two more, and the machine's load average stood near 23 on its 8
+cores. The table below gives its steps from the run's own lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Wall time
+     - CPU time (user and system)
+   * - Environment, decoder netlist, tests, layout, extraction and rules
+     - 63 s
+     - about 1 min
+   * - ``signoff run signoff/dahlo.toml``, with its two planted faults
+     - 23 min 41 s
+     - 133.6 min
+   * - ``signoff run signoff/dahlo_core.toml``, at the same time, with its
+       two planted faults
+     - 13 min 54 s
+     - 12.9 min
+   * - Whole run
+     - 24 min 44 s
+     - 147.6 min
+
+Against the 215.2 CPU-minutes of the run of commit 327aca9 (section 14.11),
+signoff/dahlo.toml fell from 196.4 to 133.6 CPU-minutes. signoff reports no
+CPU time by bench, and no bench was timed alone for this release. The cuts
+are the weak point's trim searches, twelve 12 ns runs (section 15.3), the
+second fit at typical, 13 held runs with their characterisation and
+corrections (section 15.5), and the tuning bench's trim runs, now 12 ns,
+16 of them over three corners (section 15.4). The startup bench's runs end at
+18 ns in place of 20 ns. The run is within the budget of 200 CPU-minutes of
+the plan, which a 2-core machine that stays busy would take in about 75 min
+of wall time.
+
+15.7 Sixteen codes on the transistors
+-------------------------------------
+
+``make curve16`` ran again on commit 9a1b3fb, whose circuit the release
+keeps (``signoff sim sweeps/sweeps.toml curve16 --corner typical -j 1``,
+about 43 min of wall time beside the runs of section 15.6). The trim search
+measured trim 3 (4.9490 and 6.1489 GHz) and trim 4 (4.9821 and 6.2731 GHz)
+and chose trim 4, 27.6 MHz above the 5.60 GHz target. doc/curve16_release4.csv
+is now a copy of that run's curve16.csv, written by sweeps/curve16.py, whose
+model column is that of the release's model fitted afresh at typical. The
+table below gives the 16-code figures at trim 4 beside those of commit
+6dc0388 (section 14.10). Steps are taken at fine input 0.6 V, the gain over
+0.2 to 1.0 V, and overlap and span in mean steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors
+     - Model
+     - Transistors, commit 6dc0388
+   * - Mean step (MHz)
+     - 86.07
+     - 85.99
+     - 88.63
+   * - Step error (%)
+     - 8.43
+     - 6.44
+     - 6.19
+   * - Largest and smallest step (MHz)
+     - 91.68 and 78.81
+     - 89.72 and 80.46
+     - 94.12 and 85.67
+   * - Gain ratio
+     - 1.264
+     - 1.254
+     - 1.244
+   * - Smallest overlap (steps)
+     - 1.50
+     - 1.53
+     - 1.47
+   * - Smallest span (steps)
+     - 2.49
+     - 2.51
+     - 2.45
+   * - Edges (GHz)
+     - 4.8799 and 6.3986
+     - 4.8839 and 6.4000
+     - 4.8609 and 6.4142
+
+The model's largest error over the 48 points is -0.142 % (code 8, fine
+input 1.0 V), and every point lies within the 0.2 % of model_agreement. The
+transistors' steps now fall from 91.7 MHz at code 4 to 78.8 MHz at code 12,
+where on commit 6dc0388 they rose towards code 15. Their step error lies
+about a point above the 7.5 % that the scaling of section 15.1 predicted,
+since the scaling held each code's slope of frequency against vvar fixed,
+while model_step_error, which the model bench measures, fell at every
+corner.
+
+15.8 Settling on the release's circuit
+--------------------------------------
+
+The settling deck now takes the trim code as a parameter and prints vvar's
+largest error from 100 ns after each event on, as on the commits of section
+16, and ``make settling`` runs trim 4 at every corner and the production
+trims of 2 at slow and 5 at fast. The table below gives its run on the
+circuit of commit ab7e243, extracted, each entry the time to stay within
+1 mV and then the error after 100 ns, for the change from code 0 to 15 and
+for the change back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and trim
+     - Code 0 to 15
+     - Code 15 to 0
+   * - typical, 4
+     - 249 ns, 4.6 mV
+     - 382 ns, -8.2 mV
+   * - slow, 2
+     - 538 ns, 48.0 mV
+     - 697 ns, -55.2 mV
+   * - slow, 4
+     - 457 ns, 25.5 mV
+     - 607 ns, -30.6 mV
+   * - fast, 5
+     - 408 ns, -30.0 mV
+     - 511 ns, 31.4 mV
+   * - fast, 4
+     - 377 ns, -20.1 mV
+     - 455 ns, 19.6 mV
+
+Against commit a7bd1df (section 16.1) the times at typical grew from 134
+and 279 ns, since the steps from code 0 to 15 now add up to about 3 % less
+while the kick capacitors stayed, and the slow and fast cases moved by up to
+24 ns. The kick was not resized, since finding F10 stays open and the
+kick's sizing belongs with its replica.
+
+16. Kick that follows I * R, an attempt
+=======================================
+
+The work of this section was done on commits d99f8e2 to 3618f3d, from
+commit a7bd1df, before the unit sources of section 15.1. The main line keeps
+those commits in its history through commit 77880b2 without their changes,
+since the core has no layout for the new capacitors, the model with its kick
+law misses model_agreement, and the kick supply's noise would cost about
+4 dB of phase noise at code 15. The file names and figures below are those
+of those commits. The release keeps the kick of section 14.4, and finding
+F10 stays open in signoff/pending.
+
+16.1 Failure
+------------
+
+Each thermometer line that rises drove its kick capacitor from a local
+inverter on vdd, so vvar jumped by vdd * C / C(vvar), while the step that it
+must match is the array's I * R, which moves with process, trim and iref
+(finding F10). The settling deck of section 4.3 now takes the trim code as a
+parameter and prints the largest error of vvar from 100 ns after each event
+on, beside the time to stay within 1 mV. The table below gives both for the
+change from code 0 to 15 and back on commit a7bd1df with the core from its
+extraction, each run by ``signoff sim sweeps/sweeps.toml settling --corner
+CORNER --at trim_code=N``. The enable edge at code 15 gives the same figures
+as the change from code 0 to 15 within 4 ns and 0.3 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and trim
+     - 0 to 15, 1 mV (ns)
+     - 15 to 0, 1 mV (ns)
+     - 0 to 15, after 100 ns (mV)
+     - 15 to 0, after 100 ns (mV)
+   * - typical, 4
+     - 134
+     - 279
+     - 1.4
+     - -3.8
+   * - slow, 2
+     - 529
+     - 687
+     - 45.4
+     - -51.5
+   * - slow, 4
+     - 439
+     - 585
+     - 22.4
+     - -26.4
+   * - fast, 5
+     - 414
+     - 527
+     - -33.1
+     - 36.1
+   * - fast, 4
+     - 387
+     - 479
+     - -23.0
+     - 24.0
+
+The aim is 10 mV 100 ns after any code change and 1 mV by 500 ns, at each
+corner's production trim and at trim 4. Only typical met it. The same deck
+on the schematic of the same commit gave 136 and 276 ns at typical, 534 and
+691 ns at slow and trim 2, and 443 and 588 ns at slow and trim 4, within
+5 ns and 0.7 mV of the extraction.
+
+16.2 Kick supply
+----------------
+
+dahlo_kick (spice/dahlo_kick.sp) holds the kick inverters' supply, vkick, at
+twice the voltage of a replica. The replica is a PMOS on vbp of four bias
+units' width, 40 uA at trim 4, into an rppd of 9.87 kOhm of the ladder base
+segment's width, so it follows trim, iref, the PMOS process and the ladder's
+sheet resistance and temperature. It was first one unit into 39.5 kOhm, and
+section 16.9 gives the reason for four. A symmetrical OTA with a PMOS pair
+compares half of vkick, from two equal rppd units, with the replica and drives
+a PMOS pass device from vdd. The symmetrical form lets the pass device's gate
+sit a Vsg below vdd at any supply while the inputs stay near 0.4 V. A first OTA
+with a plain NMOS mirror load could not lift the gate high enough at fast and
+1.26 V, where vkick was 4.5 % high. The pair's wells sit on its tail, so the
+inputs work down to the replica's 0.32 V at slow and trim 2. An NMOS capacitor
+of about 40 pF on vkick sets the loop's main pole and holds the droop of a kick
+of all 15 lines to about 9 %, which the loop recovers within about 20 ns. Every
+branch takes its bias from vbp, which stays on while en is low, so vkick is
+ready at the enable edge. The block has no layout in this release and is
+simulated from its schematic, as dahlo_bias is. spice/dahlo_vco.sp and the
+static-line top include it.
+
+The kick_loop bench (benches/kick_loop.sp, project rows kick_phase_margin
+and kick_regulation_*) prints vkick against twice the replica's voltage, the
+pass device's headroom and the loop's phase margin. The loop gain comes from
+an AC current into the replica node, since the closed-loop ratio H of the
+divider tap to the replica gives T = H / (1 - H). The load at code 15 is one
+inverter of the fifteen PMOS's width and one capacitor of their summed
+10.8 pF in series with 11 pF for the rest of vvar, and the PMOS is off for
+code 0. The table below gives the figures of ``signoff sim
+signoff/dahlo.toml kick_loop --corner typical,slow,fast`` on commit
+874f376, the lower of the two loads, with the rows' production trims at
+1.14 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - vkick (V)
+     - Error against twice the replica (%)
+     - Headroom (V)
+     - Loop gain (dB)
+     - Crossover (MHz)
+     - Phase margin (degrees)
+   * - typical, trim 4, 1.20 V
+     - 0.801
+     - 0.07
+     - 0.399
+     - 33.9
+     - 13.3
+     - 73.0
+   * - slow, trim 4, 1.14 V
+     - 0.747
+     - -0.57
+     - 0.393
+     - 33.9
+     - 13.3
+     - 73.6
+   * - fast, trim 4, 1.26 V
+     - 0.894
+     - 0.58
+     - 0.366
+     - 32.0
+     - 13.0
+     - 73.6
+   * - typical, trim 4, 1.14 V
+     - 0.797
+     - -0.03
+     - 0.343
+     - 32.5
+     - 12.6
+     - 74.2
+   * - slow, trim 2, 1.14 V
+     - 0.636
+     - -0.53
+     - 0.504
+     - 34.7
+     - 12.8
+     - 72.7
+   * - fast, trim 5, 1.14 V
+     - 0.947
+     - 0.16
+     - 0.193
+     - 24.9
+     - 11.3
+     - 77.6
+   * - fast, trim 7, 1.14 V
+     - 1.060
+     - -1.20
+     - 0.080
+     - 8.9
+     - 6.0
+     - 102.5
+
+The trim 7 row was run with ``--at trim=7 --at vdd=1.14`` at fast. There the
+pass device nears the edge of saturation with 80 mV of headroom, the loop
+gain falls to 8.9 dB and vkick sits 1.2 % below twice the replica, which is
+still regulation. Production never sets trim 7 at the fast process, whose
+trim is 5. The table was run with the one-unit replica. With four units the
+same command gave the same vkick, errors and margins within 0.01 % and
+0.1 degree, and the block draws 124 uA at typical (kick_supply_current_ua),
+90 to 160 uA over the production cases.
+
+16.3 Kick capacitors and the vvar decoupling
+--------------------------------------------
+
+Each line's capacitor is sized for its own step at typical, trim 4 and fine
+input 0.6 V, from the dc_table sweep: 33.4 mV for line 0, falling to
+25.6 mV at line 10 and rising to 29.3 mV at line 14. With vkick at 0.860 V
+against 22 pF the capacitors run from 0.85 pF (23.8 um square) to 0.65 pF
+(20.8 um), 10.8 pF in all against release 3's 7.8 pF. vkick at typical can
+be at most about 0.92 V, because the fast corner's step at trim 5 is 1.19
+times typical's and the pass device needs about 40 mV of headroom at
+1.14 V, and the capacitors grow as vkick falls.
+
+The larger capacitors would have raised vvar's capacitance by 3 pF and
+lowered the fine path's pole at slow, 1.080 MHz in the release, below its
+1 MHz row. The vvar decoupling gave up the same capacitance. It was first a
+PMOS of 770 um of width in place of 1000 um, and then a MIM capacitor of 7.7 pF
+(71.6 um square), for the reason of section 16.4. The table below gives
+the lowest fine-path pole over the 16 codes, which lies at code 0, from
+``signoff sim sweeps/sweeps.toml fine_path --corner typical,slow,fast
+--schematic`` on each commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Typical (MHz)
+     - Slow (MHz)
+     - Fast (MHz)
+   * - Commit a7bd1df, PMOS decoupling of 1000 um
+     - 1.179
+     - 1.068
+     - 1.321
+   * - Commit 874f376, MIM decoupling of 7.7 pF
+     - 1.263
+     - 1.082
+     - 1.493
+
+16.4 Attempts
+-------------
+
+The kick was brought within the aim in four steps, each run on the
+schematic with ``signoff sim sweeps/sweeps.toml settling --corner CORNER
+--at trim_code=N --schematic``. The table below gives the worst of the two
+code changes at each case, the time to 1 mV and then the error after 100 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Typical, 4
+     - Slow, 2
+     - Slow, 4
+     - Fast, 5
+   * - 1. vkick 0.86 V, PMOS decoupling (commit b830b79)
+     - 101 ns, 1.0 mV
+     - 485 ns, 24.3 mV
+     - 512 ns, 18.6 mV
+     - 429 ns, 15.5 mV
+   * - 2. MIM decoupling, vkick 0.81 V
+     - 220 ns, 3.5 mV
+     - not run
+     - 412 ns, 14.3 mV
+     - 230 ns, 3.6 mV
+   * - 3. Inverter wells on vkick, vkick 0.80 V
+     - 123 ns, 1.3 mV
+     - 413 ns, 14.2 mV
+     - 372 ns, 10.2 mV
+     - 276 ns, 5.3 mV
+   * - 4. Inverter PMOS 12 um (commit 874f376)
+     - 44 ns, 0.2 mV
+     - 352 ns, 8.8 mV
+     - 377 ns, 7.9 mV
+     - 272 ns, 5.9 mV
+
+In step 1 vkick followed the step to within 0.5 % at slow and fast, yet
+the kick was 6.8 % too large at slow and 6.6 % too small at fast. The
+small-signal capacitance of vvar moved by under 2.5 % over the corners, and
+with every kick capacitor cut to 7 um vvar still lay 60 % and 59 % of the
+step short 20 ns after the change at typical and slow, so the rest of the
+response was alike. The cause is the capacitor corners. The MIM kick
+capacitors move by 10 % at wcs and bcs while the PMOS decoupling and the
+varactors do not, so the kick's share of vvar's capacitance moved with the
+corner. With the decoupling a MIM capacitor too and vkick still at
+0.86 V, the kick was 9.6 % too large at slow and 3.5 % at fast, a spread of
+6 % against 13 %. vkick was then set 7 % lower, which left 3.9 % too large
+at slow and 1.6 % too small at fast. The varactors, about a sixth of vvar's
+capacitance, still set that spread.
+
+Steps 3 and 4 cut the kick's own time. With the inverters' PMOS on vdd
+wells and at 4 um, vkick's 0.63 V at slow and trim 2 drove them so weakly
+that the kick took about 20 ns. The ladder then added charge while vvar was
+still low, and vvar overshot by about 22 mV at 50 ns once the kick was
+complete. Wells on vkick remove the body effect and three times the width
+brings the kick to about 12 ns at slow.
+
+16.5 Settling figures
+---------------------
+
+The table below gives the time to 1 mV and the error after 100 ns on the
+schematic of commit 874f376, against the same deck on the schematic of
+commit a7bd1df. Each entry gives the change from code 0 to 15 and then from
+15 to 0. The enable edge at code 15 follows the change from 0 to 15 within
+2 ns and 0.1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and trim
+     - Before, 1 mV (ns)
+     - Before, after 100 ns (mV)
+     - After, 1 mV (ns)
+     - After, after 100 ns (mV)
+   * - typical, 4
+     - 136, 276
+     - 1.4, -3.6
+     - 44, 6
+     - 0.2, -0.2
+   * - slow, 2
+     - 534, 691
+     - 46.0, -51.7
+     - 352, 328
+     - 8.8, -4.7
+   * - slow, 4
+     - 443, 588
+     - 22.7, -26.5
+     - 337, 377
+     - 7.9, -6.5
+   * - fast, 5
+     - 421, 533
+     - -33.6, 36.4
+     - 252, 272
+     - -5.8, 5.0
+   * - fast, 4
+     - 393, 484
+     - -23.6, 24.4
+     - 262, 289
+     - -6.6, 5.8
+
+The aim of 10 mV after 100 ns and 1 mV by 500 ns is met at every case run.
+
+16.6 Supply, start-up and oscillation
+-------------------------------------
+
+``signoff sim signoff/dahlo.toml supply --corner typical --schematic``
+gave a supply current of 9.512 mA on commit 874f376 against 9.418 mA on the
+schematic of commit a7bd1df. The kick block's 94 uA with the one-unit
+replica makes the difference. The four-unit replica adds 30 uA, about
+9.54 mA by the kick_loop bench's current, which the supply bench did not
+measure. Both stay within the specification's 10 mA.
+
+``signoff sim signoff/dahlo.toml startup --corner slow --schematic`` on the
+circuit of commit 874f376 gave 2.77 ns at -40 C (2.23 ns at code 0). The 125 C
+point ran alone with ``--at temp=125`` and gave 3.96 ns at code 0, 3.55 ns at
+code 15 and 5.14 ns at the weakest point, where the bench's trim search on the
+schematic chose trim 1, as the oscillation bench on the schematic of commit
+a7bd1df did. The release's extracted figures were 2.34 and 4.11 ns (datasheet).
+The kick at the enable edge is slower than before. In the settling runs at slow
+and trim 4 on the schematic, vvar lay 145 mV below its final value 5 ns after
+en rose at code 15 and 39 mV below at 10 ns, against 71 mV below and 54 mV
+above on commit a7bd1df. The start-up times above include that.
+
+``signoff sim signoff/dahlo.toml oscillation --corner slow --schematic`` on the
+circuit of commit 874f376 gave 348.2 mV at the divider at the weakest point, a
+largest single-ended swing of 498.5 mV and a tank peak of 1.444 V, against
+349.0 mV, 498.5 mV and 1.448 V on the schematic of commit a7bd1df. Code 0 ran
+2.6 MHz lower and code 15 0.9 MHz lower. The swing stays within 1.5 mV of its
+500 mV row on both commits, on the schematic.
+
+16.7 Model
+----------
+
+The carrier model (model/dahlo_vco.va) drove ddt(c_kick * code * V(vdd)).
+It now drives each line's own capacitor, c_kick1 to c_kick15, from a
+supply of kick_ratio * scale * i_base * r_base, where scale is the model's
+array-current scale from trim and iref and i_base and r_base are its base
+current and base resistance at the corner. The supply is limited smoothly
+at kick_drop below vdd. benches/model.py measures the 15 capacitors as it
+measured c_kick, and takes kick_ratio from vkick in the block runs against
+its own fit of i_base and r_base. kick_drop is 0.04 V, from the pass
+device's 43 mV of headroom once vkick saturates (kick_loop at fast, trim 7
+and 1.05 V). The model leaves out the supply's droop and recovery, about
+9 % for 20 ns after a kick of all 15 lines.
+
+``signoff sim signoff/dahlo.toml model --corner typical --schematic`` gave
+a model_agreement of 0.220 % on commit c3369aa, above the specification's
+0.2 %, against 0.182 % for the same command on the schematic of commit
+a7bd1df. Both runs used two workers in place of the bench's four, to keep to
+two simulations at once, which changes no figure. The error grew at code 0,
+from 0.163 to 0.220 % at fine input 0.2 V and from 0.133 to 0.191 % at
+0.6 V, and fell slightly at codes 5 and 10. No transistor point has a code
+change in it, so the kick law does not enter them. The same command with
+the decoupling put back to a PMOS of 770 um, and the rest of commit 874f376,
+gave 0.191 % (0.191 and 0.162 % at code 0), so the MIM decoupling adds
+about 0.03 % at code 0 and the rest of the change about 0.01 %. That cause
+was not taken further, and the row is missed on this branch. The release's
+0.174 % is on the extraction, which was not run.
+
+16.8 Not run
+------------
+
+The following were not run on this circuit.
+
+1. The layout. layout/dahlo_core.py still draws release 3's kick
+   capacitors, the kick inverters with 4 um PMOS in the array's vdd well,
+   the PMOS decoupling and no vkick pin. The extraction, the core's DRC and
+   LVS and every bench that simulates the extraction therefore fail until
+   the core is redrawn. The fifteen kick capacitors need about 7,200 um2
+   of MIM against release 3's 5,200 um2, and the decoupling 5,100 um2 of
+   MIM in place of a PMOS of 1,000 um2 of gate, so the capacitors no
+   longer fit over the slices as drawn.
+2. ``make settling`` and every figure above on the extraction. Every
+   settling, start-up and supply figure of this section is from the
+   schematic.
+3. ``signoff run`` on either configuration, and the tuning, model_curve,
+   noise, vbias, headroom and core_oscillation benches. The fine_pole row's
+   own bench, model_curve, was not run, and the poles above come from the
+   fine_path sweep on the schematic only.
+4. The noise bench with vkick in it (section 16.9).
+5. Mismatch of the replica and the OTA, which moves vkick and so every
+   kick by the same share.
+6. The crossings of section 7, and trims other than those in the tables.
+7. The committed parameter cards in model/params/, which ``make
+   model-params`` writes from the extraction. They still hold c_kick.
+
+16.9 Noise of the kick supply
+-----------------------------
+
+The kick_loop bench also prints vkick's noise at 1 MHz with the code 15 load.
+``signoff sim signoff/dahlo.toml kick_loop --corner typical,slow,fast`` with
+that print, on the circuit of commit 874f376, gave 178, 167 and 195 nV/sqrt(Hz)
+at typical, slow and fast. A .noise run of the same deck with one point per
+summary put 132 nV/sqrt(Hz) of the 178 on the replica PMOS, 52 and 49 on the
+OTA's PMOS turn-around pair, 49 on the replica rppd and 35 on each input
+device. The lines that are on pass vkick to vvar through their capacitors,
+high-passed by the ladder, about 0.49 * (f / fp) / sqrt(1 + (f / fp)^2) at code
+15 with fp the fine path's pole. At 1 MHz and fp of 1.6 MHz that is about 0.26,
+or about 46 nV/sqrt(Hz) on vvar at code 15 by hand, against the 26.6
+nV/sqrt(Hz) of vvar's own noise there (section 4.8), and nothing at code 0.
+That would raise the phase noise at code 15 by about 6 dB.
+
+The replica then took four units' width and a quarter of the resistance,
+which halves its share of the noise for 30 uA more. The same command gave
+130, 118 and 146 nV/sqrt(Hz) at typical, slow and fast, about 34 nV/sqrt(Hz)
+on vvar at code 15 by the same hand estimate and 4 dB more phase noise
+there, with vkick unchanged. The
+settling deck at typical and trim 4 and at slow and trim 2 moved by under
+3 ns and 0.3 mV. The OTA's turn-around pair and input devices are the next
+contributors, and a quieter OTA or a capacitor on the replica node, which
+sets vkick's level only at DC, would cut the rest. Neither was built, and
+the noise bench was not run. vkick's noise must come down to about
+20 nV/sqrt(Hz) at 1 MHz before the kick costs under 0.2 dB at code 15, and
+this is the largest open item of the kick.

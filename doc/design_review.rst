@@ -262,8 +262,10 @@ and the band-select rows stand in signoff/pending until then.
      - high
      - Each part of the estimate follows its law (salicided poly
        +3100 ppm/K and metal +3530 ppm/K from the kit, the n-well path as
-       T^1.5). The oscillation and startup benches find the production trim
-       at 27 C and 1.20 V and run the weak point. The tail is 6.9 mA at code
+       T^1.5). The oscillation and startup benches run the weak point at
+       trim 0, the weakest code of the range, which ``make weak-trims``
+       checks against all eight codes (design notes, section 15.3). The
+       tail is 6.9 mA at code
        0 and 3.0 mA at code 15, and its reference follows temperature at
        about +1080 ppm/K (design notes, section 13).
      - oscillation_amplitude and startup at slow, whose benches add the weak
@@ -275,10 +277,13 @@ and the band-select rows stand in signoff/pending until then.
        a change from code 0 to 15.
      - medium
      - Not mended in this release. The capacitors are sized for the plan's
-       mean step of 28 mV at typical, and a replica that follows I * R was
-       not built. The settling after code changes at typical, slow and fast
-       is stated in the datasheet from ``make settling``, for the band
-       select to wait on (design notes, section 14.6).
+       mean step of 28 mV at typical. A kick supply that follows a replica's
+       I * R met the settling aim on the schematic at every corner, but it
+       has no layout, its model law missed model_agreement and its noise
+       would cost about 4 dB at code 15, so the release keeps the old kick
+       (design notes, section 16). The settling after code changes at the
+       production trims is stated in the datasheet from ``make settling``,
+       for the band select to wait on.
      - ``make settling`` at three corners, recorded. Open in
        signoff/pending.
    * - F11
@@ -305,9 +310,9 @@ and the band-select rows stand in signoff/pending until then.
      - high
      - Every code is sized. The ladder falls to code 9 and rises again to
        code 15 through segments whose gates take the complementary lines,
-       and the units give equal steps at typical. The model bench trims as
-       production does, from a second fit at 27 C and 1.20 V (design notes,
-       section 14).
+       and the units give steps tilted to share the error between the
+       corners. The model bench trims as production does, from a second fit
+       at 27 C and 1.20 V (design notes, sections 14 and 15.1).
      - model_step_error and model_gain_ratio on all 16 codes at every
        corner, gain_ratio on the extraction, and ``make curve16`` against
        the transistors at typical.
@@ -334,8 +339,12 @@ and the band-select rows stand in signoff/pending until then.
        runs, the model's 16-code curve in a bench of its own that the bias
        fault reruns without the transistor grid, the code 8 run at typical
        only, and both configurations at once (design notes, section 10).
-     - The clean-clone run's CPU and wall time by bench, against the budget
-       of each, in the design notes, section 10.5.
+       Release 4 runs the weak point at trim 0, fits the model at typical
+       once in one model bench, and trims the tuning bench on 12 ns runs
+       (design notes, sections 15.3 to 15.5).
+     - The clean-clone run's CPU and wall time, 147.6 CPU-minutes for
+       commit ab7e243 against the budget of 200 (design notes, sections
+       10.5 and 15.6).
    * - A3
      - The first budget of 45 min could not be met with the listed means.
        About 113 extracted transients and 216 carrier-model runs needed
@@ -415,8 +424,8 @@ lists them with the configuration that holds them.
      - The bias mirror's base units drawn 4 um long for 8 um, which doubles
        their current
      - source_headroom, in signoff/dahlo.toml, through the headroom bench's
-       one operating point at fast, since the model_curve bench that it
-       reran before now costs more held runs
+       one operating point at fast, since the model bench's curve that it
+       reran before costs held runs
 
 The items below remain open. Each stands in signoff/pending with its reason.
 
@@ -435,15 +444,12 @@ The items below remain open. Each stands in signoff/pending with its reason.
        expected failure, and a tester's table is checked whole when it is read
    * - phase_noise stretch row
      - Set by the sources' and the ladder's noise on vvar
-   * - model_step_error at fast
-     - The model's 16-code steps at fast miss 20 %. Its small frequency
-       errors grow in the steps, and the varactor's curve at fast lies higher
-       than trim can follow (design notes, sections 14.2 and 14.9)
-   * - source_headroom_hot
-     - 0.238 V against 0.25 V at ss, 125 C and trim 7, which a trimmed part
-       of the slow process does not reach (design notes, section 14.7)
    * - Kick that follows I * R (F10)
-     - Not built. Settling at slow takes up to 585 ns against 500 ns
-   * - CPU budget of the sign-off run
-     - 215.2 CPU-minutes against 200 in the release run (design notes,
-       section 14.11)
+     - Built and run on the schematic only, with no layout, a model law
+       that missed model_agreement and noise that would cost about 4 dB at
+       code 15 (design notes, section 16). Settling at slow and trim 2 takes
+       up to 697 ns against 500 ns
+   * - Top codes at trim 6 at fast (F13)
+     - The fast process trims to 5 with about 11 MHz to spare. At trim 6 the
+       top codes reach the flat end of the varactor's slope (design notes,
+       section 15.1)

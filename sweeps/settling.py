@@ -15,6 +15,7 @@ from dahlo import measure
 TOLERANCE   = 1e-3
 DRIFT_SPAN  = 300e-9
 EDGE_MARGIN = 10e-9
+EARLY       = 100e-9
 
 
 class BenchError(RuntimeError):
@@ -80,8 +81,13 @@ def settle(time, signal, start, end) -> dict[str, float]:
     outside = np.flatnonzero(error > TOLERANCE)
     settled = 0.0 if outside.size == 0 else float(time[outside[-1] + 1] - start)
     first_inside = np.flatnonzero(error <= TOLERANCE)[0]
+
+    # Largest error from 100 ns after the event on, signed
+    late = np.flatnonzero(time >= start + EARLY)
+    worst = late[np.argmax(error[late])]
     return {"settling": settled, "final": float(final),
-            "excursion": float(error[first_inside:].max()), "drift_rate": drift / DRIFT_SPAN}
+            "excursion": float(error[first_inside:].max()), "drift_rate": drift / DRIFT_SPAN,
+            "error_after_early": float(signal[worst] - final)}
 
 
 def main() -> None:
@@ -101,6 +107,7 @@ def main() -> None:
         measure.figure(f"vvar_final_{name}_v", result["final"])
         measure.figure(f"excursion_{name}_mv", result["excursion"] * 1e3)
         measure.figure(f"drift_{name}_mv_per_us", result["drift_rate"] * 1e-3)
+        measure.figure(f"error_after_100ns_{name}_mv", result["error_after_early"] * 1e3)
     if failures:
         raise BenchError("; ".join(failures))
 

@@ -35,12 +35,18 @@ Biref       vdd_drive  iref       I = 20u * (1 + iref_tc * (temper - 27))
 Riref       vdd_drive  iref       10meg
 
 * ------------------------------------------------------------------------------
-* Static pins, trim 4 and fine input 0.6 V
+* Static pins, trim code and fine input 0.6 V
 * ------------------------------------------------------------------------------
 
-Vtrim0      trim0_in   0          0
-Vtrim1      trim1_in   0          0
-Vtrim2      trim2_in   0          {vdd}
+* Production trims are 4 at typical, 2 at slow and 5 at fast (--at trim_code=N)
+.param trim_code = 4
+.param trim_bit0 = {trim_code - 2 * floor(trim_code / 2)}
+.param trim_bit1 = {floor(trim_code / 2) - 2 * floor(trim_code / 4)}
+.param trim_bit2 = {floor(trim_code / 4)}
+
+Vtrim0      trim0_in   0          {vdd * trim_bit0}
+Vtrim1      trim1_in   0          {vdd * trim_bit1}
+Vtrim2      trim2_in   0          {vdd * trim_bit2}
 Rtrim0      trim0_in   trim0      1k
 Rtrim1      trim1_in   trim1      1k
 Rtrim2      trim2_in   trim2      1k

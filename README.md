@@ -73,14 +73,14 @@ The table below gives every row of signoff/dahlo.limits.toml and
 signoff/dahlo_core.limits.toml and the rows that the project adds, each with
 its limit, its figure at typical, its worst figure over the corners that it
 runs at, and its status. All figures come from the sign-off runs of `.ci/run`
-on a clean clone of commit 327aca9 with an empty HOME (exit 0, 32 min 49 s, 215 CPU-minutes), with the
+on a clean clone of commit ab7e243 with an empty HOME (exit 0, 24 min 44 s, 148 CPU-minutes), with the
 core simulated from its capacitance extraction (fingers off the tank joined
 by `make extract`) and the bias, buffer, coil and decoder as schematics. Runs
 whose band code never changes drive the thermometer lines from static levels
 through kit inverters (design notes, section 10). In that run
-signoff/dahlo.toml ended SIGNOFF OPEN, with model_step_error at fast,
-source_headroom_hot and the five band-select rows, which are not built yet,
-open in signoff/pending, and signoff/dahlo_core.toml ended SIGNOFF PASS, with
+signoff/dahlo.toml ended SIGNOFF OPEN, with the five band-select rows, which
+are not built yet, open in signoff/pending, and signoff/dahlo_core.toml ended
+SIGNOFF PASS, with
 DRC, LVS, extraction and core_oscillation at every corner. All four planted
 faults failed the check that they aim at: the varactor's tie gap failed DRC,
 the coupling capacitor failed core_oscillation, the decoder's off-by-one
@@ -90,44 +90,46 @@ judged on the Verilog-A model.
 
 | Row | Limit | Typical | Worst, where | Status |
 |---|---|---|---|---|
-| oscillates_typical | 5.2 to 6.0 GHz | 5.665 GHz | typical only | met |
-| oscillation_amplitude | at least 300 mV | 416 mV | 350 mV, slow (the weak point at 125 C) | met |
-| coverage_low | at most 5.2 GHz | 4.861 GHz | 5.093 GHz, slow | met |
-| coverage_high | at least 6.0 GHz | 6.414 GHz | 6.280 GHz, fast | met |
-| band_span | at least 1.5 steps | 2.52 steps | 2.02 steps, fast | met |
-| step_uniformity | at most 20 % | 1.7 % | 9.1 %, fast | met |
-| step_uniformity_untrimmed (stretch) | reported | 1.7 % | 12.6 %, fast | reported |
-| gain_ratio | at most 1.5 | 1.066 | 1.286, fast | met |
-| gain_ratio_stretch (stretch) | at most 1.3 | 1.066 | 1.286, fast | met |
-| vbias_mismatch | at most 15 % | 2.32 %, worst of 10 samples | typical only | met |
-| startup | at most 15 ns | not run there | 4.11 ns, slow at 125 C | met |
-| supply_current | at most 10 mA | 9.41 mA | typical only | met |
-| model_agreement (model) | at most 0.2 % | 0.174 % | typical only | met |
+| oscillates_typical | 5.2 to 6.0 GHz | 5.699 GHz | typical only | met |
+| oscillation_amplitude | at least 300 mV | 413 mV | 337 mV, slow (the weak point at 125 C, trim 0) | met |
+| coverage_low | at most 5.2 GHz | 4.880 GHz | 5.112 GHz, slow | met |
+| coverage_high | at least 6.0 GHz | 6.399 GHz | 6.262 GHz, fast | met |
+| band_span | at least 1.5 steps | 2.56 steps | 2.16 steps, fast | met |
+| step_uniformity | at most 20 % | 5.8 % | 8.4 %, slow | met |
+| step_uniformity_untrimmed (stretch) | reported | 5.8 % | 14.0 %, slow | reported |
+| gain_ratio | at most 1.5 | 1.099 | 1.268, fast | met |
+| gain_ratio_stretch (stretch) | at most 1.3 | 1.099 | 1.268, fast | met |
+| vbias_mismatch | at most 15 % | 2.49 %, worst of 10 samples | typical only | met |
+| startup | at most 15 ns | not run there | 4.23 ns, slow at 125 C | met |
+| supply_current | at most 10 mA | 9.40 mA | typical only | met |
+| model_agreement (model) | at most 0.2 % | 0.128 % | typical only | met |
 | decoder_function, decoder_reset (Icarus) | 0 | 0 and 0 | no corner | met |
 | decoder_routing (OpenROAD flow) | 0 | 0 | no corner | met |
 | decoder_slack_slow, decoder_slack_fast | at least 0 ns | 0.802 ns, 0.327 ns | no corner | met |
 | band_select_function, band_select_reset, band_select_routing, band_select_slack_slow, band_select_slack_fast | 0, 0, 0, at least 0 ns | not built yet | not built yet | pending |
 | phase_noise (stretch) | at most -105 dBc/Hz | -85.9 dBc/Hz | typical only | missed |
-| core_oscillation (drawn core) | at least 300 mV | 416 mV | 359 mV, fast | met |
-| source_headroom (project) | at least 0.25 V | not run there | 0.334 V, fast at 1.14 V | met |
-| source_headroom_hot (project) | at least 0.25 V | not run there | 0.238 V, slow at 125 C | missed, pending |
-| swing_stress (project) | at most 500 mV | 433 mV | 482 mV, slow | met |
-| tank_peak_oscillation (project) | at most 1.6 V | 1.487 V | 1.511 V, fast | met |
-| tank_peak_tuning (project) | at most 1.6 V | 1.500 V | 1.537 V, fast | met |
+| core_oscillation (drawn core) | at least 300 mV | 413 mV | 356 mV, fast | met |
+| source_headroom (project) | at least 0.25 V | not run there | 0.353 V, fast at 1.14 V | met |
+| source_headroom_hot (project) | at least 0.25 V | not run there | 0.255 V, slow at 125 C | met |
+| swing_stress (project) | at most 500 mV | 440 mV | 487 mV, slow | met |
+| tank_peak_oscillation (project) | at most 1.6 V | 1.489 V | 1.514 V, fast | met |
+| tank_peak_tuning (project) | at most 1.6 V | 1.502 V | 1.542 V, fast | met |
 | bias_startup (project) | at most 10 us | 0 us | 0.015 us, fast | met |
 | bias_restart (project) | at most 10 us | 0.008 us | 0.016 us, slow | met |
-| fine_pole (project, extracted blocks) | at least 1 MHz | 1.194 MHz | 1.080 MHz, slow | met |
-| model_pole (project, model) | at most 5 % | 0.44 % | 0.44 %, typical | met |
-| model_overlap (project, model) | at least 0.5 steps | 1.51 steps | 1.31 steps, fast | met |
-| model_step_error (project, model) | at most 20 % | 12.7 % | 22.1 %, fast | missed at fast, pending |
-| model_gain_ratio (project, model) | at most 1.5 | 1.235 | 1.301, slow | met |
+| fine_pole (project, extracted blocks) | at least 1 MHz | 1.192 MHz | 1.079 MHz, slow | met |
+| model_pole (project, model) | at most 5 % | 0.59 % | 0.59 %, typical | met |
+| model_overlap (project, model) | at least 0.5 steps | 1.53 steps | 1.44 steps, fast | met |
+| model_step_error (project, model) | at most 20 % | 6.4 % | 13.9 %, fast | met |
+| model_gain_ratio (project, model) | at most 1.5 | 1.254 | 1.308, slow | met |
 | model_trim_range (project, model) | 0 | 0 | typical only | met |
 
 Against release 3's run of commit 1d025c8, gain_ratio now holds at every
-corner, with the stretch of 1.3 too, the steps are more even, the weak hot
-point is run and met, and the supply current rose from 8.01 to 9.41 mA with
-the tail that the hot tank loss needs (design notes, sections 13 and 14). The
-design notes give the run's CPU time against its budget (section 14.11).
+corner, with the stretch of 1.3 too, every one of the 16 codes is sized and
+the model's 16-code rows hold at every corner, the weak hot point is run and
+met, the source headroom at ss and 125 C is met, and the supply current rose
+from 8.01 to 9.40 mA with the tail that the hot tank loss needs (design
+notes, sections 13 to 15). The run used 148 CPU-minutes against the budget
+of 200, with two other simulations beside it (design notes, section 15.6).
 
 The drawn core is clean in the kit's DRC and matches its schematic in LVS
 (netgen matches both circuits uniquely, 222 devices each), and the project's
