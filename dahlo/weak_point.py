@@ -15,7 +15,7 @@ BAND           = 0
 FINE_V         = 1.0
 CONDITIONS     = deck.Conditions(vdd=VDD, temp=TEMP)
 
-# The swing there falls with the trim code, so the range's first code is
+# The swing there rises with the trim code, so the range's first code is
 # its weakest (make weak-trims, design notes section 15.3). Running it spares
 # each bench the trim search that production would make.
 TRIM           = trim.FIRST_CODE

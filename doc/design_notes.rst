@@ -2852,7 +2852,9 @@ corner.
    release's circuit (commit 9a1b3fb).
 
 The table below gives the model bench's 16-code figures of attempt 3 at each
-corner's production trim, beside the clean-clone run of commit 327aca9.
+corner's production trim, from ``signoff sim signoff/dahlo.toml model`` on
+commit 9a1b3fb, beside the clean-clone run of commit 327aca9. The release
+run of commit ab7e243 gives the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -2868,7 +2870,7 @@ corner's production trim, beside the clean-clone run of commit 327aca9.
      - 6.44, was 12.72
      - 1.254, was 1.235
      - 1.53, was 1.51
-     - see the run's log
+     - 2.51, was 2.47
    * - Slow
      - 2
      - 7.44, was 11.57
@@ -2916,17 +2918,18 @@ signoff/dahlo.toml headroom --corner slow --at temp=125``.
    (commit 9a1b3fb). At ff, 125 C and 1.14 V, source_headroom reads
    0.3532 V.
 
-Each steering switch's two drains add junction capacitance on vvar, and the
-planted bias-mirror fault still fails source_headroom, at 0.2084 V
-(``signoff run signoff/dahlo.toml --only faults`` on the tree of commit
-9a1b3fb).
+Each steering switch now has two drains on vvar, and the fine_pole row reads
+1.079 MHz at slow in the release run against 1.080 MHz before (section
+15.6). The planted bias-mirror fault still fails source_headroom, at
+0.2084 V (``signoff run signoff/dahlo.toml --only faults`` on the tree of
+commit 9a1b3fb).
 
 15.3 Weakest trim code
 ----------------------
 
 The oscillation and startup benches ran the weak point at the trim that
 production would choose on the slow process, which cost each of them a trim
-search of six 12 ns runs. The swing at the weak point falls steadily with
+search of six 12 ns runs. The swing at the weak point rises steadily with
 the trim code, since a lower trim lowers vvar and the frequency, where the
 varactors' loss is highest. A scratch bench that ran the oscillation bench's
 deck at the weak point on the circuit of commit 327aca9 gave 333.0 mV at
@@ -2961,8 +2964,8 @@ The oscillation bench at slow on commit 9a1b3fb gives
 337.1 mV at the weak point, with 499.4 mV at code 0 and 440.6 mV at code 15
 (``signoff sim signoff/dahlo.toml oscillation --corner slow``). That meets
 oscillation_amplitude's 300 mV and lies below the target of 340 mV of
-section 13, which was set at the production trim, where the swing is about
-17 mV larger.
+section 13, which was set at the production trim, 2, where the swing is
+355.6 mV.
 
 15.4 Trim search on short runs
 ------------------------------
@@ -2974,8 +2977,8 @@ do, in place of 25 ns with an 8 ns window. At typical the search's trim 4
 and the grid's trim 4 run at the same conditions: the 12 ns runs gave a
 midpoint of 5.62916 GHz against 5.62762 GHz from the 25 ns runs, 1.5 MHz or
 0.027 % higher, where a shift of both trims' midpoints by 10 MHz would make
-trim 3 the nearer (``signoff sim signoff/dahlo.toml tuning --corner typical`` on commit
-9a1b3fb). ``make search-length`` runs the whole search both ways at each
+trim 3 the nearer (``signoff sim signoff/dahlo.toml tuning --corner
+typical`` on commit 9a1b3fb). ``make search-length`` runs the whole search both ways at each
 corner and fails if the chosen codes differ. On commit 9a1b3fb both ways
 chose trim 4 at typical, 2 at slow and 5 at fast, and every midpoint of the
 12 ns runs lay 1.4 to 1.7 MHz above that of the 25 ns runs.
@@ -3014,6 +3017,9 @@ corner from ``signoff sim signoff/dahlo.toml tuning --corner CORNER``.
      - 1.268
      - 4.6643 and 6.2619
      - 2.16
+
+The step error before trim at slow, at trim 4, rose from 8.1 % in the run
+of commit 327aca9 to 14.0 %. Its stretch row is reported with no limit.
 
 The startup bench at slow and 125 C gives 4.23 ns, at the weak point at
 trim 0, with 3.26 to 4.02 ns at codes 0 and 15 (``signoff sim
