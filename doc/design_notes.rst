@@ -3082,6 +3082,15 @@ corrections (section 15.5), and the tuning bench's trim runs, now 12 ns,
 the plan, which a 2-core machine that stays busy would take in about 75 min
 of wall time.
 
+The same command on a clean clone of commit c714d00, which changes only
+documents, the settling sweep and its make target, comments and the
+committed cards against commit ab7e243, ran alone on the machine. It exited 0 in 20 min 31 s with
+155.3 CPU-minutes (user 154.1, system 1.1), of which signoff/dahlo.toml
+took 140.5 and signoff/dahlo_core.toml 13.8, and every row's figure in
+spec/values.csv was the same as in the run of commit ab7e243. The two runs'
+CPU times differ by 5 % with the machine's load, so the budget's margin is
+read from the larger.
+
 15.7 Sixteen codes on the transistors
 -------------------------------------
 

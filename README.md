@@ -129,7 +129,9 @@ the model's 16-code rows hold at every corner, the weak hot point is run and
 met, the source headroom at ss and 125 C is met, and the supply current rose
 from 8.01 to 9.40 mA with the tail that the hot tank loss needs (design
 notes, sections 13 to 15). The run used 148 CPU-minutes against the budget
-of 200, with two other simulations beside it (design notes, section 15.6).
+of 200, with two other simulations beside it. A second clean-clone run, of
+commit c714d00 alone on the machine, gave the same figures in 20 min 31 s
+and 155 CPU-minutes (design notes, section 15.6).
 
 The drawn core is clean in the kit's DRC and matches its schematic in LVS
 (netgen matches both circuits uniquely, 222 devices each), and the project's
