@@ -350,12 +350,12 @@ that section 4 names (extracted, trim 4).
 
 The benches measure frequency over 17 to 25 ns after the enable edge. VVAR
 then still sits a few mV above its steady value and relaxes with about
-100 ns, so the steady frequency lies up to 0.25 % below the curve, most at
+100 ns, so the steady frequency lies up to 0.26 % below the curve, most at
 code 0, whose tail and swing are largest. ``make
 vvar-offset`` runs codes 0 and 15 at trim 4 and fine input 0.6 V for 500 ns
 and gives the offset in the table below.
 
-.. figures: outside the run, make vvar-offset on the circuit of commit 1a31767
+.. figures: outside the run, make vvar-offset on the circuit of commit ab7e243
 
 .. list-table::
    :header-rows: 1
@@ -364,11 +364,11 @@ and gives the offset in the table below.
      - Code 0
      - Code 15
    * - VVAR above its steady value at 17 to 25 ns
-     - 4.62 mV
-     - 2.50 mV
+     - 4.79 mV
+     - 2.49 mV
    * - Frequency above its steady value at 17 to 25 ns
-     - 12.2 MHz, 0.25 %
-     - 6.8 MHz, 0.11 %
+     - 12.8 MHz, 0.26 %
+     - 6.9 MHz, 0.11 %
    * - Time for the offset to fall to 1/e after 25 ns
      - 124 ns
      - 98 ns
@@ -670,11 +670,10 @@ and then released, it returns to that point within 0.02 us at every corner.
 
 The coil's tap and the varactors' gates sit at vdd while VVAR is referred to
 vss, so a supply movement appears almost whole across the varactors. The
-table below gives the pushing from ``make pushing`` on commit fa93b76
-(extracted, typical), before the last change of the ladder and of the tail's
-reference.
+table below gives the pushing from ``make pushing`` on the circuit of
+commit ab7e243 (extracted, typical).
 
-.. figures: outside the run, make pushing on commit fa93b76
+.. figures: outside the run, make pushing on the circuit of commit ab7e243
 
 .. list-table::
    :header-rows: 1
@@ -683,19 +682,19 @@ reference.
      - Code 0
      - Code 15
    * - Static pushing, 1.14 to 1.26 V
-     - -2232 MHz/V
-     - -2792 MHz/V
+     - -2267 MHz/V
+     - -2648 MHz/V
    * - Pushing at 100 kHz
-     - 2458 MHz/V
-     - 2542 MHz/V
+     - 2441 MHz/V
+     - 2372 MHz/V
    * - Pushing at 1 MHz
-     - 2066 MHz/V
-     - 2276 MHz/V
+     - 1968 MHz/V
+     - 2018 MHz/V
    * - Pushing at 10 MHz
-     - 969 MHz/V
-     - 500 MHz/V
+     - 964 MHz/V
+     - 369 MHz/V
 
-A supply noise of 1 nV/sqrt(Hz) at 1 MHz gives 2.1 to 2.3 Hz/sqrt(Hz) of
+A supply noise of 1 nV/sqrt(Hz) at 1 MHz gives about 2.0 Hz/sqrt(Hz) of
 frequency noise. The supply that feeds the macro must be filtered to that
 level, or the loop must suppress it.
 
@@ -867,13 +866,13 @@ with VVAR held, by a drive factor that is a line in the code.
    0.52 % and = model.pole_error_pct@slow
    0.36 % of = model.pole_error_pct@fast
 
-The plot below, from ``make model-step`` on release 3's circuit and model,
-gives VVAR after a 0.1 V fine-input step at codes 0 and 15 and after the
-enable edge at code 15, with the tank held at vdd. It was not run again for
-this release. The pole from the step is 1.222 MHz in the model against
-1.213 MHz in the transistors at code 0, and 1.936 against 1.868 MHz at code
-15. After the enable edge the model settles within 1 mV in 234 ns against
-the transistors' 252 ns.
+The plot below, from ``make model-step`` on the circuit of commit ab7e243
+with the committed typical parameter set, gives VVAR after a 0.1 V
+fine-input step at codes 0 and 15 and after the enable edge at code 15, with
+the tank held at vdd. The pole from the step is 1.169 MHz in the model
+against 1.160 MHz in the transistors at code 0, and 1.573 against
+1.527 MHz at code 15. After the enable edge the model settles within 1 mV in
+236 ns against the transistors' 250 ns.
 
 .. image:: model_step.png
 

@@ -3189,6 +3189,43 @@ while the kick capacitors stayed, and the slow and fast cases moved by up to
 24 ns. The kick was not resized, since finding F10 stays open and the
 kick's sizing belongs with its replica.
 
+15.9 Sweeps again on the release's circuit
+------------------------------------------
+
+``make pushing`` and ``make model-step`` ran again on the circuit of commit
+ab7e243, the second with the committed typical parameter set of that run.
+The table below gives the pushing against the run of commit fa93b76.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Code 0
+     - Code 15
+   * - Static pushing, 1.14 to 1.26 V (MHz/V)
+     - -2267, was -2232
+     - -2648, was -2792
+   * - Pushing at 100 kHz (MHz/V)
+     - 2441, was 2458
+     - 2372, was 2542
+   * - Pushing at 1 MHz (MHz/V)
+     - 1968, was 2066
+     - 2018, was 2276
+   * - Pushing at 10 MHz (MHz/V)
+     - 964, was 969
+     - 369, was 500
+
+In ``make model-step`` the pole from a 0.1 V fine-input step is 1.169 MHz in
+the model against 1.160 MHz in the transistors at code 0, and 1.573 against
+1.527 MHz at code 15, and after the enable edge at code 15 the model
+settles within 1 mV in 236 ns against the transistors' 250 ns. A model run
+took 0.38 to 0.40 s of wall time against 11.3 to 13.1 s for the transistors.
+``make vvar-offset`` on the same circuit gives vvar in the benches' window of
+17 to 25 ns 4.79 mV above the end of the 500 ns run at code 0 and 2.49 mV at
+code 15, and the frequency 12.8 MHz (0.258 %) and 6.9 MHz (0.110 %) high,
+falling to 1/e in 124 and 98 ns. The model's own runs give 4.53 and
+2.25 mV, 12.0 MHz (0.242 %) and 6.2 MHz (0.099 %).
+
 16. Kick that follows I * R, an attempt
 =======================================
 
