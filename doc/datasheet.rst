@@ -900,6 +900,10 @@ lists them, and CI prints that list.
   lower would trim to 6, where the top codes reach the flat end of the
   varactor's slope and the model's 16-code gain ratio reads 1.58 against
   1.5 (design notes, section 15.1).
+* At ss with bcs passives, -40 C and 1.14 V, a crossing outside the
+  specification's corners, code 0's single-ended swing reaches 511.8 mV
+  against the 500 mV that the project holds for the thin-oxide pair and
+  varactors (design notes, section 15.10).
 * The band-select state machine and its five rows are not built yet.
 
 .. figures in the paragraph above

@@ -3226,6 +3226,67 @@ code 15, and the frequency 12.8 MHz (0.258 %) and 6.9 MHz (0.110 %) high,
 falling to 1/e in 124 and 98 ns. The model's own runs give 4.53 and
 2.25 mV, 12.0 MHz (0.242 %) and 6.2 MHz (0.099 %).
 
+15.10 Crossings
+---------------
+
+``make crossings`` ran on the circuit of commit ab7e243. Its script first
+marked every oscillation run failed, since the oscillation bench runs code 8
+at typical alone and the row oscillates_typical then has no value at a
+crossing, so the script now leaves that row out of its check. The table
+below gives the oscillation bench's figures at trim 4 and fine input 0.6 V,
+at codes 0 and 15, and the headroom bench's smallest source Vsd at code 15,
+trim 7 and fine input 0.2 V. The slow crossings add the weak point of
+section 15.3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - f (GHz)
+     - Amplitude (mV)
+     - Largest swing (mV)
+     - Tank peak (V)
+     - Smallest Vsd (V)
+   * - ss, 125 C, 1.14 V
+     - 5.132, 6.598
+     - 397.6, 409.4, weak point 337.1
+     - 360.3
+     - 1.422
+     - 0.255
+   * - ff, -40 C, 1.26 V
+     - 4.802, 5.860
+     - 518.0, 392.1
+     - 465.1
+     - 1.575
+     - 0.637
+   * - ff, 125 C, 1.14 V
+     - 4.945, 6.316
+     - 386.2, 361.3
+     - 333.7
+     - 1.386
+     - 0.353
+   * - ss with bcs passives, -40 C, 1.14 V
+     - 5.232, 6.292
+     - 510.2, 415.3, weak point 349.8
+     - 511.8, missed
+     - 1.463
+     - 0.501
+   * - ff with wcs passives, 125 C, 1.26 V
+     - 4.766, 6.304
+     - 399.1, 404.7
+     - 343.6
+     - 1.520
+     - 0.323
+
+At ss with bcs passives, -40 C and 1.14 V, code 0's single-ended swing is
+511.8 mV against the 500 mV of the project row swing_stress, which CI holds
+at the specification's corners, where slow reads 486.8 mV. With bcs
+passives the tail reference's rppd gives more current than with the wcs
+passives of the slow corner, so code 0's swing rises above the slow
+corner's. No fix was made in this release,
+and the case stands in signoff/pending. The largest
+tank peak, 1.575 V at ff, -40 C and 1.26 V, stays within 1.6 V.
+
 16. Kick that follows I * R, an attempt
 =======================================
 

@@ -449,6 +449,9 @@ The items below remain open. Each stands in signoff/pending with its reason.
        that missed model_agreement and noise that would cost about 4 dB at
        code 15 (design notes, section 16). Settling at slow and trim 2 takes
        up to 697 ns against 500 ns
+   * - Swing at ss with bcs passives, -40 C and 1.14 V
+     - 511.8 mV at code 0 against swing_stress's 500 mV, at a crossing
+       outside CI's corners (design notes, section 15.10)
    * - Top codes at trim 6 at fast (F13)
      - The fast process trims to 5 with about 11 MHz to spare. At trim 6 the
        top codes reach the flat end of the varactor's slope (design notes,

@@ -24,6 +24,7 @@ CROSSINGS=(
 # it printed figures and reported no error.
 FIGURE='^[[:space:]]*[A-Za-z_][A-Za-z0-9_]* = [-+0-9.eE]+[[:space:]]*$'
 FAILURE="Error:|ERROR|exited with|gave no value|no line 'name = number'"
+TYPICAL_ONLY="^row oscillates_typical, not measured"
 
 # ------------------------------------------------------------------------------
 # One crossing
@@ -43,14 +44,17 @@ run_crossing() {
     cat "$OUT/$name/$bench"/spec/"$bench"/*/run.log "$OUT/$name/$bench"/spec/"$bench"/*/post.log \
       "$OUT/$name/$bench"/spec/"$bench"/*/command.log \
       2>/dev/null | grep -E "$FIGURE" | sed -E 's/^[[:space:]]+//' >"$figures"
-    if grep -Eq "$FAILURE" "$log" || [ ! -s "$figures" ]; then
+    # The oscillation bench runs code 8 at typical alone, so the row
+    # oscillates_typical has no value at a crossing and is left out here.
+    # signoff sim exits 1 for it too, which the check of its exit allows.
+    if grep -v "$TYPICAL_ONLY" "$log" | grep -Eq "$FAILURE" || [ ! -s "$figures" ]; then
       echo "FAILED, see $log" >>"$figures"
     fi
 
     # Verdicts on the rows that the bench feeds. signoff sim exits 1 when one
     # is missed, which is a result here, not a failure of the run.
     grep '^row ' "$log" >>"$figures"
-    if [ "$status" -ne 0 ] && ! grep -q -e '^row .*, missed' -e '^FAILED' "$figures"; then
+    if [ "$status" -ne 0 ] && ! grep -q -e '^row .*, missed' -e '^FAILED' -e "$TYPICAL_ONLY" "$figures"; then
       echo "FAILED, signoff sim exited $status, see $log" >>"$figures"
     fi
   done
