@@ -121,8 +121,8 @@ class Simulator:
 # Trim search and grid
 # ------------------------------------------------------------------------------
 
-def trim_frequency(simulator, conditions, code) -> float:
-    runs = [simulator.start(Point(conditions, code, band, CENTRE_V, SEARCH_STOP_S)) for band in TRIM_BANDS]
+def trim_frequency(simulator, conditions, code, stop=SEARCH_STOP_S) -> float:
+    runs = [simulator.start(Point(conditions, code, band, CENTRE_V, stop)) for band in TRIM_BANDS]
     return sum(run.result().frequency for run in runs) / len(runs)
 
 

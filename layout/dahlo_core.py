@@ -743,17 +743,18 @@ for k, piece in enumerate(slices):
     box("Metal1", dump.strip(1) - 0.08, y - 0.2, steer.strip(0) + 0.08, y + 0.2)
     pad(x + TRACK["SOURCE"], y)
     cut("Via2", x + TRACK["SOURCE"], y)
-    for strip in range(1, STEER["ng"] + 1, 2):
+    drains, steered = range(1, STEER["ng"] + 1, 2), range(0, STEER["ng"] + 1, 2)
+    for strip in drains:
         tap(steer.strip(strip), y)
     box("Metal2", steer.strip(1) - 0.105, y - 0.19,
-        max(x + TRACK["VVAR"] + 0.19, steer.strip(STEER["ng"] - 1 + STEER["ng"] % 2) + 0.105), y + 0.19)
+        max(x + TRACK["VVAR"] + 0.19, steer.strip(drains[-1]) + 0.105), y + 0.19)
 
     # Steer's inner sources to its first, above the drains' bar
     if STEER["ng"] > 1:
         high = PMOS_Y + 3.0
-        for strip in range(0, STEER["ng"] + 1, 2):
+        for strip in steered:
             tap(steer.strip(strip), high)
-        box("Metal2", steer.strip(0) - 0.105, high - 0.19, steer.strip(2 * (STEER["ng"] // 2)) + 0.105, high + 0.19)
+        box("Metal2", steer.strip(0) - 0.105, high - 0.19, steer.strip(steered[-1]) + 0.105, high + 0.19)
     cut("Via2", x + TRACK["VVAR"], y)
     line(x, "VVAR", y - 0.19, y + 0.19)
 

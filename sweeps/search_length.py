@@ -15,11 +15,7 @@ from dahlo import deck, measure, trim
 
 
 def search(simulator, stop) -> trim.TrimResult:
-    def midpoint(code):
-        runs = [simulator.start(tuning.Point(deck.PRODUCTION, code, band, tuning.CENTRE_V, stop))
-                for band in tuning.TRIM_BANDS]
-        return sum(run.result().frequency for run in runs) / len(runs)
-    return trim.search(midpoint)
+    return trim.search(lambda code: tuning.trim_frequency(simulator, deck.PRODUCTION, code, stop))
 
 
 def main() -> None:
