@@ -302,8 +302,9 @@ in volts and the measured frequency in hertz. The rows below are an example.
 
 Rows may come in any order. Each trim code in the file has one row for band
 code 0 and one for band code 15, and the file needs only the trim codes that
-the search asks for. The search asks for codes 0 and 7 and then halves the
-interval that holds the target.
+the search asks for. The search starts at trim code 4, asks for the code
+that the midpoint there predicts and its neighbour on the target's side, and
+walks on one code at a time where the prediction falls short.
 
 2. Checks
 

@@ -58,7 +58,7 @@ The macro's pins are listed below.
      - 1.14 to 1.26 V
    * - en
      - input
-     - High enables the oscillator, the tail and the buffer. The arrays stay biased while en is low.
+     - High enables the oscillator, the tail and the buffer. The arrays stay biased while en is low, with VVAR at code 0's value.
    * - code[3:0]
      - input
      - Band code, binary, 0 is the lowest band
@@ -111,17 +111,21 @@ extremes.
 The table below gives every row of the specification with its limit and its
 figure at typical, slow and fast. The corners are typical (tt, 1.20 V, 27 C),
 slow (ss, 1.14 V, -40 C, passives wcs) and fast (ff, 1.26 V, 125 C, passives
-bcs). Unless marked otherwise, each figure comes from the transistors with
-the core simulated from its capacitance extraction (extracted), in the
-sign-off run of ``.ci/run`` on a clean clone of commit ab7e243. Rows after
-trim use the trim code that the procedure of section 10 chose at 27 C and
-1.20 V on each corner's process, which was 4 at typical, 2 at slow and 5 at
-fast. The amplitude at slow is that of the weakest point, ss at 125 C and
-1.14 V, band code 0 and fine input 1.0 V, at trim 0, the weakest code of the
-trim range. Comments in this file's source name the run's figure behind every
-number of the tables of sections 4, 6 and 10 and behind the run's figures in
-the text, and ``make datasheet-check`` compares them with that run's figures
-file, doc/run/figures.csv.
+bcs). Unless marked otherwise, each figure comes from the transistors with the
+core simulated from its capacitance extraction (extracted), in the sign-off
+run of ``.ci/run`` on a clean clone of commit ab7e243. Rows after trim use the
+trim code that the procedure of section 10 chose at 27 C and 1.20 V on each
+corner's process, which was 4 at typical, 2 at slow and 5 at fast. The search
+reads the frequencies early in the run, where they lie above their steady
+values by the offset of section 5. On a tester's steady frequencies the fast
+process trims to 6, and the fast column is at trim 5. The rows of frequency,
+amplitude and gain come from runs that start with en high from the operating
+point, as section 5 describes. The amplitude at slow is that of the weakest
+point, ss at 125 C and 1.14 V, band code 0 and fine input 1.0 V, at trim 0,
+the weakest code of the trim range. Comments in this file's source name the
+run's figure behind every number of the tables of sections 4, 6 and 10 and
+behind the run's figures in the text, and ``make datasheet-check`` compares
+them with that run's figures file, doc/run/figures.csv.
 
 .. figures in the paragraph above
    was 4 at typical = tuning.trim_code@typical
@@ -348,12 +352,15 @@ that section 4 names (extracted, trim 4).
 
 .. image:: tuning_curve.png
 
-The benches measure frequency over 17 to 25 ns after the enable edge. VVAR
-then still sits a few mV above its steady value and relaxes with about
-100 ns, so the steady frequency lies up to 0.26 % below the curve, most at
-code 0, whose tail and swing are largest. ``make
-vvar-offset`` runs codes 0 and 15 at trim 4 and fine input 0.6 V for 500 ns
-and gives the offset in the table below.
+Each run starts from the operating point with en high and the band code set,
+so VVAR starts at its steady value, and frequency is measured over 17 to
+25 ns. After an enable edge or a code change VVAR first settles as section 7
+gives, and frequencies read within that time differ from the tables. In the
+window the swing's own charge still holds VVAR a few mV above its steady
+value, and it relaxes with about 100 ns, so the steady frequency lies up to
+0.26 % below the curve, most at code 0, whose tail and swing are largest.
+``make vvar-offset`` runs codes 0 and 15 at trim 4 and fine input 0.6 V for
+500 ns and gives the offset in the table below.
 
 .. figures: outside the run, make vvar-offset on the circuit of commit ab7e243
 
@@ -397,10 +404,11 @@ to the smallest gain over 0.2 to 1.0 V, over codes 0, 5, 10 and 15, is the
 gain ratio of section 4.
 
 The table below gives the gain of every code that the tuning bench measures,
-at every corner after trim, from the sign-off run that section 4 names. Each
-entry gives the gain over 0.2 to 1.0 V, which follows from the frequencies at
-the two ends of the range, and then the gains over 0.2 to 0.6 V and over 0.6
-to 1.0 V that the bench prints.
+at every corner after trim, from the sign-off run that section 4 names, with
+en high from the operating point as in section 5. Each entry gives the gain
+over 0.2 to 1.0 V, which follows from the frequencies at the two ends of the
+range, and then the gains over 0.2 to 0.6 V and over 0.6 to 1.0 V that the
+bench prints.
 
 .. figures: run
    columns label, typical, slow, fast
@@ -651,19 +659,26 @@ the kick capacitors stayed.
 8. Start-up
 ===========
 
-The arrays stay biased while en is low, so VVAR sits at its code's value at
-the enable edge, and the tail's reference is a Vgs/R loop with its own
-start-up. The slow corner's start-up to 300 mV at the divider input is
-2.26 ns at -40 C and 4.23 ns at 125 C (extracted, with the tank loss
-estimate), and the tail reference starts within 10 us of a 1 us supply ramp
-at every corner. Its start-up senses the reference's own current, so the
-reference has one operating point. Held for 1 us with its start-up engaged
-and then released, it returns to that point within 0.02 us at every corner.
+The arrays stay biased while en is low, with every thermometer line off, so
+VVAR sits at code 0's value. At the enable edge the kick capacitors move it
+toward the code's value, and it settles as section 7 gives. The tail's
+reference is a Vgs/R loop with its own start-up. The slow corner's start-up
+to 300 mV at the divider input is 2.26 ns at -40 C and 4.23 ns at 125 C
+(extracted, with the tank loss estimate), and the tail reference starts
+within 10 us of a 1 us supply ramp at every corner. Its start-up senses the
+reference's own current, so the reference has one operating point. Held for
+1 us with its start-up engaged and then released, it returns to that point
+within 0.02 us at every corner.
 
 .. figures in the paragraph above
    is 2.26 ns = startup.time_ns@slow_temp_-40
    and 4.23 ns = startup.time_ns@slow_temp_125
    within 0.02 us = max(bias_startup.restart_time_us@*)
+
+VVAR, and with it every band's frequency, follows the vbp filter after
+power-up (design notes, section 12.3) and settles over hundreds of
+microseconds, longest at slow. A band search after power-up must wait for
+it.
 
 9. Supply pushing
 =================
@@ -671,7 +686,8 @@ and then released, it returns to that point within 0.02 us at every corner.
 The coil's tap and the varactors' gates sit at vdd while VVAR is referred to
 vss, so a supply movement appears almost whole across the varactors. The
 table below gives the pushing from ``make pushing`` on the circuit of
-commit ab7e243 (extracted, typical).
+commit ab7e243 (extracted, typical), with en high from the operating point
+as in section 5.
 
 .. figures: outside the run, make pushing on the circuit of commit ab7e243
 
@@ -719,15 +735,17 @@ an error and no code.
 a corner of the specification, with the parameter set of model/params/, and
 prints the same report.
 
-One trim step scales the array current by about 8 % and moves the midpoint
-by about 80 MHz at typical. The table below gives the model's curve of all 16
-codes at each corner from the model bench of the sign-off run that
-section 4 names. The bench fits a second parameter set at each corner's
-process at 27 C and 1.20 V, finds the trim on it as production would, and
-then runs the corner's own set at that trim, so every column is at the
-production trim. The residual is the midpoint's error from 5.60 GHz at the
-chosen code, at 27 C and 1.20 V. Steps are taken at fine input 0.6 V, and the
-gain, overlap and span over 0.2 to 1.0 V.
+One trim step scales the array current by about 8 % and moves the midpoint by
+about 80 MHz at typical. The table below gives the model's curve of all 16
+codes at each corner from the model bench of the sign-off run that section 4
+names. The bench fits a second parameter set at each corner's process at 27 C
+and 1.20 V, finds the trim on it as production would, and then runs the
+corner's own set at that trim, so every column is at the trim that the search
+chooses. The residual is the midpoint's error from 5.60 GHz at the chosen
+code, at 27 C and 1.20 V, read over 17 to 25 ns of runs that start with en
+high, as in section 5. Section 4 gives the trim that a tester's steady
+frequencies choose at fast. Steps are taken at fine input 0.6 V, and the gain,
+overlap and span over 0.2 to 1.0 V.
 
 .. figures: run
    columns label, typical, slow, fast
@@ -832,33 +850,40 @@ model's equations are given below.
 12.2 Parameters and use
 -----------------------
 
-The parameters come from the model bench (``signoff sim
-signoff/dahlo.toml model``), which runs at every corner in CI and is
-described in section 9 of the design notes. ``make model-params`` writes a parameter set for typical,
-slow and fast into model/params/. A deck that runs the model alone compiles
-it with ``make model``, loads build/model/dahlo_vco.osdi in its .spiceinit,
-and includes the kit's models at the corner, model/dahlo_vco_model.sp and one
-card of model/params/. ``python -m dahlo.trim --model CORNER`` is such a deck,
-written by dahlo/model_run.py. A 25 ns transient of the model takes about
-2.5 s of CPU against about 53 s for the extracted transistors on the static
-lines of the sign-off benches (design notes, section 10). Before the model
-decoded the code pins itself, a 1.6 us transient of VVAR with the tank held
-took 8 to 9 s against 24 to 27 s.
+The parameters come from the model bench (``signoff sim signoff/dahlo.toml
+model``), which runs at every corner in CI and is described in section 9 of
+the design notes. ``make model-params`` writes a parameter set for typical,
+slow and fast into model/params/. A deck that runs the model alone compiles it
+with ``make model``, loads build/model/dahlo_vco.osdi in its .spiceinit, and
+includes the kit's models at the corner, model/dahlo_vco_model.sp and one card
+of model/params/. ``python -m dahlo.trim --model CORNER`` is such a deck,
+written by dahlo/model_run.py. Drive the model's vdd pin from a voltage
+source. A series resistance in its supply without added decoupling stops its
+transient at the top codes. A 25 ns transient of the model takes about 2.5 s of CPU
+against about 53 s for the extracted transistors on the static lines of the
+sign-off benches (design notes, section 10). Before the model decoded the code
+pins itself, a 1.6 us transient of VVAR with the tank held took 8 to 9 s
+against 24 to 27 s.
 
 12.3 Accuracy
 -------------
 
 The model's largest frequency error against the transistors at the 12 points
 of the model_agreement row (codes 0, 5, 10, 15 at fine input 0.2, 0.6 and
-1.0 V, trim 4, typical) is 0.128 % in the sign-off run that section 4 names.
+1.0 V, trim 4, typical, with en high from the operating point) is 0.128 %
+in the sign-off run that section 4 names. Within section 7's settling after
+an enable edge the model's VVAR follows the transistors' less closely, and
+its frequency error there exceeds 0.2 % at code 5.
 ``make curve16`` compares the model with the transistors at all 16 codes and
 the three fine inputs at typical, at the trim that production chooses. On
 the circuit of commit 9a1b3fb, which this release keeps, the model lies
 within 0.142 % of the transistors at all 48 points (design notes, section
-15.7). The model's fine-path pole lies within
-0.59 %, 0.52 % and 0.36 % of the extracted blocks' at typical, slow and fast
-over all 16 codes (section 6). Its amplitude is matched to the transistors'
-with VVAR held, by a drive factor that is a line in the code.
+15.7). The model's fine-path pole lies within 0.59 %, 0.52 % and 0.36 % of
+the extracted blocks' at typical, slow and fast over all 16 codes
+(section 6). Its swing on the tank is matched to the transistors' with VVAR
+held, by a drive factor that is a line in the code. Its amplitude at the
+divider input lies above the transistors', so take that figure from
+section 4.
 
 .. figures in the paragraph above
    is 0.128 % = model.freq_error_pct@typical
@@ -895,11 +920,13 @@ lists them, and CI prints that list.
   corner for it. The supply bench gives 11.26 mA at fast on commit 9a1b3fb,
   whose circuit this release keeps, since the tail that holds the hot tank
   loss at slow grows further when hot (design notes, section 13.5).
-* At fast the production trim is 5, with its midpoint about 27 MHz below
-  5.60 GHz and trim 6's about 38 MHz above. A part whose midpoint lay 11 MHz
-  lower would trim to 6, where the top codes reach the flat end of the
-  varactor's slope and the model's 16-code gain ratio reads 1.58 against
-  1.5 (design notes, section 15.1).
+* At fast the search trims to 5, with its midpoint about 27 MHz below
+  5.60 GHz and trim 6's about 38 MHz above. On a tester, whose steady
+  frequencies lie below the search's midpoints by the offset of section 5,
+  the fast process itself trims to 6. There the model's fast set flattens
+  the top codes. The transistors keep code 15's gain near the other codes',
+  so the model understates it at fast and trim 6 (design notes, section
+  15.1).
 * At ss with bcs passives, -40 C and 1.14 V, a crossing outside the
   specification's corners, code 0's single-ended swing reaches 511.8 mV
   against the 500 mV that the project holds for the thin-oxide pair and

@@ -2840,9 +2840,9 @@ corner.
 
 1. The tilt alone, with vvar(0) held: code 15 fell by 6.7 MHz at trim 5 at
    fast, and the model's production trim at fast moved from 5 to 6, whose
-   midpoint lay 0.2 MHz nearer the target. There the top codes reach the
-   flat end of the varactor's slope, and the gain ratio read 1.58 against
-   1.5 with a step error of 10.5 %. Slow gave 7.3 % and 1.31.
+   midpoint lay 0.2 MHz nearer the target. There the model's top codes
+   flattened, and its gain ratio read 1.58 against 1.5 with a step error of
+   10.5 %. Slow gave 7.3 % and 1.31.
 2. The tilt with vvar(15) held: fast trims to 5 again, but the source
    headroom at ss and 125 C fell to 0.2486 V (section 15.2).
 3. The tilt with vvar(0) raised by 8 mV and vvar(15) lowered by 6 mV, which
@@ -2892,12 +2892,14 @@ against 38.1 MHz above at trim 6, with a gain ratio of 1.268 and a step
 error over codes 0, 5, 10 and 15 of 1.77 % (``signoff sim
 signoff/dahlo.toml tuning --corner fast`` on commit 9a1b3fb).
 
-A part whose production trim at fast came out at 6 would see the top codes
-flatten, with the model's gain ratio at 1.58 (attempt 1). The procedure can
-choose trim 6 at fast if the midpoint moves by about 11 MHz. A wider
-varactor range, from less fixed tank capacitance, would keep the top codes
-on the slope there, but it changes every code's vvar and was not taken in
-this release.
+Both searches read their midpoints over 17 to 25 ns of runs that start with en
+high, above their steady values by the offset of section 14.12. On a tester,
+whose steady frequencies lie below the search's midpoints by that offset, the
+fast process itself trims to 6. There the model's fast set flattens the top
+codes, as it did on the units of attempt 1. The transistors keep code 15's
+gain near the other codes', so the model understates it at fast and trim 6.
+The datasheet's fast column stays at trim 5, and the model's fast set was not
+refitted for trim 6.
 
 15.2 Source headroom at ss and 125 C, continued
 -----------------------------------------------

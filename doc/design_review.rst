@@ -397,7 +397,29 @@ and the band-select rows stand in signoff/pending until then.
      - The next release's work, with the frequency view.
      - Not covered yet.
 
-6. Planted faults and open items
+6. Review of the release 4 documents
+====================================
+
+The finding on the documents of release 4 is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Cover
+   * - D1
+     - The datasheet took en-high runs for enable-edge starts and VVAR at en
+       low for the code's value, and left out power-up settling, the model's
+       supply and the fast process's steady trim.
+     - medium
+     - Datasheet, sections 4 to 13.
+     - Documents only.
+
+7. Planted faults and open items
 ================================
 
 Each planted fault is a patch in tests/faults/ that CI applies to a copy of
@@ -453,6 +475,6 @@ The items below remain open. Each stands in signoff/pending with its reason.
      - 511.8 mV at code 0 against swing_stress's 500 mV, at a crossing
        outside CI's corners (design notes, section 15.10)
    * - Top codes at trim 6 at fast (F13)
-     - The fast process trims to 5 with about 11 MHz to spare. At trim 6 the
-       top codes reach the flat end of the varactor's slope (design notes,
-       section 15.1)
+     - The search trims the fast process to 5, but on a tester's steady
+       frequencies it trims to 6. There the model's fast set flattens the top
+       codes and understates code 15's gain (design notes, section 15.1)
