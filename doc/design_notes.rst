@@ -3093,6 +3093,15 @@ spec/values.csv was the same as in the run of commit ab7e243. The two runs'
 CPU times differ by 5 % with the machine's load, so the budget's margin is
 read from the larger.
 
+The same command on a clean clone of commit 31f5000, which changes only
+documents and the trim tool's help against commit fe47ef1, ran alone on an
+8-core AMD EPYC machine. It exited 0 in 25 min 44 s with 193.2 CPU-minutes
+(user 191.7, system 1.4), of which signoff/dahlo.toml took 174.2 and
+signoff/dahlo_core.toml 17.6. Every figure of its figures file was the same
+as in the run of commit ab7e243, except the decoder flow's own wall time. The
+same benches took 24 % more CPU time than in the run of commit c714d00, so
+the budget's margin is read from this run and is 3.4 %.
+
 15.7 Sixteen codes on the transistors
 -------------------------------------
 

@@ -131,7 +131,9 @@ from 8.01 to 9.40 mA with the tail that the hot tank loss needs (design
 notes, sections 13 to 15). The run used 148 CPU-minutes against the budget
 of 200, with two other simulations beside it. A second clean-clone run, of
 commit c714d00 alone on the machine, gave the same figures in 20 min 31 s
-and 155 CPU-minutes (design notes, section 15.6).
+and 155 CPU-minutes. A third, of commit 31f5000 alone on an 8-core AMD EPYC
+machine, gave the same figures in 25 min 44 s and 193 CPU-minutes, the
+budget's smallest margin so far (design notes, section 15.6).
 
 The drawn core is clean in the kit's DRC and matches its schematic in LVS
 (netgen matches both circuits uniquely, 222 devices each), and the project's
