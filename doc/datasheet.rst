@@ -117,15 +117,15 @@ run of ``.ci/run`` on a clean clone of commit ab7e243. Rows after trim use the
 trim code that the procedure of section 10 chose at 27 C and 1.20 V on each
 corner's process, which was 4 at typical, 2 at slow and 5 at fast. The search
 reads the frequencies early in the run, where they lie above their steady
-values by the offset of section 5. On a tester's steady frequencies the fast
-process trims to 6, and the fast column is at trim 5. The rows of frequency,
-amplitude and gain come from runs that start with en high from the operating
-point, as section 5 describes. The amplitude at slow is that of the weakest
-point, ss at 125 C and 1.14 V, band code 0 and fine input 1.0 V, at trim 0,
-the weakest code of the trim range. Comments in this file's source name the
-run's figure behind every number of the tables of sections 4, 6 and 10 and
-behind the run's figures in the text, and ``make datasheet-check`` compares
-them with that run's figures file, doc/run/figures.csv.
+values by at least the offset of section 5. On a tester's steady frequencies
+the fast process trims to 6, and the fast column is at trim 5. The rows of
+frequency, amplitude and gain come from runs that start with en high from the
+operating point, as section 5 describes. The amplitude at slow is that of the
+weakest point, ss at 125 C and 1.14 V, band code 0 and fine input 1.0 V, at
+trim 0, the weakest code of the trim range. Comments in this file's source
+name the run's figure behind every number of the tables of sections 4, 6 and
+10 and behind the run's figures in the text, and ``make datasheet-check``
+compares them with that run's figures file, doc/run/figures.csv.
 
 .. figures in the paragraph above
    was 4 at typical = tuning.trim_code@typical
@@ -859,10 +859,10 @@ includes the kit's models at the corner, model/dahlo_vco_model.sp and one card
 of model/params/. ``python -m dahlo.trim --model CORNER`` is such a deck,
 written by dahlo/model_run.py. Drive the model's vdd pin from a voltage
 source. A series resistance in its supply without added decoupling stops its
-transient at the top codes. A 25 ns transient of the model takes about 2.5 s of CPU
-against about 53 s for the extracted transistors on the static lines of the
-sign-off benches (design notes, section 10). Before the model decoded the code
-pins itself, a 1.6 us transient of VVAR with the tank held took 8 to 9 s
+transient at the top codes. A 25 ns transient of the model takes about 2.5 s
+of CPU against about 53 s for the extracted transistors on the static lines of
+the sign-off benches (design notes, section 10). Before the model decoded the
+code pins itself, a 1.6 us transient of VVAR with the tank held took 8 to 9 s
 against 24 to 27 s.
 
 12.3 Accuracy
@@ -922,8 +922,8 @@ lists them, and CI prints that list.
   loss at slow grows further when hot (design notes, section 13.5).
 * At fast the search trims to 5, with its midpoint about 27 MHz below
   5.60 GHz and trim 6's about 38 MHz above. On a tester, whose steady
-  frequencies lie below the search's midpoints by the offset of section 5,
-  the fast process itself trims to 6. There the model's fast set flattens
+  frequencies lie below the search's midpoints by at least the offset of
+  section 5, the fast process itself trims to 6. There the model's fast set flattens
   the top codes. The transistors keep code 15's gain near the other codes',
   so the model understates it at fast and trim 6 (design notes, section
   15.1).

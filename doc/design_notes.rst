@@ -2892,14 +2892,15 @@ against 38.1 MHz above at trim 6, with a gain ratio of 1.268 and a step
 error over codes 0, 5, 10 and 15 of 1.77 % (``signoff sim
 signoff/dahlo.toml tuning --corner fast`` on commit 9a1b3fb).
 
-Both searches read their midpoints over 17 to 25 ns of runs that start with en
-high, above their steady values by the offset of section 14.12. On a tester,
-whose steady frequencies lie below the search's midpoints by that offset, the
-fast process itself trims to 6. There the model's fast set flattens the top
-codes, as it did on the units of attempt 1. The transistors keep code 15's
-gain near the other codes', so the model understates it at fast and trim 6.
-The datasheet's fast column stays at trim 5, and the model's fast set was not
-refitted for trim 6.
+Both searches read their midpoints early in runs that start with en high, the
+model bench's over 17 to 25 ns and the tuning bench's over 6 to 12 ns (section
+15.4), so they lie above their steady values by at least the offset of section
+14.12. On a tester, whose steady frequencies lie that far below the search's
+midpoints, the fast process itself trims to 6. There the model's fast set
+flattens the top codes, as it did on the units of attempt 1. The transistors
+keep code 15's gain near the other codes', so the model understates it at fast
+and trim 6. The datasheet's fast column stays at trim 5, and the model's fast
+set was not refitted for trim 6.
 
 15.2 Source headroom at ss and 125 C, continued
 -----------------------------------------------
